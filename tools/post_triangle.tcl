@@ -1,0 +1,207 @@
+#!/usr/bin/env tclsh
+# Triangle amplitude, slope linearity and phase against CLK_RAW
+#   tclsh tools/post_triangle.tcl ?WAVEFILE?   (default: $SIGNOFF_DIR/triangle.txt)
+
+source [file join [file dirname [info script]] wave.tcl]
+
+namespace eval triangle {}
+
+# Column of a wrdata file by node name, written either as NAME or as v(NAME)
+proc triangle::column {data name} {
+    foreach key [dict keys $data] {
+        set bare [string tolower $key]
+        regexp {^v\((.*)\)$} $bare -> bare
+        if {$bare eq [string tolower $name]} {
+            return [dict get $data $key]
+        }
+    }
+    error "no column for $name"
+}
+
+# Clock edges at the middle of the clock's own swing, as {time rise|fall} in time order
+proc triangle::clockEdges {times clock} {
+    set sorted [lsort -real $clock]
+    set low [lindex $sorted 0]
+    set high [lindex $sorted end]
+    if {$high - $low <= 0} {
+        error "CLK_RAW does not switch"
+    }
+    set middle [expr {0.5 * ($low + $high)}]
+
+    set edges {}
+    foreach time [wave::crossings $times $clock $middle rise] {
+        lappend edges [list $time rise]
+    }
+    foreach time [wave::crossings $times $clock $middle fall] {
+        lappend edges [list $time fall]
+    }
+    set edges [lsort -real -index 0 $edges]
+
+    foreach previous [lrange $edges 0 end-1] next [lrange $edges 1 end] {
+        if {[lindex $previous 1] eq [lindex $next 1]} {
+            error "CLK_RAW edges do not alternate near [lindex $next 0] s"
+        }
+    }
+    return $edges
+}
+
+# Largest distance of the samples from their least-squares line. Each sample is weighted by the
+# time it stands for, because the simulator's time steps are not uniform.
+proc triangle::lineDeviation {times values} {
+    set count [llength $times]
+    set weights {}
+    for {set i 0} {$i < $count} {incr i} {
+        set before [lindex $times [expr {$i > 0 ? $i - 1 : $i}]]
+        set after [lindex $times [expr {$i < $count - 1 ? $i + 1 : $i}]]
+        lappend weights [expr {0.5 * ($after - $before)}]
+    }
+
+    set weightSum 0.0
+    set timeSum 0.0
+    set valueSum 0.0
+    foreach time $times value $values weight $weights {
+        set weightSum [expr {$weightSum + $weight}]
+        set timeSum [expr {$timeSum + $weight * $time}]
+        set valueSum [expr {$valueSum + $weight * $value}]
+    }
+    if {$weightSum <= 0} {
+        error "slope window spans no time"
+    }
+    set timeMean [expr {$timeSum / $weightSum}]
+    set valueMean [expr {$valueSum / $weightSum}]
+
+    set covariance 0.0
+    set variance 0.0
+    foreach time $times value $values weight $weights {
+        set dt [expr {$time - $timeMean}]
+        set covariance [expr {$covariance + $weight * $dt * ($value - $valueMean)}]
+        set variance [expr {$variance + $weight * $dt * $dt}]
+    }
+    set gradient [expr {$covariance / $variance}]
+
+    set worst 0.0
+    foreach time $times value $values {
+        set fitted [expr {$valueMean + $gradient * ($time - $timeMean)}]
+        set worst [expr {max($worst, abs($value - $fitted))}]
+    }
+    return $worst
+}
+
+# One slope of the triangle for each whole clock phase in the file. The turning points are the
+# extremes of the difference within the phase widened by a quarter on each side, because the
+# triangle turns a few nanoseconds after the clock edge.
+proc triangle::slopes {times difference edges} {
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    set result {}
+    foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] {
+        lassign $start from clockEdge
+        set to [lindex $stop 0]
+        set margin [expr {0.25 * ($to - $from)}]
+        if {$from - $margin < $first || $to + $margin > $last} {
+            continue
+        }
+
+        set lowIndex -1
+        set highIndex -1
+        set index 0
+        foreach time $times value $difference {
+            if {$time >= $from - $margin && $time <= $to + $margin} {
+                if {$lowIndex < 0 || $value < [lindex $difference $lowIndex]} {
+                    set lowIndex $index
+                }
+                if {$highIndex < 0 || $value > [lindex $difference $highIndex]} {
+                    set highIndex $index
+                }
+            }
+            incr index
+        }
+        set rising [expr {$lowIndex < $highIndex}]
+        set clockHigh [expr {$clockEdge eq "rise"}]
+        lappend result [dict create \
+                start [expr {min($lowIndex, $highIndex)}] \
+                end [expr {max($lowIndex, $highIndex)}] \
+                low [lindex $difference $lowIndex] \
+                high [lindex $difference $highIndex] \
+                sign [expr {$rising == $clockHigh ? 1 : -1}] \
+                at $from]
+    }
+    return $result
+}
+
+# Figures from the columns time, TRIP, TRIN and CLK_RAW
+proc triangle::measure {data} {
+    set times [dict get $data [lindex [dict keys $data] 0]]
+    set difference {}
+    foreach positive [column $data trip] negative [column $data trin] {
+        lappend difference [expr {$positive - $negative}]
+    }
+    set edges [clockEdges $times [column $data clk_raw]]
+    set slopes [slopes $times $difference $edges]
+    if {[llength $slopes] < 4} {
+        error "fewer than four whole slopes ([llength $slopes])"
+    }
+
+    set smallest {}
+    set worst 0.0
+    set signs {}
+    foreach slope $slopes {
+        dict with slope {}
+        set span [expr {$high - $low}]
+        if {$span <= 0} {
+            error "flat slope at $at s"
+        }
+        set smallest [expr {$smallest eq "" ? $span : min($smallest, $span)}]
+        lappend signs $sign
+
+        # Window from 10 % to 90 % of the slope's own span
+        set bottom [expr {$low + 0.1 * $span}]
+        set top [expr {$low + 0.9 * $span}]
+        set windowTimes {}
+        set windowValues {}
+        foreach time [lrange $times $start $end] value [lrange $difference $start $end] {
+            if {$value >= $bottom && $value <= $top} {
+                lappend windowTimes $time
+                lappend windowValues $value
+            }
+        }
+        if {[llength $windowTimes] < 5} {
+            error "slope at $at s has fewer than five samples in its window"
+        }
+        set deviation [expr {100.0 * [lineDeviation $windowTimes $windowValues] / $span}]
+        set worst [expr {max($worst, $deviation)}]
+    }
+
+    set phase 0
+    if {[lsearch -exact -not $signs 1] < 0} {
+        set phase 1
+    } elseif {[lsearch -exact -not $signs -1] < 0} {
+        set phase -1
+    }
+    return [dict create vpp_mv [expr {1000.0 * $smallest}] nonlin_pct $worst phase_sign $phase]
+}
+
+proc triangle::main {arguments} {
+    if {[llength $arguments] > 1} {
+        error "usage: tclsh tools/post_triangle.tcl ?WAVEFILE?"
+    }
+    if {[llength $arguments] == 1} {
+        set path [lindex $arguments 0]
+    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
+        set path [file join $::env(SIGNOFF_DIR) triangle.txt]
+    } else {
+        error "SIGNOFF_DIR is not set and no wave file was given"
+    }
+
+    set figures [measure [wave::read $path]]
+    puts [format "vpp_mv = %.2f" [dict get $figures vpp_mv]]
+    puts [format "nonlin_pct = %.4f" [dict get $figures nonlin_pct]]
+    puts [format "phase_sign = %d" [dict get $figures phase_sign]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {triangle::main $argv} message]} {
+        puts stderr "post_triangle: $message"
+        exit 1
+    }
+}
