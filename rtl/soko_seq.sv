@@ -1,8 +1,8 @@
-// Wake-up sequencer and clock gate of the oscillator. While ALIVE is low RUN follows EN without a
-// clock, and while ALIVE is high RUN holds until a CLK_RAW edge decides to drop it. EN reaches the
-// gate only through two CLK_RAW flops, and a latch that is transparent in the low phase releases
-// CLK from CLK_RAW's fifth rising edge after RUN, so every CLK pulse is a whole CLK_RAW pulse.
-// RUN falls on the edge after the gate has closed, unless the synchronised EN has come back.
+// Wake-up sequencer and clock gate of the oscillator. While ALIVE is low the run latch is
+// transparent, so RUN follows EN without a clock, and once the bias is up RUN only falls through a
+// stop flop set at a CLK_RAW edge. EN reaches the gate only through two CLK_RAW flops, and a latch
+// that is transparent in the low phase releases CLK from CLK_RAW's fifth rising edge after RUN, so
+// every CLK pulse is a whole CLK_RAW pulse.
 
 module soko_seq (
     input  logic EN,
@@ -15,35 +15,34 @@ module soko_seq (
     output logic READY
 );
 
-    logic run_set;
+    logic stopped;
+    logic stop_clear_n;
+    logic run_clear_n;
     logic run_state;
     logic clear_n;
     logic enable_meta;
     logic enable_sync;
     logic [1:0] edges;
+    logic counted;
     logic gate_enable;
     logic gate_open;
-    logic stop;
 
-    // run state
-    // POR_N is part of the set term so that the set and the clear never overlap, and RUN rises
-    // the moment POR_N releases with EN already high.
-    assign run_set = EN & ~ALIVE & POR_N;
+    // run latch
+    // The stop flop is cleared only once ALIVE has fallen, and the run latch reopens at the same
+    // moment. A new EN is therefore taken only after the bias has really gone, so RUN has no runt.
+    assign stop_clear_n = ALIVE & POR_N;
+    assign run_clear_n = POR_N & ~stopped;
 
-    always_ff @(posedge CLK_RAW or posedge run_set or negedge POR_N)
-        if (!POR_N)
+    always_latch
+        if (!run_clear_n)
             run_state <= 1'b0;
-        else if (run_set)
-            run_state <= 1'b1;
-        else if (stop)
-            run_state <= 1'b0;
+        else if (!ALIVE)
+            run_state <= EN;
 
-    // EN low with the bias gone drops RUN at once, because CLK_RAW is then held low. run_state
-    // may stay set behind this mask, which is harmless while ALIVE stays low.
-    assign RUN = run_state & POR_N & (EN | ALIVE);
-    assign RUN_N = ~RUN;
+    assign RUN = run_state;
+    assign RUN_N = ~run_state;
 
-    assign clear_n = RUN & ALIVE;
+    assign clear_n = run_state & ALIVE & POR_N;
 
     // enable synchroniser
     always_ff @(posedge CLK_RAW or negedge clear_n)
@@ -59,15 +58,17 @@ module soko_seq (
     always_ff @(posedge CLK_RAW or negedge clear_n)
         if (!clear_n)
             edges <= 2'd0;
-        else if (edges != 2'd3)
+        else if (!counted)
             edges <= edges + 2'd1;
+
+    assign counted = edges == 2'd3;
 
     // gate enable from the fourth edge
     always_ff @(posedge CLK_RAW or negedge clear_n)
         if (!clear_n)
             gate_enable <= 1'b0;
         else
-            gate_enable <= enable_sync & (edges == 2'd3);
+            gate_enable <= enable_sync & counted;
 
     // clock gate
     always_latch
@@ -82,11 +83,16 @@ module soko_seq (
     always_ff @(posedge CLK_RAW or negedge clear_n)
         if (!clear_n)
             READY <= 1'b0;
-        else
-            READY <= gate_open;
+        else if (gate_open)
+            READY <= 1'b1;
 
     // shutdown decision
-    // The first two edges are excluded because the synchroniser has not yet sampled EN.
-    assign stop = edges[1] & ~enable_sync & ~gate_enable & ~gate_open;
+    // RUN may only fall at an edge where the gate was already closed through the whole low phase
+    // before it, because RUN low forces CLK_RAW low and would cut the last pulse short.
+    always_ff @(posedge CLK_RAW or negedge stop_clear_n)
+        if (!stop_clear_n)
+            stopped <= 1'b0;
+        else if (counted & ~enable_sync & ~gate_enable & ~gate_open)
+            stopped <= 1'b1;
 
 endmodule

@@ -1,0 +1,30 @@
+* SOKO whole circuit: supply ramp with EN already high
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../spice/soko_bias.spice
+.include ../spice/soko_core.spice
+.include ../spice/soko_tri.spice
+.include ../spice/soko_comp.spice
+.include ../spice/soko_por.spice
+.include ../build/soko_seq.spice
+.include ../spice/soko.spice
+.include include/fixture.sp
+
+* supply ramps in 5 us
+vbench vbench 0 pwl(0 0 5u {vdd})
+
+* The system reference comes up with the supply, so it is set by a resistor here: about
+* 10 uA through the mirror diode at the full supply.
+rset pref 0 {(vdd - 0.95) / 10u}
+
+* EN tied high
+venable enin vbench 0
+
+.control
+set num_threads=1
+save v(clk) v(xdut.clk_raw) v(xdut.run)
+tran 2n 14u 0 5n
+set wr_singlescale
+set wr_vecnames
+wrdata power_up.txt v(clk) v(xdut.clk_raw) v(xdut.run)
+.endc
+.end

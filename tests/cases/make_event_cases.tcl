@@ -1,0 +1,134 @@
+#!/usr/bin/env tclsh
+# Writes the power_up_*, iref_loss_* and en_return_* cases for tests/test_events.tcl
+# (generated files, committed with this script)
+#   tclsh tests/cases/make_event_cases.tcl
+
+set here [file dirname [file normalize [info script]]]
+set vdd 1.8
+set edge 2e-9
+
+# Square wave: low until start, then (high, low) widths in turn, low after the last
+proc square {start widths end} {
+    global vdd edge
+    set points [list 0 0]
+    set time $start
+    set level 0
+    foreach width $widths {
+        set next [expr {$level ? 0 : $vdd}]
+        lappend points [expr {$time - $edge / 2}] $level [expr {$time + $edge / 2}] $next
+        set level $next
+        set time [expr {$time + $width}]
+    }
+    lappend points $end $level
+    return $points
+}
+
+# Step list: level changes at the given times, starting from a level
+proc steps {initial changes end} {
+    global vdd edge
+    set level [expr {$initial ? $vdd : 0}]
+    set points [list 0 $level]
+    foreach time $changes {
+        set next [expr {$level ? 0 : $vdd}]
+        lappend points [expr {$time - $edge / 2}] $level [expr {$time + $edge / 2}] $next
+        set level $next
+    }
+    lappend points $end $level
+    return $points
+}
+
+proc pwl {points time} {
+    set previousTime [lindex $points 0]
+    set previousValue [lindex $points 1]
+    foreach {pointTime value} [lrange $points 2 end] {
+        if {$time <= $pointTime} {
+            if {$pointTime == $previousTime} {
+                return $value
+            }
+            return [expr {$previousValue + ($value - $previousValue) * ($time - $previousTime) / ($pointTime - $previousTime)}]
+        }
+        set previousTime $pointTime
+        set previousValue $value
+    }
+    return $previousValue
+}
+
+# columns is a list of name, points pairs; time samples every step and at every corner
+proc writeCase {name columns step end} {
+    global here
+    set times {}
+    for {set time 0.0} {$time <= $end} {set time [expr {$time + $step}]} {
+        lappend times $time
+    }
+    foreach {column points} $columns {
+        foreach {time value} $points {
+            lappend times $time
+        }
+    }
+    set times [lsort -real -unique $times]
+    set channel [open [file join $here $name] w]
+    puts $channel " time [join [dict keys $columns]]"
+    foreach time $times {
+        set row [format " %.12e" $time]
+        foreach {column points} $columns {
+            append row [format " %.6e" [pwl $points $time]]
+        }
+        puts $channel $row
+    }
+    close $channel
+}
+
+proc repeat {count widths} {
+    set result {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend result {*}$widths
+    }
+    return $result
+}
+
+# power-up: RUN at 6 us, CLK_RAW from 6.3 us at 2 MHz with 40 % high, CLK from its fifth edge
+set raw [repeat 16 {200e-9 300e-9}]
+writeCase power_up_nominal.txt [list \
+    v(clk) [square 8.3e-6 [repeat 8 {200e-9 300e-9}] 14e-6] \
+    v(xdut.clk_raw) [square 6.3e-6 $raw 14e-6] \
+    v(xdut.run) [steps 0 {6e-6} 14e-6]] 20e-9 14e-6
+
+# power-up with a runt on CLK at 6.9 us and the release at the third edge
+set early [square 7.3e-6 [repeat 10 {200e-9 300e-9}] 14e-6]
+set early [linsert $early 2 6.89e-6 0 6.9e-6 [expr {0.6 * $vdd}] 6.91e-6 0]
+writeCase power_up_early.txt [list \
+    v(clk) $early \
+    v(xdut.clk_raw) [square 6.3e-6 $raw 14e-6] \
+    v(xdut.run) [steps 0 {6e-6} 14e-6]] 20e-9 14e-6
+
+# bias lost at 5 us: CLK stops low, EN falls at 7 us and RUN 0.5 us later
+writeCase iref_loss_asleep.txt [list \
+    v(en) [steps 0 {0.2e-6 7e-6} 10e-6] \
+    v(clk) [square 3e-6 [repeat 4 {250e-9 250e-9}] 10e-6] \
+    v(ready) [steps 0 {3e-6 7.5e-6} 10e-6] \
+    v(xdut.run) [steps 0 {0.2e-6 7.5e-6} 10e-6]] 20e-9 10e-6
+
+# bias lost with CLK parked high: RUN never falls
+writeCase iref_loss_stuck.txt [list \
+    v(en) [steps 0 {0.2e-6 7e-6} 10e-6] \
+    v(clk) [square 3e-6 [concat [repeat 4 {250e-9 250e-9}] 250e-9] 10e-6] \
+    v(ready) [steps 0 {3e-6} 10e-6] \
+    v(xdut.run) [steps 0 {0.2e-6} 10e-6]] 20e-9 10e-6
+
+# EN low 4.5 to 5.0 us: the gate closes for two periods and reopens, RUN stays high
+set clean [concat [repeat 4 {250e-9 250e-9}] {250e-9 1250e-9} [repeat 8 {250e-9 250e-9}]]
+writeCase en_return_clean.txt [list \
+    v(en) [steps 0 {0.2e-6 4.5e-6 5.0e-6} 10.5e-6] \
+    v(clk) [square 2.5e-6 $clean 10.5e-6] \
+    v(xdut.run) [steps 0 {0.2e-6} 10.5e-6]] 20e-9 10.5e-6
+
+# RUN low for 50 ns and later for 2 us, with a 100 ns CLK pulse, and the other order
+set short [concat [repeat 4 {250e-9 250e-9}] {100e-9 400e-9} [repeat 6 {250e-9 250e-9}]]
+writeCase en_return_runt_first.txt [list \
+    v(en) [steps 0 {0.2e-6 4.5e-6 4.6e-6} 10.5e-6] \
+    v(clk) [square 2.5e-6 [concat $short [repeat 2 {250e-9 250e-9}]] 10.5e-6] \
+    v(xdut.run) [steps 0 {0.2e-6 5.0e-6 5.05e-6 7.0e-6 9.0e-6} 10.5e-6]] 20e-9 10.5e-6
+writeCase en_return_runt_last.txt [list \
+    v(en) [steps 0 {0.2e-6 4.5e-6 4.6e-6} 10.5e-6] \
+    v(clk) [square 2.5e-6 [concat $short [repeat 2 {250e-9 250e-9}]] 10.5e-6] \
+    v(xdut.run) [steps 0 {0.2e-6 5.0e-6 7.0e-6 9.0e-6 9.05e-6} 10.5e-6]] 20e-9 10.5e-6

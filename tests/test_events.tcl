@@ -1,0 +1,91 @@
+# Tests of the power-up, bias-loss and enable-return measurements
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+
+proc figures {script file {vdd 1.8}} {
+    global root cases
+    set output [exec tclsh [file join $root tools $script] [file join $cases $file] $vdd]
+    set result {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# garbled copy of a case, with one field replaced
+proc garble {file} {
+    global cases
+    set path [makeFile {} garbled_$file]
+    set channel [open [file join $cases $file]]
+    set lines [split [read $channel] \n]
+    close $channel
+    set fields [regexp -all -inline {\S+} [lindex $lines 50]]
+    set channel [open $path w]
+    puts $channel [join [lreplace $lines 50 50 " [join [lreplace $fields 1 1 x1.8] { }]"] \n]
+    close $channel
+    return $path
+}
+
+test power-up-nominal "fifth CLK_RAW edge released, 40 % pulses, release at 8.3 us" -body {
+    set result [figures post_power_up.tcl power_up_nominal.txt]
+    list [dict get $result first_edge_index] [dict get $result clk_glitches] \
+        [near [dict get $result min_pulse_frac] 0.4 0.001] \
+        [near [dict get $result release_us] 8.3 0.002]
+} -result {5 0 1 1}
+
+test power-up-early "a runt on CLK after the second edge reads index 2 and one glitch" -body {
+    set result [figures post_power_up.tcl power_up_early.txt]
+    list [dict get $result first_edge_index] [dict get $result clk_glitches]
+} -result {2 1}
+
+test power-up-missing "a missing or garbled waveform fails" -body {
+    list [catch {figures post_power_up.tcl no_such_file.txt}] \
+        [catch {exec tclsh [file join $root tools post_power_up.tcl] [garble power_up_nominal.txt] 1.8}]
+} -result {1 1}
+
+test iref-loss-asleep "EN low after the bias is lost reaches sleep in 0.5 us" -body {
+    set result [figures post_iref_loss.tcl iref_loss_asleep.txt]
+    list [dict get $result asleep] [near [dict get $result shutdown_us] 0.5 0.002]
+} -result {1 1}
+
+test iref-loss-stuck "CLK parked high and RUN never falling read as not asleep" -body {
+    set result [figures post_iref_loss.tcl iref_loss_stuck.txt]
+    list [dict get $result asleep] [dict exists $result shutdown_us]
+} -result {0 0}
+
+test iref-loss-missing "a missing or garbled waveform fails" -body {
+    list [catch {figures post_iref_loss.tcl no_such_file.txt}] \
+        [catch {exec tclsh [file join $root tools post_iref_loss.tcl] [garble iref_loss_asleep.txt] 1.8}]
+} -result {1 1}
+
+test en-return-clean "gate closed for two periods and reopened, no runt, running" -body {
+    set result [figures post_en_return.tcl en_return_clean.txt]
+    list [near [dict get $result min_pulse_frac] 0.5 0.001] [dict get $result clk_glitches] \
+        [dict get $result run_runts] [dict get $result running]
+} -result {1 0 0 1}
+
+test en-return-runt-first "a 50 ns RUN low before a 2 us one is one runt, short CLK pulse 0.2" -body {
+    set result [figures post_en_return.tcl en_return_runt_first.txt]
+    list [dict get $result run_runts] [near [dict get $result min_pulse_frac] 0.2 0.001]
+} -result {1 1}
+
+test en-return-runt-last "a 50 ns RUN low after a 2 us one is one runt" -body {
+    dict get [figures post_en_return.tcl en_return_runt_last.txt] run_runts
+} -result 1
+
+test en-return-missing "a missing or garbled waveform fails" -body {
+    list [catch {figures post_en_return.tcl no_such_file.txt}] \
+        [catch {exec tclsh [file join $root tools post_en_return.tcl] [garble en_return_clean.txt] 1.8}]
+} -result {1 1}
+
+cleanupTests
