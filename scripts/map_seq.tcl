@@ -22,7 +22,10 @@ foreach pattern $dontUse {
 
 # read and synthesise
 read_liberty -lib -ignore_miss_dir -setattr blackbox $liberty
-read_slang $rtl
+# Yosys's own reader keeps the latch resets as $adlatch, so they map onto dlrtp and dlrtn. The
+# slang reader folds them into the latch data and enable, which races when a reset is released.
+logger -nowarn {Latch inferred for signal}
+read_verilog -sv $rtl
 hierarchy -check -top soko_seq
 synth -top soko_seq -flatten
 

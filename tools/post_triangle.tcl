@@ -1,16 +1,18 @@
 #!/usr/bin/env tclsh
 # Triangle amplitude, slope linearity and phase against CLK_RAW
-#   tclsh tools/post_triangle.tcl ?WAVEFILE?   (default: $SIGNOFF_DIR/triangle.txt)
 
 source [file join [file dirname [info script]] wave.tcl]
 
-namespace eval triangle {}
+namespace eval triangle {
+    variable skippedEdges 4
+}
 
-# Column of a wrdata file by node name, written either as NAME or as v(NAME)
+# Column of a wrdata file by node name, written as NAME or v(NAME), inside an instance or not
 proc triangle::column {data name} {
     foreach key [dict keys $data] {
         set bare [string tolower $key]
         regexp {^v\((.*)\)$} $bare -> bare
+        regexp {\.([^.]*)$} $bare -> bare
         if {$bare eq [string tolower $name]} {
             return [dict get $data $key]
         }
@@ -137,6 +139,10 @@ proc triangle::measure {data} {
         lappend difference [expr {$positive - $negative}]
     }
     set edges [clockEdges $times [column $data clk_raw]]
+
+    # The first ramp starts from the preset rather than from a turning point, so the first two
+    # periods of CLK_RAW are left out.
+    set edges [lrange $edges $triangle::skippedEdges end]
     set slopes [slopes $times $difference $edges]
     if {[llength $slopes] < 4} {
         error "fewer than four whole slopes ([llength $slopes])"
@@ -172,11 +178,12 @@ proc triangle::measure {data} {
         set worst [expr {max($worst, $deviation)}]
     }
 
-    set phase 0
     if {[lsearch -exact -not $signs 1] < 0} {
         set phase 1
     } elseif {[lsearch -exact -not $signs -1] < 0} {
         set phase -1
+    } else {
+        error "triangle direction against CLK_RAW changes between slopes ($signs)"
     }
     return [dict create vpp_mv [expr {1000.0 * $smallest}] nonlin_pct $worst phase_sign $phase]
 }

@@ -1,0 +1,27 @@
+* SOKO whole circuit: differential triangle into the PWM comparator load at TRIM = 8
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../spice/soko_bias.spice
+.include ../spice/soko_core.spice
+.include ../spice/soko_tri.spice
+.include ../spice/soko_comp.spice
+.include ../spice/soko_por.spice
+.include ../build/soko_seq.spice
+.include ../spice/soko.spice
+.include include/fixture.sp
+
+vbench vbench 0 {vdd}
+iset pref 0 10u
+
+* EN rises at 200 ns
+venable enin 0 pwl(0 0 200n 0 201n {vdd})
+
+* The step is capped at 2 ns so that each slope holds about a hundred samples for the line fit.
+.control
+set num_threads=1
+save v(trip) v(trin) v(xdut.clk_raw)
+tran 1n 6u 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata triangle.txt v(trip) v(trin) v(xdut.clk_raw)
+.endc
+.end

@@ -1,0 +1,101 @@
+# Tests of the triangle measurement (tools/post_triangle.tcl)
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+
+proc figures {file} {
+    global root
+    set output [exec tclsh [file join $root tools post_triangle.tcl] $file]
+    set result {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# A bow of b*span*4s(1-s) fitted over the central 80 % of a slope leaves 8/3*b*0.4^2 of the span
+# at the window's ends, 0.853 % for a bow of 2 %. The cases are sampled every 2 ns, so the outer
+# samples of the window may fall up to 2 ns inside it, which can lower the answer by about 2 %.
+set bowed 0.853
+set bowTolerance 0.03
+
+test triangle-nominal "500 mV triangle bowed by 2 %" -body {
+    set result [figures [file join $cases triangle_nominal.txt]]
+    list [near [dict get $result vpp_mv] 500 0.5] \
+        [near [dict get $result nonlin_pct] $bowed $bowTolerance] \
+        [dict get $result phase_sign]
+} -result {1 1 1}
+
+test triangle-double "twice the amplitude reads twice the peak-to-peak, same nonlinearity" -body {
+    set result [figures [file join $cases triangle_double.txt]]
+    list [near [dict get $result vpp_mv] 1000 1] [near [dict get $result nonlin_pct] $bowed $bowTolerance]
+} -result {1 1}
+
+test triangle-inverted "swapped outputs give phase_sign -1" -body {
+    set result [figures [file join $cases triangle_inverted.txt]]
+    list [dict get $result phase_sign] [near [dict get $result vpp_mv] 500 0.5]
+} -result {-1 1}
+
+test triangle-bow-rising "the worst slope is found when it rises" -body {
+    near [dict get [figures [file join $cases triangle_bow_rising.txt]] nonlin_pct] $bowed $bowTolerance
+} -result 1
+
+test triangle-bow-falling "the worst slope is found when it falls" -body {
+    near [dict get [figures [file join $cases triangle_bow_falling.txt]] nonlin_pct] $bowed $bowTolerance
+} -result 1
+
+test triangle-small-early "the smallest span is found early in the run" -body {
+    near [dict get [figures [file join $cases triangle_small_early.txt]] vpp_mv] 450 0.5
+} -result 1
+
+test triangle-small-late "the smallest span is found late in the run" -body {
+    near [dict get [figures [file join $cases triangle_small_late.txt]] vpp_mv] 450 0.5
+} -result 1
+
+test triangle-mixed "a direction that changes against the clock fails" -body {
+    catch {figures [file join $cases triangle_mixed.txt]}
+} -result 1
+
+test triangle-missing "a missing file fails" -body {
+    catch {figures [file join $cases triangle_absent.txt]}
+} -result 1
+
+test triangle-garbled "a file with a field that is not a number fails" -setup {
+    set garbled [file join [temporaryDirectory] triangle_garbled.txt]
+    set source [open [file join $cases triangle_nominal.txt] r]
+    set lines [split [read $source] \n]
+    close $source
+    set lines [lreplace $lines 400 400 " 7.98e-07 1.1 0.9x 1.8"]
+    set channel [open $garbled w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+} -body {
+    catch {figures $garbled}
+} -cleanup {
+    file delete $garbled
+} -result 1
+
+test triangle-no-clock "a file without CLK_RAW fails" -setup {
+    set partial [file join [temporaryDirectory] triangle_partial.txt]
+    set channel [open $partial w]
+    puts $channel " time v(trip) v(trin)"
+    for {set i 0} {$i < 100} {incr i} {
+        puts $channel " [expr {$i * 1e-8}] 1.0 1.0"
+    }
+    close $channel
+} -body {
+    catch {figures $partial}
+} -cleanup {
+    file delete $partial
+} -result 1
+
+cleanupTests
