@@ -21,7 +21,7 @@ venable enin 0 pwl(0 0 200n 0 201n {vdd} {en_fall} {vdd} {en_fall + 1n} 0 {en_ri
 .control
 set num_threads=1
 save v(en) v(clk) v(xdut.run)
-tran 2n 10.5u 0 5n
+tran 1n 10.5u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata en_return.txt v(en) v(clk) v(xdut.run)

@@ -20,7 +20,7 @@ venable enin 0 pwl(0 0 200n 0 201n {vdd} 7u {vdd} 7.001u 0)
 .control
 set num_threads=1
 save v(en) v(clk) v(ready) v(xdut.run)
-tran 2n 10u 0 5n
+tran 1n 10u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata iref_loss.txt v(en) v(clk) v(ready) v(xdut.run)

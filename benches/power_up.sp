@@ -22,7 +22,7 @@ venable enin vbench 0
 .control
 set num_threads=1
 save v(clk) v(xdut.clk_raw) v(xdut.run)
-tran 2n 14u 0 5n
+tran 1n 14u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata power_up.txt v(clk) v(xdut.clk_raw) v(xdut.run)

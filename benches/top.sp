@@ -18,7 +18,7 @@ venable enin 0 pwl(0 0 200n 0 201n {vdd})
 .control
 set num_threads=1
 save v(en) v(clk) vsupply#branch vref#branch
-tran 1n 15u 0 5n
+tran 1n 15u 0 1n
 let itotal = i(vsupply) + i(vref)
 set wr_singlescale
 set wr_vecnames

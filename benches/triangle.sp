@@ -19,7 +19,7 @@ venable enin 0 pwl(0 0 200n 0 201n {vdd})
 .control
 set num_threads=1
 save v(trip) v(trin) v(xdut.clk_raw)
-tran 1n 6u 0 2n
+tran 1n 6u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata triangle.txt v(trip) v(trin) v(xdut.clk_raw)

@@ -3,15 +3,18 @@
 .subckt soko_core VDD VSS S1 S2 E1 E2 NBT NBF NCAS RUN RUNB
 
 * timing pair, each in its own p-well tied to its source
-xm1 D1 E1 S1 S1 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ moderate inversion at 2I, small gate load on E1
-xm2 D2 E2 S2 S2 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches M1
-xr1a VDD D1 VSS sky130_fd_pr__res_high_po w=0.35 l=21 $ 2I*R1 near 0.3 V, stage-1 gain near 4
-xr1b VDD D2 VSS sky130_fd_pr__res_high_po w=0.35 l=21 $ matches R1 on D1
+xm1 D1 E1 S1 S1 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ near weak inversion at 2I for a small m
+xm2 D2 E2 S2 S2 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches M1
+xr1a VDD D1 VSS sky130_fd_pr__res_high_po w=0.69 l=47 $ 2I*R1 near 0.3 V, stage-1 gain near 4
+xr1b VDD D2 VSS sky130_fd_pr__res_high_po w=0.69 l=47 $ matches R1 on D1
 
 * p-well and deep n-well junctions
-xpw1 S1 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=54 perim=30 $ p-well of M1 with its tap ring
-xpw2 S2 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=54 perim=30 $ p-well of M2 with its tap ring
-xdnw VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=600 perim=100 $ deep n-well under both p-wells
+* The kit's pw2dn diode is given here as its capacitance at 0.8 V of reverse bias. Its series
+* resistance scales to picohms at these areas, and on a source node ngspice then fails the DC
+* solution or breaks current balance by microamps.
+cpw1 S1 VDD 50f $ estimate, 120 um2 p-well of M1 with its 58 um edge
+cpw2 S2 VDD 50f $ estimate, 120 um2 p-well of M2 with its 58 um edge
+xdnw VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=900 perim=120 $ estimate, deep n-well under both p-wells
 
 * timing capacitor, halves in anti-parallel
 xc0a S1 S2 sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ 1.5 pF half
@@ -19,15 +22,15 @@ xc0b S2 S1 sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ 1.5 pF half, plates swappe
 
 * matched sinks with low-voltage cascodes
 xcas1 S1 NCAS Q1 VSS sky130_fd_pr__nfet_01v8 w=21 l=0.5 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ NCAS unit density at 6.6 uA
-xsink1 Q1 NBT VSS VSS sky130_fd_pr__nfet_01v8 w=41 l=2 nf=41 ad=11.89 as=11.89 pd=82.58 ps=82.58 $ 41 NBT units, area for 1 % matching
+xsink1 Q1 NBT VSS VSS sky130_fd_pr__nfet_01v8 w=41 l=2 nf=41 ad=11.89 as=11.89 pd=82.58 ps=82.58 $ 41 NBT units, area for 1.5 % matching
 xcas2 S2 NCAS Q2 VSS sky130_fd_pr__nfet_01v8 w=21 l=0.5 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ matches the S1 cascode
 xsink2 Q2 NBT VSS VSS sky130_fd_pr__nfet_01v8 w=41 l=2 nf=41 ad=11.89 as=11.89 pd=82.58 ps=82.58 $ matches the S1 sink
 
 * swing pair
 xm3 E1 D1 TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion for gain, area for offset
 xm4 E2 D2 TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches M3
-xra VDD E1 VSS sky130_fd_pr__res_high_po w=0.35 l=16.5 $ IL*R near 0.35 V
-xrb VDD E2 VSS sky130_fd_pr__res_high_po w=0.35 l=16.5 $ matches the E1 load
+xra VDD E1 VSS sky130_fd_pr__res_high_po w=0.69 l=34.5 $ IL*R near 0.35 V, sets f0 with the core loads
+xrb VDD E2 VSS sky130_fd_pr__res_high_po w=0.69 l=34.5 $ matches the E1 load
 xcast TAIL NCAS QT VSS sky130_fd_pr__nfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ eight cascode units
 xsinkt QT NBF VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ eight NBF units, IL = 20 uA
 
@@ -37,8 +40,8 @@ xpreset S1 RUN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xpresetdummy S2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ junction twin of the preset
 
 * estimated wire loads
-cws1 S1 VSS 25f $ estimate, wire and MIM bottom plate
-cws2 S2 VSS 25f $ estimate, wire and MIM bottom plate
+cws1 S1 VSS 40f $ estimate, wire and MIM bottom plate
+cws2 S2 VSS 40f $ estimate, wire and MIM bottom plate
 cwe1 E1 VSS 5f $ estimate
 cwe2 E2 VSS 5f $ estimate
 cwd1 D1 VSS 3f $ estimate
