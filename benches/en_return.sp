@@ -9,9 +9,9 @@
 .include ../spice/soko.spice
 .include include/fixture.sp
 
-.param en_low_ns=500
-.param en_fall={4.5u}
-.param en_rise={4.5u + en_low_ns * 1n}
+.param en_low={en_low_ns}
+.param en_fall=4.5u
+.param en_rise={4.5u + en_low * 1n}
 
 vbench vbench 0 {vdd}
 iset pref 0 10u

@@ -1,0 +1,85 @@
+Design notes
+============
+
+Each failure met while building the first cut, with its cause and the fix. Figures come from
+schematic runs at tt unless a corner is named.
+
+Sequencer
+---------
+
+The run flop did not map
+    Yosys stopped with "multiple asynchronous loads unsupported" on a flop that had an
+    asynchronous set from EN and an asynchronous clear from POR_N. The library has no such cell
+    that the reader accepts. RUN now comes from a latch that is transparent only while ALIVE is
+    low, and a stop flop clocked by CLK_RAW ends the run.
+
+Latch resets were folded into the data
+    The slang reader turned both latch resets into logic on the data and enable inputs. In the
+    mapped power-up case the gate and its data changed together when POR_N was released, and RUN
+    rose with ALIVE still high. The RTL is now read with Yosys's own ``read_verilog -sv``, which
+    keeps real reset latches (``dlrtn``).
+
+Flops changed state with no input edge
+    In the first whole-circuit run at tt the first released CLK pulse was 1.3 ns wide. The mapped
+    flops of the sequencer fell to zero a few nanoseconds before a CLK_RAW edge while their clock,
+    data and reset were steady. The run used a 5 ns step limit, and with it ngspice's Newton
+    iteration could settle a kit flop, whose internal nodes carry no junction capacitance, in its
+    other stable state. The same deck with a step limit of 1 ns or less shows no such change, so
+    every whole-circuit bench now runs with a 1 ns step limit. The post scripts count partial
+    pulses on CLK and RUN, so a recurrence shows as a failed row.
+
+Power-on reset
+--------------
+
+False release after a supply collapse
+    The first draft kept about 0.45 V on its delay node through the drain junctions when VDD
+    collapsed, and its feedback latched on the next ramp, releasing POR_N at 0.9 V. A diode in the
+    source of the sensing inverter now needs the delay node two thresholds up before it trips, and
+    it is shorted once POR_N is high.
+
+Comparator
+----------
+
+140 uA in sleep
+    The gain-stage output was held low by an NMOS while both gain-pair gates sat at VDD with the
+    tails off, so current ran from the mirror through the pair into the output. The output is now
+    held high by a PMOS gated by ALIVE.
+
+Unequal edges
+    The gain-stage output swings from about 0.27 V to VDD, and a kit gate switching near 0.8 V saw
+    its falling edge 1.5 ns late. A skewed first inverter switching near 0.97 V brought the
+    difference to 0.34 ns.
+
+Model bin at slow
+    ngspice stopped at slow with "Pclm is not positive" on a pfet_01v8 of W = 0.42 um, L = 20 um.
+    The sense pull-up is now W = 0.5 um.
+
+Triangle buffer
+---------------
+
+Gain below one
+    With 23.5 kohm drain loads the gain was 0.91. The inputs (L = 0.15 um at 10 uA) sit in
+    moderate inversion, where 2/gm is about 15.6 kohm rather than the 6.7 kohm of the first
+    estimate. The loads are now 28.4 kohm, for a gain of 1.08.
+
+Core and bias
+-------------
+
+P-well diode model
+    With the kit's pw2dn diode on each p-well the sleep operating point showed 13 uA with no
+    path, and the transient stopped with "timestep too small". The model's series resistance,
+    scaled by an area given in square microns, becomes picohms. The p-well junctions are
+    therefore modelled as 50 fF estimated capacitors from each source to VDD, and the kit diode
+    stays only for the deep n-well to substrate junction.
+
+Chatter at wake-up
+    For 100 to 150 ns after RUN, E1 - E2 crossed zero many times at millivolt level. Asleep, S2
+    floats to about VDD - 22 mV, so the preset leaves only a small difference, and the tail came up
+    before the sinks because NBT was loaded with long units. Sink and reference units are now
+    L = 2 um, which shortened the chatter but did not remove it.
+
+Tools
+-----
+
+Icarus Verilog 13 has no ``case`` on strings, and ``$isunknown`` on a concatenation reported
+unknown for known values. The sequencer testbench uses if-chains and a reduction-XOR check.
