@@ -20,10 +20,13 @@ xsink2 T2 NBF VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=3 ad=6.96 as=6.96 pd=4
 
 * bias sense
 * The sink is a full NBF unit against a pull-up of about 0.6 uA, so ALIVE falls once the tail
-* current has dropped to about a fifth.
+* current has dropped to about a fifth. ALIVE follows the bias alone, not RUN, because the
+* sequencer takes a new EN only after ALIVE has fallen; the filter capacitor makes that at least
+* about 200 ns after the bias is cut, so the bias gates and the preset have settled.
 xsense SENSE NBF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one NBF unit
 xweak SENSE VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ about 0.6 uA, the only current of the sense. W=0.42 hits a bad ss model bin
-xalive SENSE RUNB VSS VSS VDD VDD ALIVE sky130_fd_sc_hd__nor2_1
+xfilter SENSE VSS sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 $ 0.15 pF, about 200 ns from bias loss to ALIVE low
+xalive SENSE VSS VSS VDD VDD ALIVE sky130_fd_sc_hd__inv_1
 
 * output held high while unbiased
 xhold B ALIVE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, off while running
@@ -34,7 +37,7 @@ xhold B ALIVE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 * falling edge of B about 1.5 ns later than the rising one.
 xskewp X B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong side of the skewed inverter
 xskewn X B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak side, threshold near 0.97 V
-xgate X ALIVE VSS VSS VDD VDD NCLK sky130_fd_sc_hd__nand2_1
+xgate X ALIVE RUN VSS VSS VDD VDD NCLK sky130_fd_sc_hd__nand3_1
 xdrive NCLK VSS VSS VDD VDD CLK_RAW sky130_fd_sc_hd__inv_2
 
 .ends soko_comp
