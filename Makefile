@@ -6,12 +6,12 @@ export TMPDIR := /tmp
 CONFIG := signoff/soko.toml
 SEQ_NETLIST := build/soko_seq.spice
 
-.PHONY: all seq unit-tests test signoff core-run op-table fault-runs crossings clean
+.PHONY: all seq unit-tests test signoff core-run op-table review-runs clean
 
 # whole macro at tt: frequency, wake-up, duty, currents
 all: seq
 	signoff sim $(CONFIG) top --corner tt
-	signoff sim $(CONFIG) duty --corner tt
+	signoff sim $(CONFIG) duty --corner tt --samples 0
 	signoff sim $(CONFIG) sleep --corner tt
 
 seq: $(SEQ_NETLIST)
@@ -37,6 +37,12 @@ signoff: seq
 # review runs, written into doc/
 core-run:
 	tclsh scripts/core_run.tcl
+
+op-table: seq
+	tclsh scripts/op_table.tcl
+
+review-runs: seq
+	tclsh scripts/review_runs.tcl
 
 clean:
 	rm -rf build

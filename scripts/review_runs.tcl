@@ -1,0 +1,89 @@
+#!/usr/bin/env tclsh
+# Whole-circuit runs for the review's sequencing findings, written to doc/review_runs.txt
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+set output [file join $root doc review_runs.txt]
+
+# bench, corner, what it shows
+set runs {
+    iref_loss tt   "reference lost while running, then EN low"
+    iref_loss slow "reference lost while running, then EN low"
+    iref_loss fast "reference lost while running, then EN low"
+    power_up  tt   "supply ramp in 5 us with EN high"
+    power_up  slow "supply ramp in 5 us with EN high"
+    power_up  fast "supply ramp in 5 us with EN high"
+    en_return tt   "EN low for 150, 500, 750 and 1500 ns during a run"
+}
+
+# Figures of one signoff sim run, as the lines it prints for the bench
+proc simulate {bench corner} {
+    set status [catch {exec signoff sim signoff/soko.toml $bench --corner $corner 2>@1} text]
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match "$bench $corner*:*" $line]} {
+            lappend lines $line
+        }
+    }
+    if {[llength $lines] == 0} {
+        error "review_runs: $bench at $corner printed no figures (status $status)\n$text"
+    }
+    return $lines
+}
+
+# Power-on reset block alone, plain ngspice with the corner's models
+proc por {corner} {
+    global root
+    set folder [file join $root build review por_$corner]
+    file mkdir $folder
+    set deck [open [file join $root benches por_ramp.sp]]
+    set text [read $deck]
+    close $deck
+    set text [string map [list ../spice/ [file join $root spice]/ {$PDK_ROOT} $::env(PDK_ROOT)] $text]
+    set lines [split $text \n]
+    set header [exec tclsh [file join $root scripts corner_header.tcl] $corner]
+    set channel [open [file join $folder run.sp] w]
+    puts $channel [join [linsert $lines 1 $header] \n]
+    close $channel
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b run.sp 2>@1} log]
+    cd $here
+    set figures {}
+    foreach line [split $log \n] {
+        if {[regexp {^(por_\w+) = (\S+)$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "review_runs: power-on reset at $corner: $name is '$value'"
+            }
+            lappend figures "$name=[format %.4g $value]"
+        }
+    }
+    if {[llength $figures] != 6} {
+        error "review_runs: power-on reset at $corner printed [llength $figures] of 6 figures (status $status)"
+    }
+    return "por_ramp $corner: [join $figures {, }]"
+}
+
+if {[catch {
+    set report [list "SOKO review runs" "" \
+        "Made by make review-runs (tclsh scripts/review_runs.tcl). Whole-circuit schematic runs at" \
+        "TRIM = 8 through signoff sim, and the power-on reset alone in plain ngspice." ""]
+    foreach {bench corner about} $runs {
+        lappend report "$bench at $corner, $about"
+        foreach line [simulate $bench $corner] {
+            lappend report "  $line"
+        }
+        lappend report ""
+    }
+    lappend report "por_ramp, power-on reset alone on ramps of 10 us and 1 us, a collapse and a second ramp"
+    foreach corner {tt slow fast} {
+        lappend report "  [por $corner]"
+    }
+    set channel [open $output w]
+    puts $channel [join $report \n]
+    close $channel
+    puts "review_runs: wrote $output"
+} message]} {
+    puts stderr $message
+    exit 1
+}
