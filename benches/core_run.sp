@@ -44,10 +44,10 @@ xaliveload ALIVE 0 0 VDD VDD ALIVELOAD sky130_fd_sc_hd__inv_1
 * units, so their gate-source difference over ln(3) is m near the turn.
 vreplow VDD DLOW 0
 xreplow DLOW VDD SLOW SLOW sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xsinklow SLOW NBT 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 nf=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsinklow SLOW NBT 0 0 sky130_fd_pr__nfet_01v8 w=21 l=2 nf=21 ad=6.09 as=6.09 pd=42.58 ps=42.58
 vrephigh VDD DHIGH 0
 xrephigh DHIGH VDD SHIGH SHIGH sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xsinkhigh SHIGH NBT 0 0 sky130_fd_pr__nfet_01v8 w=62 l=2 nf=62 ad=17.98 as=17.98 pd=124.58 ps=124.58
+xsinkhigh SHIGH NBT 0 0 sky130_fd_pr__nfet_01v8 w=63 l=2 nf=63 ad=18.27 as=18.27 pd=126.58 ps=126.58
 
 .control
 set num_threads=1

@@ -21,10 +21,10 @@ venable enin vbench 0
 
 .control
 set num_threads=1
-save v(clk) v(xdut.clk_raw) v(xdut.run)
+save v(vdd) v(clk) v(xdut.clk_raw) v(xdut.run)
 tran 1n 14u 0 1n
 set wr_singlescale
 set wr_vecnames
-wrdata power_up.txt v(clk) v(xdut.clk_raw) v(xdut.run)
+wrdata power_up.txt v(vdd) v(clk) v(xdut.clk_raw) v(xdut.run)
 .endc
 .end

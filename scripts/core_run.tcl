@@ -190,6 +190,7 @@ proc core_run::simulate {root corner} {
     set output [file join $folder core_run.txt]
     file delete $output
     set here [pwd]
+    file copy -force [file join $root scripts spiceinit] [file join $folder .spiceinit]
     cd $folder
     set status [catch {exec ngspice -b core_run.sp > ngspice.log 2>@1} message]
     cd $here

@@ -45,5 +45,6 @@ foreach file [list \
     }
     puts ".include $combined/$file"
 }
+puts ".option reltol=1e-4 method=gear"
 puts ".temp [dict get $corner temp]"
 puts ".param vdd=[dict get $corner vdd]"

@@ -85,7 +85,8 @@ proc deck {corner folder} {
     set header [exec tclsh [file join $root scripts corner_header.tcl] $corner]
     set saves {}
     foreach {path polarity role} $devices {
-        lappend saves [vector $path $polarity vds] [vector $path $polarity vdsat]
+        lappend saves [vector $path $polarity vds] [vector $path $polarity vdsat] \
+            [vector $path $polarity id]
     }
     foreach {path polarity parameter role} $s2Devices {
         lappend saves [vector $path $polarity $parameter]
@@ -121,8 +122,16 @@ proc table {corner data} {
     foreach {path polarity role} $devices {
         set vds [window $times [column $data [vector $path $polarity vds]] $from $to]
         set vdsat [window $times [column $data [vector $path $polarity vdsat]] $from $to]
+        set current [window $times [column $data [vector $path $polarity id]] $from $to]
+        set peak 0.0
+        foreach value $current {
+            set peak [expr {max($peak, abs($value))}]
+        }
         set worst {}
-        foreach drain $vds saturation $vdsat {
+        foreach drain $vds saturation $vdsat value $current {
+            if {abs($value) < 0.5 * $peak} {
+                continue
+            }
             set margin [expr {abs($drain) - abs($saturation)}]
             if {$worst eq "" || $margin < [lindex $worst 0]} {
                 set worst [list $margin [expr {abs($drain)}] [expr {abs($saturation)}]]
@@ -165,12 +174,14 @@ proc table {corner data} {
 if {[catch {
     set report [list "SOKO operating-point table" "" \
         "Made by make op-table (tclsh scripts/op_table.tcl) from whole-circuit transients of the" \
-        "schematic at TRIM = 8. A margin is the smallest |VDS| - |VDSAT| over the window, a" \
-        "negative margin is a device out of saturation." ""]
+        "schematic at TRIM = 8. A margin is the smallest |VDS| - |VDSAT| over the window while" \
+        "the device carries at least half of its peak current, so a switching device is judged" \
+        "only while it conducts. A negative margin is a device out of saturation." ""]
     foreach corner $corners {
         set folder [file join $work $corner]
         file mkdir $folder
         deck $corner $folder
+        file copy -force [file join $root scripts spiceinit] [file join $folder .spiceinit]
         set here [pwd]
         cd $folder
         file delete op.txt

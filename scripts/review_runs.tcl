@@ -45,6 +45,7 @@ proc por {corner} {
     set channel [open [file join $folder run.sp] w]
     puts $channel [join [linsert $lines 1 $header] \n]
     close $channel
+    file copy -force [file join $root scripts spiceinit] [file join $folder .spiceinit]
     set here [pwd]
     cd $folder
     set status [catch {exec ngspice -b run.sp 2>@1} log]

@@ -22,9 +22,9 @@ xc0b S2 S1 sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ 1.5 pF half, plates swappe
 
 * matched sinks with low-voltage cascodes
 xcas1 S1 NCAS Q1 VSS sky130_fd_pr__nfet_01v8 w=21 l=0.5 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ NCAS unit density at 6.6 uA
-xsink1 Q1 NBT VSS VSS sky130_fd_pr__nfet_01v8 w=41 l=2 nf=41 ad=11.89 as=11.89 pd=82.58 ps=82.58 $ 41 NBT units, area for 1.5 % matching
+xsink1 Q1 NBT VSS VSS sky130_fd_pr__nfet_01v8 w=42 l=2 nf=42 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ 42 NBT units for f0 near 1.9 MHz at tt, area for 1.5 % matching
 xcas2 S2 NCAS Q2 VSS sky130_fd_pr__nfet_01v8 w=21 l=0.5 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ matches the S1 cascode
-xsink2 Q2 NBT VSS VSS sky130_fd_pr__nfet_01v8 w=41 l=2 nf=41 ad=11.89 as=11.89 pd=82.58 ps=82.58 $ matches the S1 sink
+xsink2 Q2 NBT VSS VSS sky130_fd_pr__nfet_01v8 w=42 l=2 nf=42 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ matches the S1 sink
 
 * swing pair
 xm3 E1 D1 TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion for gain, area for offset

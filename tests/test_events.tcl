@@ -48,6 +48,12 @@ test power-up-early "a runt on CLK after the second edge reads index 2 and one g
     list [dict get $result first_edge_index] [dict get $result clk_glitches]
 } -result {2 1}
 
+test power-up-ramp "edges on a ramping supply count against the supply of the moment" -body {
+    set result [figures post_power_up.tcl power_up_ramp.txt]
+    list [dict get $result first_edge_index] [dict get $result clk_glitches] \
+        [near [dict get $result release_us] 7.3 0.002]
+} -result {5 0 1}
+
 test power-up-missing "a missing or garbled waveform fails" -body {
     list [catch {figures post_power_up.tcl no_such_file.txt}] \
         [catch {exec tclsh [file join $root tools post_power_up.tcl] [garble power_up_nominal.txt] 1.8}]

@@ -7,10 +7,22 @@ source [file join [file dirname [info script]] events.tcl]
 events::run post_power_up {
     set path [clock::wavefile $argv power_up.txt]
     set vdd [clock::supply $argv]
-    set data [clock::load $path {time v(clk) v(xdut.clk_raw) v(xdut.run)}]
+    set data [clock::load $path {time v(vdd) v(clk) v(xdut.clk_raw) v(xdut.run)}]
     set times [dict get $data time]
+
+    # Levels are taken against the supply of the moment, because the clock starts while VDD is
+    # still ramping. Below half the final supply the logic is held by the power-on reset.
+    set floor [expr {0.5 * $vdd}]
+    foreach column {v(clk) v(xdut.clk_raw) v(xdut.run)} {
+        set scaled {}
+        foreach value [dict get $data $column] supply [dict get $data v(vdd)] {
+            lappend scaled [expr {$value / max($supply, $floor)}]
+        }
+        dict set data $column $scaled
+    }
+    set vdd 1.0
     set clk [dict get $data v(clk)]
-    set middle [expr {0.5 * $vdd}]
+    set middle 0.5
 
     # first CLK activity, at any height
     set first [lindex [wave::crossings $times $clk $middle rise] 0]

@@ -53,8 +53,9 @@ proc pwl {points time} {
     return $previousValue
 }
 
-# columns is a list of name, points pairs; time samples every step and at every corner
-proc writeCase {name columns step end} {
+# columns is a list of name, points pairs; time samples every step and at every corner. A
+# column named in scaled is multiplied by the supply column over its final value.
+proc writeCase {name columns step end {scaled {}}} {
     global here
     set times {}
     for {set time 0.0} {$time <= $end} {set time [expr {$time + $step}]} {
@@ -71,7 +72,12 @@ proc writeCase {name columns step end} {
     foreach time $times {
         set row [format " %.12e" $time]
         foreach {column points} $columns {
-            append row [format " %.6e" [pwl $points $time]]
+            set value [pwl $points $time]
+            if {$column in $scaled} {
+                set supply [dict get $columns v(vdd)]
+                set value [expr {$value * [pwl $supply $time] / [lindex $supply end]}]
+            }
+            append row [format " %.6e" $value]
         }
         puts $channel $row
     }
@@ -89,6 +95,7 @@ proc repeat {count widths} {
 # power-up: RUN at 6 us, CLK_RAW from 6.3 us at 2 MHz with 40 % high, CLK from its fifth edge
 set raw [repeat 16 {200e-9 300e-9}]
 writeCase power_up_nominal.txt [list \
+    v(vdd) [list 0 $vdd 14e-6 $vdd] \
     v(clk) [square 8.3e-6 [repeat 8 {200e-9 300e-9}] 14e-6] \
     v(xdut.clk_raw) [square 6.3e-6 $raw 14e-6] \
     v(xdut.run) [steps 0 {6e-6} 14e-6]] 20e-9 14e-6
@@ -97,9 +104,18 @@ writeCase power_up_nominal.txt [list \
 set early [square 7.3e-6 [repeat 10 {200e-9 300e-9}] 14e-6]
 set early [linsert $early 2 6.89e-6 0 6.9e-6 [expr {0.6 * $vdd}] 6.91e-6 0]
 writeCase power_up_early.txt [list \
+    v(vdd) [list 0 $vdd 14e-6 $vdd] \
     v(clk) $early \
     v(xdut.clk_raw) [square 6.3e-6 $raw 14e-6] \
     v(xdut.run) [steps 0 {6e-6} 14e-6]] 20e-9 14e-6
+
+# power-up on a supply that reaches 1.8 V only at 8 us: RUN at 5 us and CLK_RAW from 5.3 us
+# swing with the supply, and CLK is released on the fifth edge at 7.3 us, before the end of the ramp
+writeCase power_up_ramp.txt [list \
+    v(vdd) [list 0 0 8e-6 $vdd 14e-6 $vdd] \
+    v(clk) [square 7.3e-6 [repeat 10 {200e-9 300e-9}] 14e-6] \
+    v(xdut.clk_raw) [square 5.3e-6 [repeat 16 {200e-9 300e-9}] 14e-6] \
+    v(xdut.run) [steps 0 {5e-6} 14e-6]] 20e-9 14e-6 {v(clk) v(xdut.clk_raw) v(xdut.run)}
 
 # bias lost at 5 us: CLK stops low, EN falls at 7 us and RUN 0.5 us later
 writeCase iref_loss_asleep.txt [list \
