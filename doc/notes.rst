@@ -24,9 +24,26 @@ Flops changed state with no input edge
     flops of the sequencer fell to zero a few nanoseconds before a CLK_RAW edge while their clock,
     data and reset were steady. The run used a 5 ns step limit, and with it ngspice's Newton
     iteration could settle a kit flop, whose internal nodes carry no junction capacitance, in its
-    other stable state. The same deck with a step limit of 1 ns or less shows no such change, so
-    every whole-circuit bench now runs with a 1 ns step limit. The post scripts count partial
-    pulses on CLK and RUN, so a recurrence shows as a failed row.
+    other stable state. A 1 ns step limit removed it at tt, but the power-up run at fast still
+    released CLK on the fourth CLK_RAW edge, and the same deck gave the fifth edge with a 0.5 ns
+    limit or with gear integration. Every run now uses gear integration (``method=gear`` in the
+    sign-off options and in the header of the plain runs) and a 1 ns step limit. The post scripts
+    count partial pulses on CLK and RUN and the power-up run counts edges, so a recurrence shows
+    as a failed row.
+
+Core-only and whole-circuit frequency disagreed
+    The core-only run gave 1.948 MHz at tt where the whole circuit gave 1.862 MHz. The plain runs
+    did not set ngspice's ``hsa`` compatibility mode, which the kit's start-up file sets and in
+    which W is the total width of all nf fingers, so every multi-finger device was nf times too
+    wide. The plain runs now copy scripts/spiceinit into their folder as .spiceinit. The load
+    resistors had been sized in the wrong mode, so f0 at tt came out at 1.862 MHz against the aim
+    of 1.93 MHz. The sinks were raised from 41 to 42 units, which gives 1.895 MHz.
+
+Power-up edges counted against the final supply
+    The first power-up measurement found CLK_RAW edges at 90 % of the final supply, so edges made
+    while VDD was still ramping were missed and the release read as the first edge at fast. The
+    measurement now scales every signal by the supply of the moment, and a test case with a
+    ramping supply keeps it so.
 
 Power-on reset
 --------------
@@ -39,6 +56,13 @@ False release after a supply collapse
 
 Comparator
 ----------
+
+Runt on RUN when EN returned
+    With EN low for 1.5 us the stop flop dropped RUN one edge before the synchroniser saw EN come
+    back, and RUN rose again 0.7 ns later. ALIVE was forced low by RUNB, so the sequencer saw the
+    bias as gone at once and took the new EN. ALIVE now follows the bias alone, through a 0.15 pF
+    filter on the sense node, and the RUN low pulse is about 220 ns at tt. CLK_RAW is gated by RUN
+    in the output NAND instead, so it is still held low from the moment RUN falls.
 
 140 uA in sleep
     The gain-stage output was held low by an NMOS while both gain-pair gates sat at VDD with the

@@ -3,25 +3,7 @@
 package require tcltest
 namespace import ::tcltest::*
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set cases [file join $root tests cases]
-
-# Figures printed by a post script, as a dict
-proc figures {script file {vdd 1.8}} {
-    global root cases
-    set output [exec tclsh [file join $root tools $script] [file join $cases $file] $vdd]
-    set result {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set result $name $value
-        }
-    }
-    return $result
-}
-
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
-}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 test top-nominal "2 MHz clock released 2 us after EN" -body {
     set result [figures post_top.tcl clock_nominal.txt]

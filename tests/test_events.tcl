@@ -3,24 +3,7 @@
 package require tcltest
 namespace import ::tcltest::*
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set cases [file join $root tests cases]
-
-proc figures {script file {vdd 1.8}} {
-    global root cases
-    set output [exec tclsh [file join $root tools $script] [file join $cases $file] $vdd]
-    set result {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set result $name $value
-        }
-    }
-    return $result
-}
-
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
-}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # garbled copy of a case, with one field replaced
 proc garble {file} {

@@ -3,25 +3,12 @@
 package require tcltest
 namespace import ::tcltest::*
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set cases [file join $root tests cases]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root scripts core_run.tcl]
 
-# Figures printed by the post script, as a dict
 proc startupFigures {file} {
-    global root cases
-    set output [exec tclsh [file join $root tools post_startup.tcl] [file join $cases $file]]
-    set result {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set result $name $value
-        }
-    }
-    return $result
-}
-
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
+    global cases
+    postFigures post_startup.tcl [list [file join $cases $file]]
 }
 
 # start-up

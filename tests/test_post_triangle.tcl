@@ -3,23 +3,10 @@
 package require tcltest
 namespace import ::tcltest::*
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set cases [file join $root tests cases]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-proc figures {file} {
-    global root
-    set output [exec tclsh [file join $root tools post_triangle.tcl] $file]
-    set result {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set result $name $value
-        }
-    }
-    return $result
-}
-
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
+proc triangleFigures {file} {
+    postFigures post_triangle.tcl [list $file]
 }
 
 # A bow of b*span*4s(1-s) fitted over the central 80 % of a slope leaves 8/3*b*0.4^2 of the span
@@ -29,36 +16,36 @@ set bowed 0.853
 set bowTolerance 0.03
 
 test triangle-nominal "500 mV triangle bowed by 2 %" -body {
-    set result [figures [file join $cases triangle_nominal.txt]]
+    set result [triangleFigures [file join $cases triangle_nominal.txt]]
     list [near [dict get $result vpp_mv] 500 0.5] \
         [near [dict get $result nonlin_pct] $bowed $bowTolerance] \
         [dict get $result phase_sign]
 } -result {1 1 1}
 
 test triangle-double "twice the amplitude reads twice the peak-to-peak, same nonlinearity" -body {
-    set result [figures [file join $cases triangle_double.txt]]
+    set result [triangleFigures [file join $cases triangle_double.txt]]
     list [near [dict get $result vpp_mv] 1000 1] [near [dict get $result nonlin_pct] $bowed $bowTolerance]
 } -result {1 1}
 
 test triangle-inverted "swapped outputs give phase_sign -1" -body {
-    set result [figures [file join $cases triangle_inverted.txt]]
+    set result [triangleFigures [file join $cases triangle_inverted.txt]]
     list [dict get $result phase_sign] [near [dict get $result vpp_mv] 500 0.5]
 } -result {-1 1}
 
 test triangle-bow-rising "the worst slope is found when it rises" -body {
-    near [dict get [figures [file join $cases triangle_bow_rising.txt]] nonlin_pct] $bowed $bowTolerance
+    near [dict get [triangleFigures [file join $cases triangle_bow_rising.txt]] nonlin_pct] $bowed $bowTolerance
 } -result 1
 
 test triangle-bow-falling "the worst slope is found when it falls" -body {
-    near [dict get [figures [file join $cases triangle_bow_falling.txt]] nonlin_pct] $bowed $bowTolerance
+    near [dict get [triangleFigures [file join $cases triangle_bow_falling.txt]] nonlin_pct] $bowed $bowTolerance
 } -result 1
 
 test triangle-small-early "the smallest span is found early in the run" -body {
-    near [dict get [figures [file join $cases triangle_small_early.txt]] vpp_mv] 450 0.5
+    near [dict get [triangleFigures [file join $cases triangle_small_early.txt]] vpp_mv] 450 0.5
 } -result 1
 
 test triangle-small-late "the smallest span is found late in the run" -body {
-    near [dict get [figures [file join $cases triangle_small_late.txt]] vpp_mv] 450 0.5
+    near [dict get [triangleFigures [file join $cases triangle_small_late.txt]] vpp_mv] 450 0.5
 } -result 1
 
 test triangle-mixed "a direction that changes against the clock fails" -body {

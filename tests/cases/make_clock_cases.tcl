@@ -6,38 +6,7 @@ set here [file dirname [file normalize [info script]]]
 set vdd 1.8
 set edge 2e-9
 
-# Piecewise-linear clock: low until release, then (high, low) widths in turn
-proc clockPoints {release widths end} {
-    global vdd edge
-    set points [list 0 0]
-    set time $release
-    set level 0
-    foreach width $widths {
-        set next [expr {$level ? 0 : $vdd}]
-        lappend points [expr {$time - $edge / 2}] $level [expr {$time + $edge / 2}] $next
-        set level $next
-        set time [expr {$time + $width}]
-    }
-    lappend points $end $level
-    return $points
-}
-
-# Value of a piecewise-linear list at time t
-proc pwl {points time} {
-    set previousTime [lindex $points 0]
-    set previousValue [lindex $points 1]
-    foreach {pointTime value} [lrange $points 2 end] {
-        if {$time <= $pointTime} {
-            if {$pointTime == $previousTime} {
-                return $value
-            }
-            return [expr {$previousValue + ($value - $previousValue) * ($time - $previousTime) / ($pointTime - $previousTime)}]
-        }
-        set previousTime $pointTime
-        set previousValue $value
-    }
-    return $previousValue
-}
+source [file join $here waveforms.tcl]
 
 # One sample every step plus every corner of the clock, so edges are exact
 proc writeCase {name clock enable extra step end} {
@@ -76,10 +45,10 @@ for {set i 0} {$i < 36} {incr i} {
 }
 
 # Nominal: release at 3 us, 2 MHz, 40 % duty
-writeCase clock_nominal.txt [clockPoints 3e-6 $nominal 12e-6] $enable noExtra 50e-9 12e-6
+writeCase clock_nominal.txt [square 3e-6 $nominal 12e-6] $enable noExtra 50e-9 12e-6
 
 # First released period 10 % long
-writeCase clock_stretched_first.txt [clockPoints 3e-6 [concat {220e-9 330e-9} [lrange $nominal 2 end]] 12e-6] \
+writeCase clock_stretched_first.txt [square 3e-6 [concat {220e-9 330e-9} [lrange $nominal 2 end]] 12e-6] \
     $enable noExtra 50e-9 12e-6
 
 # A short high pulse early and a longer-but-short low pulse later, and the other way round
@@ -87,18 +56,18 @@ set shortHighFirst [lreplace $nominal 4 4 100e-9]
 set shortHighFirst [lreplace $shortHighFirst 5 5 400e-9]
 set shortHighFirst [lreplace $shortHighFirst 15 15 150e-9]
 set shortHighFirst [lreplace $shortHighFirst 16 16 350e-9]
-writeCase clock_short_high_first.txt [clockPoints 3e-6 $shortHighFirst 12e-6] $enable noExtra 50e-9 12e-6
+writeCase clock_short_high_first.txt [square 3e-6 $shortHighFirst 12e-6] $enable noExtra 50e-9 12e-6
 set shortLowFirst [lreplace $nominal 5 5 150e-9]
 set shortLowFirst [lreplace $shortLowFirst 6 6 350e-9]
 set shortLowFirst [lreplace $shortLowFirst 14 14 100e-9]
 set shortLowFirst [lreplace $shortLowFirst 15 15 400e-9]
-writeCase clock_short_low_first.txt [clockPoints 3e-6 $shortLowFirst 12e-6] $enable noExtra 50e-9 12e-6
+writeCase clock_short_low_first.txt [square 3e-6 $shortLowFirst 12e-6] $enable noExtra 50e-9 12e-6
 
 # A runt to 60 % of the supply at 2 us, before the release at 3 us
-set runt [clockPoints 3e-6 $nominal 12e-6]
+set runt [square 3e-6 $nominal 12e-6]
 set runt [linsert $runt 2 1.99e-6 0 2.0e-6 [expr {0.6 * $vdd}] 2.01e-6 0]
 writeCase clock_runt.txt $runt $enable noExtra 50e-9 12e-6
 
 # Run that stops 6 us after the release
-writeCase clock_short_run.txt [clockPoints 3e-6 [lrange $nominal 0 23] 9e-6] \
+writeCase clock_short_run.txt [square 3e-6 [lrange $nominal 0 23] 9e-6] \
     [list 0 0 0.995e-6 0 1.005e-6 $vdd 9e-6 $vdd] noExtra 50e-9 9e-6

@@ -7,21 +7,7 @@ set here [file dirname [file normalize [info script]]]
 set vdd 1.8
 set edge 2e-9
 
-# Square wave: low until start, then (high, low) widths in turn, low after the last
-proc square {start widths end} {
-    global vdd edge
-    set points [list 0 0]
-    set time $start
-    set level 0
-    foreach width $widths {
-        set next [expr {$level ? 0 : $vdd}]
-        lappend points [expr {$time - $edge / 2}] $level [expr {$time + $edge / 2}] $next
-        set level $next
-        set time [expr {$time + $width}]
-    }
-    lappend points $end $level
-    return $points
-}
+source [file join $here waveforms.tcl]
 
 # Step list: level changes at the given times, starting from a level
 proc steps {initial changes end} {
@@ -35,22 +21,6 @@ proc steps {initial changes end} {
     }
     lappend points $end $level
     return $points
-}
-
-proc pwl {points time} {
-    set previousTime [lindex $points 0]
-    set previousValue [lindex $points 1]
-    foreach {pointTime value} [lrange $points 2 end] {
-        if {$time <= $pointTime} {
-            if {$pointTime == $previousTime} {
-                return $value
-            }
-            return [expr {$previousValue + ($value - $previousValue) * ($time - $previousTime) / ($pointTime - $previousTime)}]
-        }
-        set previousTime $pointTime
-        set previousValue $value
-    }
-    return $previousValue
 }
 
 # columns is a list of name, points pairs; time samples every step and at every corner. A

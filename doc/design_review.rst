@@ -1,0 +1,187 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn, once for ordinary
+operation, once for limits, errors and mode changes, and once against the budgets. Each finding
+below is kept in our own words with the case that breaks the plan, how serious it is, what we
+changed, and the bench, row or run that now covers it. A second reading of the revised plan added
+five more cases, listed after the first table.
+
+Results come from the schematic. Rows are from ``signoff run signoff/soko.toml`` (worst over the
+corners of the specification unless a corner is named). ``make core-run``, ``make op-table`` and
+``make review-runs`` write doc/core_run.txt, doc/op_table.txt and doc/review_runs.txt.
+
+First reading
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 24 16 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - D1
+     - The turn starts near u = 0.5, well before the gate swing is reached. With a 0.2 V swing the
+       turn sits at 71 % of it when hot, so f is 8 % high at fast and 4 % low at slow, beyond RC.
+     - fatal
+     - The swing follows m through a mostly PTAT bias and ignores the resistor corner. Swing over m
+       of 7 or more, stage-1 gain near 4, f0 taken from a core-only run.
+     - core run, freq_corners
+     - Swing over m is 7.34, 7.55 and 6.89 at tt, slow and fast, so fast sits just under 7. The turn
+       is at 0.81, 0.81 and 0.78 of the swing. Stage-1 gain is 3.0 to 3.3, short of 4. freq_corners
+       is met, 1.551 to 2.370 MHz. Still open for the corner work: the fast swing ratio and the
+       stage-1 gain.
+   * - D2
+     - The slowed ramp end reaches into the central 80 %, and the buffer gain sags when hot, giving
+       about 0.36 V at fast.
+     - fatal
+     - Same swing rule. Buffer gain set by its resistor ratio, tails above the peak signal current,
+       the PWM comparator load in every bench, output pole under 3 % of the half period.
+     - triangle_amplitude, triangle_linearity
+     - 511 mV at slow (least), 0.80 % at tt (worst).
+   * - D3
+     - At slow S2 bottoms near 0.72 V and a 20 um buffer input leaves 0.03 V for its tail. Wide
+       inputs load S1 and S2 with 10 to 30 % of C0.
+     - serious
+     - M1 and M2 in isolated p-wells with the body at the source, buffer inputs sized for 0.1 V of
+       tail headroom, S-node parasitics counted against C0, low-voltage cascodes for the sinks.
+     - op table at slow and fast, triangle rows
+     - At slow the buffer tail keeps 0.108 V and 0.058 V of saturation margin, and S2 carries
+       147 fF, 4.9 % of C0. Two margins are thin: the comparator's gain-stage tail has 0.045 V at
+       slow. At fast M1 and M2 run in triode while they carry the sink current (VDS 0.044 V), and
+       the comparator's level-shift pair does the same. Both blocks still work, and both are open
+       for the corner work.
+   * - D4
+     - The sizing table gave 2.08 MHz for its own values, not 1.93 MHz.
+     - serious
+     - I is derived from C0, the turn voltage and f0, and f0 comes from the core run.
+     - freq_typical, freq_corners, core run
+     - 1.896 MHz at tt against the 1.93 MHz aim. The core run agrees (1.896 MHz).
+   * - D5
+     - The balanced state is stable when the loop gain at balance is under about 1.15, which the
+       plan gave at fast.
+     - serious
+     - Loop gain at balance of 4 or more at fast, and start-up from the balanced state as well as
+       from the preset.
+     - core_startup
+     - Loop gain at balance 10.4 at fast. Worst start 0.477 us at slow against 1.5 us.
+   * - D6
+     - EN falling 0.2 ns before a CLK_RAW edge breaks the gate latch's setup at slow and can give a
+       pulse of a few nanoseconds.
+     - serious
+     - EN passes two CLK_RAW flops, the gate closes only from the synchronised signal in a low
+       phase, and RUN falls after the gate has closed.
+     - Icarus cases at -1, -0.2, 0 and +0.5 ns, wake_min_pulse
+     - The four cases pass on the RTL and on the mapped netlist. The logic test has no delays, so it
+       checks the structure, not setup or metastability. wake_min_pulse is 0.499.
+   * - D7
+     - With IREF lost CLK_RAW can park high, the latch stays opaque and EN low never drops RUN. At
+       power-up with the latch set the first transitions reach CLK.
+     - serious
+     - CLK_RAW held low while unbiased or while RUN is low. The asynchronous path acts only while
+       ALIVE is low. A power-on reset block clears the sequencer.
+     - bias_loss_shutdown, power_up rows, review runs
+     - Asleep at the end at all three corners. On a 5 us supply ramp with EN high CLK starts on
+       CLK_RAW's fifth edge at all three corners, with no partial pulse.
+   * - D8
+     - A preset that pulls a core node down in sleep draws 60 to 180 uA.
+     - serious
+     - The preset holds S1 at VDD and draws nothing. Start-up covers that state.
+     - sleep_current, core_startup
+     - 0.97 nA at tt.
+   * - D9
+     - The wake-up budget left out the first-edge latency, 4.83 us in all.
+     - minor
+     - The preset makes the first CLK_RAW edge a rising one, and the fifth rising edge is released.
+     - wake_time, wake_first_period
+     - 3.06 us at slow. First period 0.9999 to 1.000 of the settled one.
+   * - D10
+     - IL = Iu(43 - code) spans only 1.54, short of the RC spread at 27 C.
+     - minor
+     - The law is now (39 - code), a span of 1.63, applied to the sink reference (see case 1 below).
+     - trimmed_frequency
+     - Not built yet. The trim bench is on the pending list.
+   * - D11
+     - High RC at 125 C and low RC at -40 C spread f by 1.85 against the band's 1.67.
+     - minor
+     - None in the circuit. The datasheet will say that the trim covers the crossings.
+     - crossing runs
+     - Not run yet. On the pending list.
+   * - D12
+     - The duty budget left out the stage-2 offset, about 0.26 points for 2 mV.
+     - minor
+     - Included in the budget.
+     - duty_mismatch
+     - 90 samples over three corners, 49.31 to 50.36 %.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 14 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - R1
+     - Trimming IL moves the swing with the code. At code 15 on a slow part the triangle falls below
+       400 mV and the swing over m below 5.4. At code 0 on a fast part the buffer clips.
+     - serious
+     - IL is fixed. The trim sits in the common reference of both sinks, 24 fixed units and legs of
+       1, 2, 4 and 8 that leave the diode as their bit rises, so I follows 1/(39 - code) and the law
+       31/(39 - code) holds.
+     - triangle_amplitude_trim_ends, triangle_linearity_trim_ends
+     - Least 486 mV (slow, code 0), worst linearity 1.04 % (tt, code 15).
+   * - R2
+     - A stopped-clock clear driven by raw EN also acts in a normal low phase, so EN falling about
+       100 ps before CLK_RAW rises can cut a CLK pulse.
+     - serious
+     - Normal shutdown goes only through the synchronised EN at a CLK_RAW edge. RUN follows EN
+       directly only while ALIVE is low, which needs the bias to be gone.
+     - Icarus cases, bias_loss_shutdown
+     - The Icarus cases pass. The bias-loss run reaches sleep at all three corners.
+   * - R3
+     - The power-on clear had no source, and standard cells have no power-up state, so stale
+       counter and synchroniser states could release early edges on a ramp with EN high.
+     - serious
+     - soko_por, kit devices only, holds POR_N low until VDD is about 1.2 to 1.5 V and clears the
+       run latch, synchroniser, counter, gate and stop flop. The same flops are held clear while RUN
+       or ALIVE is low.
+     - power_up_release, power_up_glitches, power_up_min_pulse, POR review run
+     - Fifth edge at all three corners. POR_N rises at 1.17 V (fast) to 1.50 V (slow) on a 10 us
+       ramp and draws 0.004 nA at tt.
+   * - R4
+     - EN returning near the moment RUN falls gives RUN a runt, and whether the gate reopens was not
+       defined.
+     - serious
+     - At the stop decision a high synchronised EN keeps the macro running and reopens the gate.
+       Once RUN has fallen a new EN is taken only after ALIVE falls.
+     - en_return rows at EN-low widths of 150, 500, 750 and 1500 ns
+     - The first whole-circuit run found a 0.7 ns runt at 1500 ns, because ALIVE was forced low by
+       RUN. ALIVE now follows the bias through a filter, and RUN stays low about 220 ns before the
+       macro wakes again. No runt, whole pulses only.
+   * - R5
+     - The sign of TRIP - TRIN against CLK was not defined, so model and circuit could disagree
+       while every row passed.
+     - serious
+     - TRIP - TRIN rises while CLK is high. TRIP is the drain of the buffer device whose gate is
+       S2.
+     - triangle_phase
+     - +1 at all three corners. The model's own check comes with the model (pending).
+
+Changes to the plan
+-------------------
+
+Shutdown takes three to four CLK_RAW periods from EN falling, against one to three in the plan,
+because EN passes two flops and the gate enable a third before RUN may fall.
+
+The p-well junctions of M1 and M2 are modelled as 50 fF estimated capacitors. The kit's pw2dn
+diode stops ngspice, so their leakage is not simulated (listed as open).
