@@ -15,7 +15,7 @@ iset pref 0 10u
 * EN rises at 200 ns
 venable enin 0 pwl(0 0 200n 0 201n {vdd})
 
-* The step is capped at 2 ns so that each slope holds about a hundred samples for the line fit.
+* The 1 ns step cap gives each slope over two hundred samples for the line fit.
 .control
 set num_threads=1
 save v(trip) v(trin) v(xdut.clk_raw)

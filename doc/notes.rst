@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each failure met while building the first cut, with its cause and the fix. Figures come from
-schematic runs at tt unless a corner is named.
+schematic runs at tt unless a corner is named. Where no bench or row is named, the figure comes
+from a design run of the block made while building it, which is not kept in the repository.
 
 Sequencer
 ---------

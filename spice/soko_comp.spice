@@ -21,8 +21,8 @@ xsink2 T2 NBF VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=3 ad=6.96 as=6.96 pd=4
 * bias sense
 * The sink is a full NBF unit against a pull-up of about 0.6 uA, so ALIVE falls once the tail
 * current has dropped to about a fifth. ALIVE follows the bias alone, not RUN, because the
-* sequencer takes a new EN only after ALIVE has fallen; the filter capacitor makes that at least
-* about 200 ns after the bias is cut, so the bias gates and the preset have settled.
+* sequencer takes a new EN only after ALIVE has fallen. The filter capacitor puts that about
+* 200 ns after the bias is cut, so the bias gates and the preset have settled.
 xsense SENSE NBF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one NBF unit
 xweak SENSE VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ about 0.6 uA, the only current of the sense. W=0.42 hits a bad ss model bin
 xfilter SENSE VSS sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 $ 0.15 pF, about 200 ns from bias loss to ALIVE low

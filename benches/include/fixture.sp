@@ -19,10 +19,11 @@ xenbuf enin 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
 .param trim1={floor(trim_code/2) - 2*floor(trim_code/4)}
 .param trim2={floor(trim_code/4) - 2*floor(trim_code/8)}
 .param trim3={floor(trim_code/8) - 2*floor(trim_code/16)}
-vtrim0 trimset0 0 {vdd*trim0}
-vtrim1 trimset1 0 {vdd*trim1}
-vtrim2 trimset2 0 {vdd*trim2}
-vtrim3 trimset3 0 {vdd*trim3}
+* The ties follow the bench supply, so no input rises above VDD during a supply ramp.
+btrim0 trimset0 0 v=v(vbench)*{trim0}
+btrim1 trimset1 0 v=v(vbench)*{trim1}
+btrim2 trimset2 0 v=v(vbench)*{trim2}
+btrim3 trimset3 0 v=v(vbench)*{trim3}
 rtrim0 trimset0 trim0 10k
 rtrim1 trimset1 trim1 10k
 rtrim2 trimset2 trim2 10k

@@ -49,7 +49,7 @@ extracted core, which does not exist yet, so those rows are met on the schematic
 | Sleep current, IREF included (nA) | 200 max at tt, 2000 at fast | 0.97 | | 451 |
 | Core start-up, worst initial state (us) | 1.5 max | 0.156 | 0.477 | 0.091 |
 | Released CLK edges in 8 us | 8 min | 16 | 13 | 19 |
-| TRIP - TRIN rising while CLK high | +1 | +1 | +1 | +1 |
+| TRIP - TRIN rising while CLK_RAW high (CLK follows CLK_RAW without inversion) | +1 | +1 | +1 | +1 |
 | Supply ramp with EN high: first CLK on CLK_RAW edge | 5 | 5 | 5 | 5 |
 
 Not built yet, and listed in signoff/pending: the real-number model and its agreement row, the
@@ -67,7 +67,7 @@ and each design failure met so far is in doc/notes.rst.
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | EN | in | High runs the macro. Asynchronous, CMOS levels |
 | IREF | in | 10 uA sunk from the system reference. Opened while asleep, so the pin rises to the source's compliance |
-| TRIM[3:0] | in | Static frequency code, f(code)/f(8) = 31/(39 - code). Set while EN is low |
+| TRIM[3:0] | in | Static frequency code. The design law is f(code)/f(8) = 31/(39 - code), not yet measured (the trim bench is pending). Set while EN is low |
 | CLK | out | Gated clock. Low while asleep and until released, then whole pulses only |
 | READY | out | High from the first released edge until sleep |
 | TRIP, TRIN | out | Differential triangle. TRIP - TRIN rises while CLK is high, and its turning points fall on the CLK edges |
@@ -78,9 +78,10 @@ EN rising with the bias absent raises RUN at once. The bias and the core start, 
 makes the first CLK_RAW edge a rising one. EN passes two CLK_RAW flops, and the latch-based gate
 releases CLK on CLK_RAW's fifth rising edge after RUN, in a low phase, so the first pulse is whole.
 When EN falls, the synchronised EN closes the gate in a low phase and RUN falls on a later edge,
-three to four periods in all. If the synchronised EN is high again at that decision the macro keeps
-running and the gate reopens. After RUN has fallen a new EN is taken only once ALIVE shows that
-the bias has gone, about 220 ns later. If the reference is lost while running, ALIVE falls, CLK_RAW
+three to four periods in all in the sequencer's Icarus test. If the synchronised EN is high again at
+that decision the macro keeps running and the gate reopens. After RUN has fallen a new EN is taken
+only once ALIVE shows that the bias has gone, 217 ns later in the sign-off run's en_return case at
+tt with EN low for 1500 ns (schematic). If the reference is lost while running, ALIVE falls, CLK_RAW
 is held low and RUN follows EN directly. soko_por holds the sequencer clear until VDD is valid.
 
 ## How to run
@@ -94,9 +95,8 @@ is held low and RUN follows EN directly. soko_por holds the sequencer clear unti
 | `make op-table` | Operating-point table of every block at slow and fast, into doc/op_table.txt |
 | `make review-runs` | Bias-loss, power-up and EN-return runs and the power-on reset alone, into doc/review_runs.txt |
 
-`.ci/run` installs what is missing, checks for the tools below and runs `make test`. On this
-8-core machine the whole of `make test` takes about 10 minutes, nearly all of it in the sign-off
-run.
+`.ci/run` installs what is missing, checks for the tools below and runs `make test`. On a clean
+clone on this 8-core machine `.ci/run` took 9 min 51 s, of which the sign-off run took 588 s.
 
 ## Tools
 
