@@ -27,10 +27,15 @@ Flops changed state with no input edge
     iteration could settle a kit flop, whose internal nodes carry no junction capacitance, in its
     other stable state. A 1 ns step limit removed it at tt, but the power-up run at fast still
     released CLK on the fourth CLK_RAW edge, and the same deck gave the fifth edge with a 0.5 ns
-    limit or with gear integration. Every run now uses gear integration (``method=gear`` in the
-    sign-off options and in the header of the plain runs) and a 1 ns step limit. The post scripts
-    count partial pulses on CLK and RUN and the power-up run counts edges, so a recurrence shows
-    as a failed row.
+    limit or with gear integration. Gear integration and the 1 ns limit still left one of the 90
+    duty samples (fast, seed 26) with a CLK pulse swallowed, because a counter flop fell 3.6 ns
+    before a CLK_RAW edge. The cause is ngspice's charge tolerance: its default of 1e-14 C is
+    larger than the charge on a kit flop's internal nodes, so the step control never looks at
+    them. With ``chgtol=1e-16`` the same deck runs clean at about 1.5 times the time. Every run
+    now uses ``reltol=1e-4 chgtol=1e-16 method=gear`` (the sign-off options and the header of the
+    plain runs) and a 1 ns step limit. The post scripts count partial pulses on CLK and RUN, the
+    power-up run counts edges and the duty row has 90 samples, so a recurrence shows as a failed
+    row.
 
 Core-only and whole-circuit frequency disagreed
     The core-only run gave 1.948 MHz at tt where the whole circuit gave 1.862 MHz. The plain runs

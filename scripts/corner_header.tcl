@@ -45,6 +45,6 @@ foreach file [list \
     }
     puts ".include $combined/$file"
 }
-puts ".option reltol=1e-4 method=gear"
+puts ".option reltol=1e-4 chgtol=1e-16 method=gear"
 puts ".temp [dict get $corner temp]"
 puts ".param vdd=[dict get $corner vdd]"
