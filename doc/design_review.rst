@@ -7,8 +7,8 @@ below is kept in our own words with the case that breaks the plan, how serious i
 changed, and the bench, row or run that now covers it. A second reading of the revised plan added
 five more cases, listed after the first table.
 
-Results come from the schematic. Rows are from ``signoff run signoff/soko.toml`` (worst over the
-corners of the specification unless a corner is named). ``make core-run``, ``make op-table`` and
+Results come from the schematic. Rows are from the run of ``signoff run signoff/soko.toml`` inside
+``.ci/run`` on a clean clone (worst over the corners of the specification unless a corner is named). ``make core-run``, ``make op-table`` and
 ``make review-runs`` write doc/core_run.txt, doc/op_table.txt and doc/review_runs.txt.
 
 First reading
@@ -33,7 +33,7 @@ First reading
      - core run, freq_corners
      - Swing over m is 7.34, 7.55 and 6.89 at tt, slow and fast, so fast sits just under 7. The turn
        is at 0.81, 0.81 and 0.78 of the swing. Stage-1 gain is 3.0 to 3.3, short of 4. freq_corners
-       is met, 1.551 to 2.370 MHz. Still open for the corner work: the fast swing ratio and the
+       is met, 1.551 to 2.368 MHz. Still open for the corner work: the fast swing ratio and the
        stage-1 gain.
    * - D2
      - The slowed ramp end reaches into the central 80 %, and the buffer gain sags when hot, giving
@@ -42,7 +42,7 @@ First reading
      - Same swing rule. Buffer gain set by its resistor ratio, tails above the peak signal current,
        the PWM comparator load in every bench, output pole under 3 % of the half period.
      - triangle_amplitude, triangle_linearity
-     - 511 mV at slow (least), 0.80 % at tt (worst).
+     - 512 mV at slow (least), 0.81 % at tt (worst).
    * - D3
      - At slow S2 bottoms near 0.72 V and a 20 um buffer input leaves 0.03 V for its tail. Wide
        inputs load S1 and S2 with 10 to 30 % of C0.
@@ -51,8 +51,8 @@ First reading
        tail headroom, S-node parasitics counted against C0, low-voltage cascodes for the sinks.
      - op table at slow and fast, triangle rows
      - At slow the buffer tail keeps 0.108 V and 0.058 V of saturation margin, and S2 carries
-       147 fF, 4.9 % of C0. Two margins are thin: the comparator's gain-stage tail has 0.045 V at
-       slow. At fast M1 and M2 run in triode while they carry the sink current (VDS 0.044 V), and
+       146 fF, 4.9 % of C0. The comparator's gain-stage tail has only 0.044 V of margin at slow.
+       At fast M1 and M2 run in triode while they carry the sink current (VDS 0.043 V), and
        the comparator's level-shift pair does the same. Both blocks still work, and both are open
        for the corner work.
    * - D4
@@ -60,7 +60,7 @@ First reading
      - serious
      - I is derived from C0, the turn voltage and f0, and f0 comes from the core run.
      - freq_typical, freq_corners, core run
-     - 1.896 MHz at tt against the 1.93 MHz aim. The core run agrees (1.896 MHz).
+     - 1.895 MHz at tt against the 1.93 MHz aim. The core run agrees (1.895 MHz).
    * - D5
      - The balanced state is stable when the loop gain at balance is under about 1.15, which the
        plan gave at fast.
@@ -98,7 +98,7 @@ First reading
      - minor
      - The preset makes the first CLK_RAW edge a rising one, and the fifth rising edge is released.
      - wake_time, wake_first_period
-     - 3.06 us at slow. First period 0.9999 to 1.000 of the settled one.
+     - 3.06 us at slow. First period 1.000 of the settled one at every corner.
    * - D10
      - IL = Iu(43 - code) spans only 1.54, short of the RC spread at 27 C.
      - minor
@@ -116,7 +116,7 @@ First reading
      - minor
      - Included in the budget.
      - duty_mismatch
-     - 90 samples over three corners, 49.31 to 50.36 %.
+     - 90 samples over three corners, 49.30 to 50.35 %.
 
 Second reading
 --------------
@@ -139,7 +139,7 @@ Second reading
        1, 2, 4 and 8 that leave the diode as their bit rises, so I follows 1/(39 - code) and the law
        31/(39 - code) holds.
      - triangle_amplitude_trim_ends, triangle_linearity_trim_ends
-     - Least 486 mV (slow, code 0), worst linearity 1.04 % (tt, code 15).
+     - Least 487 mV (slow, code 0), worst linearity 1.05 % (tt, code 15).
    * - R2
      - A stopped-clock clear driven by raw EN also acts in a normal low phase, so EN falling about
        100 ps before CLK_RAW rises can cut a CLK pulse.

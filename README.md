@@ -29,25 +29,26 @@ sequencer mapped onto sky130_fd_sc_hd cells inside every whole-circuit run.
 
 ## Results
 
-First cut, schematic only (no block is drawn yet). Every figure below comes from one run of
-`signoff run signoff/soko.toml` (verdict SIGNOFF OPEN) on the schematic netlists, at the corners
+First cut, schematic only (no block is drawn yet). Every figure below comes from the run of
+`signoff run signoff/soko.toml` inside `.ci/run` on a clean clone (verdict SIGNOFF OPEN), on the
+schematic netlists, at the corners
 of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff,
 1.98 V, 125 C, low R and C), at TRIM = 8. The lock describes the frequency and duty rows with an
 extracted core, which does not exist yet, so those rows are met on the schematic only.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Frequency (MHz) | 1.8 to 2.2 at tt, 1.5 to 2.5 | 1.896 | 1.551 | 2.370 |
-| Duty cycle, 30 mismatch samples (%) | 48 to 52 | 49.37 to 50.26 | 49.31 to 50.36 | 49.47 to 50.19 |
-| Triangle, differential peak-to-peak (mV) | 400 min | 593 | 511 | 683 |
-| Triangle nonlinearity, central 80 % (%) | 2 max | 0.80 | 0.75 | 0.57 |
-| Triangle at TRIM 0 and 15 (mV) | 400 min | 562, 617 | 486, 531 | 642, 717 |
+| Frequency (MHz) | 1.8 to 2.2 at tt, 1.5 to 2.5 | 1.895 | 1.551 | 2.368 |
+| Duty cycle, 30 mismatch samples (%) | 48 to 52 | 49.37 to 50.26 | 49.30 to 50.35 | 49.46 to 50.19 |
+| Triangle, differential peak-to-peak (mV) | 400 min | 594 | 512 | 684 |
+| Triangle nonlinearity, central 80 % (%) | 2 max | 0.81 | 0.76 | 0.57 |
+| Triangle at TRIM 0 and 15 (mV) | 400 min | 562, 618 | 487, 531 | 643, 717 |
 | EN to first released edge (us) | 5 max | 2.41 | 3.06 | 1.90 |
-| First period over settled period | 0.95 to 1.05 | 1.000 | 0.9999 | 0.9999 |
+| First period over settled period | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
 | Shortest released pulse over period | 0.40 min | 0.499 | 0.499 | 0.499 |
 | Active current, IREF included (uA) | 150 max at tt | 95.9 | | |
 | Sleep current, IREF included (nA) | 200 max at tt, 2000 at fast | 0.97 | | 451 |
-| Core start-up, worst initial state (us) | 1.5 max | 0.156 | 0.477 | 0.091 |
+| Core start-up, worst initial state (us) | 1.5 max | 0.157 | 0.477 | 0.091 |
 | Released CLK edges in 8 us | 8 min | 16 | 13 | 19 |
 | TRIP - TRIN rising while CLK_RAW high (CLK follows CLK_RAW without inversion) | +1 | +1 | +1 | +1 |
 | Supply ramp with EN high: first CLK on CLK_RAW edge | 5 | 5 | 5 | 5 |
@@ -96,7 +97,7 @@ is held low and RUN follows EN directly. soko_por holds the sequencer clear unti
 | `make review-runs` | Bias-loss, power-up and EN-return runs and the power-on reset alone, into doc/review_runs.txt |
 
 `.ci/run` installs what is missing, checks for the tools below and runs `make test`. On a clean
-clone on this 8-core machine `.ci/run` took 9 min 51 s, of which the sign-off run took 588 s.
+clone on this 8-core machine `.ci/run` took 15 min 41 s, of which the sign-off run took 938 s.
 
 ## Tools
 
