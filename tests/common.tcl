@@ -22,6 +22,15 @@ proc figures {script file {vdd 1.8}} {
     postFigures $script [list [file join $cases $file] $vdd]
 }
 
+# Exit status and error output of a post script that must fail
+proc postError {script arguments} {
+    global root
+    if {[catch {exec tclsh [file join $root tools $script] {*}$arguments} message]} {
+        return $message
+    }
+    return "no error, printed: $message"
+}
+
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }

@@ -34,20 +34,24 @@ test top-runt "a runt before the release is neither an edge nor the release" -bo
 
 test top-supply "edges are found at the supply given, not a fixed level" -body {
     # At a 3.0 V supply the 1.8 V clock never reaches 90 %, so no edge is found
-    catch {figures post_top.tcl clock_nominal.txt 3.0}
-} -result 1
+    postError post_top.tcl [list [file join $cases clock_nominal.txt] 3.0]
+} -match glob -result "post_top: top: fewer than two CLK rising edges after EN"
 
 test top-short-run "a run that ends inside the counting window fails" -body {
-    catch {figures post_top.tcl clock_short_run.txt} message
-} -result 1
+    postError post_top.tcl [list [file join $cases clock_short_run.txt] 1.8]
+} -match glob -result "post_top: top: the run ends * s, before the counting window closes"
 
 test duty-nominal "40 % duty reads 40, not 60" -body {
     near [dict get [figures post_duty.tcl clock_nominal.txt] duty_pct] 40.0 0.01
 } -result 1
 
-test missing-file "a missing waveform fails" -body {
-    list [catch {figures post_top.tcl no_such_file.txt}] [catch {figures post_duty.tcl no_such_file.txt}]
-} -result {1 1}
+test missing-file-top "a missing waveform fails the clock measurement" -body {
+    postError post_top.tcl [list [file join $cases no_such_file.txt] 1.8]
+} -match glob -result "post_top: wave: cannot read *no_such_file.txt"
+
+test missing-file-duty "a missing waveform fails the duty measurement" -body {
+    postError post_duty.tcl [list [file join $cases no_such_file.txt] 1.8]
+} -match glob -result "post_duty: wave: cannot read *no_such_file.txt"
 
 test garbled-file "a garbled waveform fails" -setup {
     set garbled [file join [temporaryDirectory] clock_garbled.txt]
@@ -58,11 +62,10 @@ test garbled-file "a garbled waveform fails" -setup {
     puts $channel [join [lreplace $lines 40 40 " 1.0e-6 0.0 abc 1.0e-4"] \n]
     close $channel
 } -body {
-    list [catch {exec tclsh [file join $root tools post_top.tcl] $garbled 1.8}] \
-        [catch {exec tclsh [file join $root tools post_duty.tcl] $garbled 1.8}]
+    list [postError post_top.tcl [list $garbled 1.8]] [postError post_duty.tcl [list $garbled 1.8]]
 } -cleanup {
     file delete $garbled
-} -result {1 1}
+} -match glob -result "{post_top: wave: *clock_garbled.txt line *: 'abc' is not a number} {post_duty: wave: *clock_garbled.txt line *: 'abc' is not a number}"
 
 test missing-column "a waveform without the current fails" -setup {
     set partial [file join [temporaryDirectory] clock_partial.txt]
@@ -72,9 +75,9 @@ test missing-column "a waveform without the current fails" -setup {
     puts $channel " 1e-6 1.8 0"
     close $channel
 } -body {
-    catch {exec tclsh [file join $root tools post_top.tcl] $partial 1.8}
+    postError post_top.tcl [list $partial 1.8]
 } -cleanup {
     file delete $partial
-} -result 1
+} -match glob -result "post_top: clock: *clock_partial.txt has no column itotal *"
 
 cleanupTests

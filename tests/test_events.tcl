@@ -38,9 +38,9 @@ test power-up-ramp "edges on a ramping supply count against the supply of the mo
 } -result {5 0 1}
 
 test power-up-missing "a missing or garbled waveform fails" -body {
-    list [catch {figures post_power_up.tcl no_such_file.txt}] \
-        [catch {exec tclsh [file join $root tools post_power_up.tcl] [garble power_up_nominal.txt] 1.8}]
-} -result {1 1}
+    list [postError post_power_up.tcl [list [file join $cases no_such_file.txt] 1.8]] \
+        [postError post_power_up.tcl [list [garble power_up_nominal.txt] 1.8]]
+} -match glob -result "{post_power_up: wave: cannot read *no_such_file.txt} {post_power_up: wave: *garbled_power_up_nominal.txt line 51: 'x1.8' is not a number}"
 
 test iref-loss-asleep "EN low after the bias is lost reaches sleep in 0.5 us" -body {
     set result [figures post_iref_loss.tcl iref_loss_asleep.txt]
@@ -53,9 +53,9 @@ test iref-loss-stuck "CLK parked high and RUN never falling read as not asleep" 
 } -result {0 0}
 
 test iref-loss-missing "a missing or garbled waveform fails" -body {
-    list [catch {figures post_iref_loss.tcl no_such_file.txt}] \
-        [catch {exec tclsh [file join $root tools post_iref_loss.tcl] [garble iref_loss_asleep.txt] 1.8}]
-} -result {1 1}
+    list [postError post_iref_loss.tcl [list [file join $cases no_such_file.txt] 1.8]] \
+        [postError post_iref_loss.tcl [list [garble iref_loss_asleep.txt] 1.8]]
+} -match glob -result "{post_iref_loss: wave: cannot read *no_such_file.txt} {post_iref_loss: wave: *garbled_iref_loss_asleep.txt line 51: 'x1.8' is not a number}"
 
 test en-return-clean "gate closed for two periods and reopened, no runt, running" -body {
     set result [figures post_en_return.tcl en_return_clean.txt]
@@ -73,8 +73,8 @@ test en-return-runt-last "a 50 ns RUN low after a 2 us one is one runt" -body {
 } -result 1
 
 test en-return-missing "a missing or garbled waveform fails" -body {
-    list [catch {figures post_en_return.tcl no_such_file.txt}] \
-        [catch {exec tclsh [file join $root tools post_en_return.tcl] [garble en_return_clean.txt] 1.8}]
-} -result {1 1}
+    list [postError post_en_return.tcl [list [file join $cases no_such_file.txt] 1.8]] \
+        [postError post_en_return.tcl [list [garble en_return_clean.txt] 1.8]]
+} -match glob -result "{post_en_return: wave: cannot read *no_such_file.txt} {post_en_return: wave: *garbled_en_return_clean.txt line 51: 'x1.8' is not a number}"
 
 cleanupTests

@@ -49,12 +49,12 @@ test triangle-small-late "the smallest span is found late in the run" -body {
 } -result 1
 
 test triangle-mixed "a direction that changes against the clock fails" -body {
-    catch {figures [file join $cases triangle_mixed.txt]}
-} -result 1
+    postError post_triangle.tcl [list [file join $cases triangle_mixed.txt]]
+} -match glob -result "post_triangle: triangle direction against CLK_RAW changes between slopes*"
 
 test triangle-missing "a missing file fails" -body {
-    catch {figures [file join $cases triangle_absent.txt]}
-} -result 1
+    postError post_triangle.tcl [list [file join $cases triangle_absent.txt]]
+} -match glob -result "post_triangle: wave: cannot read *triangle_absent.txt"
 
 test triangle-garbled "a file with a field that is not a number fails" -setup {
     set garbled [file join [temporaryDirectory] triangle_garbled.txt]
@@ -66,10 +66,10 @@ test triangle-garbled "a file with a field that is not a number fails" -setup {
     puts -nonewline $channel [join $lines \n]
     close $channel
 } -body {
-    catch {figures $garbled}
+    postError post_triangle.tcl [list $garbled]
 } -cleanup {
     file delete $garbled
-} -result 1
+} -match glob -result "post_triangle: wave: *triangle_garbled.txt line *: '0.9x' is not a number"
 
 test triangle-no-clock "a file without CLK_RAW fails" -setup {
     set partial [file join [temporaryDirectory] triangle_partial.txt]
@@ -80,9 +80,9 @@ test triangle-no-clock "a file without CLK_RAW fails" -setup {
     }
     close $channel
 } -body {
-    catch {figures $partial}
+    postError post_triangle.tcl [list $partial]
 } -cleanup {
     file delete $partial
-} -result 1
+} -match exact -result "post_triangle: no column for clk_raw"
 
 cleanupTests
