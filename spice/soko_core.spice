@@ -1,20 +1,12 @@
 * SOKO core: source-coupled multivibrator with a floating timing capacitor
 
-.subckt soko_core VDD VSS S1 S2 E1 E2 NBT NBF NCAS RUN RUNB
+.subckt soko_core VDD VSS S1 S2 E1 E2 NBT NBF NCAS RUN
 
 * timing pair, each in its own p-well tied to its source
 xm1 D1 E1 S1 S1 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ near weak inversion at 2I for a small m
 xm2 D2 E2 S2 S2 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches M1
 xr1a VDD D1 VSS sky130_fd_pr__res_high_po w=0.69 l=47 $ 2I*R1 near 0.3 V, stage-1 gain 3.2 at tt
 xr1b VDD D2 VSS sky130_fd_pr__res_high_po w=0.69 l=47 $ matches R1 on D1
-
-* p-well and deep n-well junctions
-* The kit's pw2dn diode is given here as its capacitance at 0.8 V of reverse bias. Its series
-* resistance scales to picohms at these areas, and on a source node ngspice then fails the DC
-* solution or breaks current balance by microamps.
-cpw1 S1 VDD 50f $ estimate, 120 um2 p-well of M1 with its 58 um edge
-cpw2 S2 VDD 50f $ estimate, 120 um2 p-well of M2 with its 58 um edge
-xdnw VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=900 perim=120 $ estimate, deep n-well under both p-wells
 
 * timing capacitor, halves in anti-parallel
 xc0a S1 S2 sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ 1.5 pF half
@@ -38,13 +30,5 @@ xsinkt QT NBF VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.
 * S2 gets an idle copy of the preset device so that both sources carry the same junction.
 xpreset S1 RUN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds S1 only, nothing pulls against it
 xpresetdummy S2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ junction twin of the preset
-
-* estimated wire loads
-cws1 S1 VSS 40f $ estimate, wire and MIM bottom plate
-cws2 S2 VSS 40f $ estimate, wire and MIM bottom plate
-cwe1 E1 VSS 5f $ estimate
-cwe2 E2 VSS 5f $ estimate
-cwd1 D1 VSS 3f $ estimate
-cwd2 D2 VSS 3f $ estimate
 
 .ends soko_core
