@@ -163,7 +163,8 @@ proc mos_width {l nf} {
 
 # m2 strap level k inside a device, counted down from the top of its diffusion
 proc level_y {device k} {
-    return [expr {[dict get $device ytop] - 0.18 - $k * 0.64}]
+    set pitch [expr {[dict get $device w] >= 4.0 ? 1.2 : 0.64}]
+    return [expr {[dict get $device ytop] - 0.18 - $k * $pitch}]
 }
 
 # join the gate contacts of a device into one m1 bar
@@ -256,19 +257,20 @@ set sink_big [expr {($sink_units + 3) / 4}]
 set sink_small [expr {$sink_units / 2 - $sink_big}]
 
 set gap 0.6
+set c0_contact 5
 set res_pitch [expr {$res_w + 0.48}]
 set cap_inner 2.13
-set s_bus_x [snap5 [expr {$cap_inner + 0.7 * $c0_side}]]
-set e_x [snap5 [expr {1.5 * $res_pitch}]]
-set d_x [snap5 [expr {0.5 * $res_pitch}]]
+set s_bus_x [snap5 [expr {$cap_inner + $c0_side / 2.0}]]
+set e_x 5.5
+set d_x 1.2
 
 set y_cap_bottom [expr {-$c0_side - 0.4}]
 set y_s1_cross [expr {$y_cap_bottom - 1.6}]
 set y_s2_cross [expr {$y_s1_cross - 1.4}]
 set y_preset [expr {$y_s2_cross - 3.6}]
 set y_dnw_top [expr {$y_preset - 7.5}]
-set y_pair [expr {$y_dnw_top - 4.0}]
-set y_dnw_bottom [expr {$y_pair - $pair_fw - 6.0}]
+set y_pair [expr {$y_dnw_top - 2.0}]
+set y_dnw_bottom [expr {$y_pair - $pair_fw - 2.3}]
 set y_swing [expr {$y_dnw_bottom - 5.5}]
 set y_cas [expr {$y_swing - $swing_fw - 2.5}]
 set y_row1 [expr {$y_cas - max($cas_fw, $tailcas_fw) - 2.5}]
@@ -303,7 +305,7 @@ set vdd_x [expr {$vss_x + 2.5}]
 # S1 reaches the right square's bottom plate on metal4 under the squares, and S2
 # the left square's bottom plate on metal3 below that, so the two crossings are equal.
 
-set cap [device_cell sky130_fd_pr__cap_mim_m3_1 [list w $c0_side l $c0_side]]
+set cap [device_cell sky130_fd_pr__cap_mim_m3_1 [list w $c0_side l $c0_side ccov $c0_contact]]
 set cap_centre [expr {$cap_inner + $c0_side / 2.0 - 0.73}]
 set cap_y [expr {-$c0_side / 2.0 - 0.2}]
 place $cap [expr {-$cap_centre}] $cap_y
@@ -364,20 +366,21 @@ wire m1 0.4 [expr {-$vdd_x}] $ring_y $vdd_x $ring_y
 # ---------------------------------------------------------------------------
 # Timing pair: two p-wells in one deep n-well, split by an n-well strip
 
-set dnw_x 15.0
+set pair_width [mos_width $pair_l $pair_nf]
+set pair_centre [expr {1.6 + $pair_width / 2.0}]
+set dnw_x [snap5 [expr {1.6 + $pair_width + 0.6 + 1.03}]]
 setbox [expr {-$dnw_x}] $y_dnw_bottom $dnw_x $y_dnw_top
 sky130::deep_nwell_draw
 rect nwell -1.0 $y_dnw_bottom 1.0 $y_dnw_top
 rect pwell [expr {-$dnw_x + 1.03}] [expr {$y_dnw_bottom + 1.03}] -1.0 [expr {$y_dnw_top - 1.03}]
 rect pwell 1.0 [expr {$y_dnw_bottom + 1.03}] [expr {$dnw_x - 1.03}] [expr {$y_dnw_top - 1.03}]
 set ring_y [expr {$y_dnw_bottom - 0.03}]
-setbox -12.0 [expr {$ring_y - 0.085}] 12.0 [expr {$ring_y + 0.085}]
+setbox [expr {0.5 - $dnw_x}] [expr {$ring_y - 0.085}] [expr {$dnw_x - 0.5}] [expr {$ring_y + 0.085}]
 sky130::mcon_draw
 wire m1 0.4 [expr {-$vdd_x}] $ring_y $vdd_x $ring_y
 
-set pair_width [mos_width $pair_l $pair_nf]
 foreach side {-1 1} {
-    set centre [expr {$side * 8.0}]
+    set centre [expr {$side * $pair_centre}]
     set device [mos nfet_01v8 $pair_fw $pair_l $pair_nf [expr {$centre - $pair_width / 2.0}] $y_pair]
     load $top -silent
     set left [dict get $device xleft]
@@ -426,7 +429,7 @@ foreach item $swing {
     switch $role {
         dummy {dummy_ties $device}
         A {
-            strap $device {0 2} 0 $a_left $a_right
+            strap $device {0 2} 0 [expr {-$e_x - 0.2}] [expr {$e_x + 0.2}]
             strap $device {1} 2 [expr {-$tail_centre + 0.8}] [expr {$tail_centre - 0.8}]
             gate_bar $device
             lassign [dict get $device pad] px1 py1 px2 py2
@@ -435,7 +438,7 @@ foreach item $swing {
             via_at via1 $middle [expr {$py2 + 0.55}]
         }
         B {
-            strap $device {0 2} 1 $b_left $b_right
+            strap $device {0 2} 1 [expr {-$e_x - 0.2}] [expr {$e_x + 0.2}]
             strap $device {1} 2 [expr {-$tail_centre + 0.8}] [expr {$tail_centre - 0.8}]
             gate_bar $device
         }
@@ -508,9 +511,9 @@ rect m1 [expr {-$tail_centre - $tailcas_width / 2.0 + 0.3}] $cas_pad_bottom \
 port_label NCAS m1 0 [expr {($cas_pad_bottom + $cas_gate_top) / 2.0}]
 
 set s1_cas_y [expr {$y_cas - 0.18}]
-set s2_cas_y [expr {$y_cas - 0.82}]
-set q1_cas_y [expr {$y_cas - 1.46}]
-set q2_cas_y [expr {$y_cas - 2.10}]
+set s2_cas_y [expr {$y_cas - 1.38}]
+set q1_cas_y [expr {$y_cas - 2.58}]
+set q2_cas_y [expr {$y_cas - 3.78}]
 
 # S buses from the C0 crossings to the cascode drains
 wire m3 0.4 [expr {-$s_bus_x}] $y_s1_cross [expr {-$s_bus_x}] $s1_cas_y
@@ -672,11 +675,13 @@ foreach item $strips {
             stack $x $top_mid 1 3
             set side [expr {$x < 0 ? -1 : 1}]
             wire m3 0.4 [expr {$side * $e_x}] $top_of_e($side) [expr {$side * $e_x}] $top_mid
+            wire m3 0.4 $x $top_mid [expr {$side * ($e_x + 0.2)}] $top_mid
         }
         default {
             stack $x $top_mid 1 3
             set side [expr {$x < 0 ? -1 : 1}]
             wire m3 0.4 [expr {$side * $d_x}] $top_of_d($side) [expr {$side * $d_x}] $top_mid
+            wire m3 0.4 $x $top_mid [expr {$side * ($d_x + 0.2)}] $top_mid
         }
     }
 }
