@@ -44,5 +44,17 @@ op-table: seq
 review-runs: seq
 	tclsh scripts/review_runs.tcl
 
+# drawn core into build/layout, and its picture in doc
+.PHONY: layout layout-png
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/soko_core.tcl < /dev/null
+	test -s build/layout/soko_core.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/render_png.py build/layout/soko_core.gds doc/soko_core_layout.png
+
 clean:
 	rm -rf build
