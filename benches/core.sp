@@ -55,9 +55,9 @@ set num_threads=1
 save v(e1) v(e2)
 tran 0.5n 6u 0 1n
 let ediff = v(e1) - v(e2)
-meas tran edge_first when ediff=0 rise=1 td=2u
-meas tran edge_last when ediff=0 rise=5 td=2u
-let freq_mhz = 4 / (edge_last - edge_first) / 1e6
+meas tran edge_first when ediff=0 rise=1 td=1.5u
+meas tran edge_last when ediff=0 rise=4 td=1.5u
+let freq_mhz = 3 / (edge_last - edge_first) / 1e6
 print freq_mhz
 .endc
 .end
