@@ -113,3 +113,49 @@ Tools
 
 Icarus Verilog 13 has no ``case`` on strings, and ``$isunknown`` on a concatenation reported
 unknown for known values. The sequencer testbench uses if-chains and a reduction-XOR check.
+
+Drawn core
+----------
+
+Stale device cells
+    A second run of the layout script drew over the device cells that Magic loaded from the first
+    run's .mag files, and KLayout found over a thousand licon errors. The script now empties
+    build/layout before it draws.
+
+Cell named by its path
+    Saving the top cell as build/layout/soko_core renamed it, and the GDS top cell carried the
+    folder in its name. The script now works inside the output folder and saves bare names.
+
+Contacts too close to C0
+    The S1 crossing 1.0 um below the squares broke capm.2b_a (1.2 um from the bottom plate) in
+    KLayout and capm.11 in Magic. The crossings now run 1.6 um and 3.0 um below.
+
+Tail halves on two nets
+    The tail sink and its cascode are drawn as halves at both ends of the array, and netgen saw
+    12 transistors against 10 because each half had its own QT. A metal2 strap below the cascode
+    row joins them.
+
+Start-up chatter in the core bench
+    The first bench measured 45.97 MHz on the schematic at tt, because the fourth zero crossing of
+    E1 - E2 still fell in the chatter after RUN. The bench now measures three periods from
+    1.5 us.
+
+MIM top plate counted twice
+    Magic's rules count metal4 over metal3 across the whole MIM square (84 aF/um²), although the
+    MIM's top plate shields it. With the generator's full top contact this put 142 fF between S1
+    and S2, and the slow corner fell to 1.450 MHz on the extraction. The top contact now covers
+    5 % of each square, which leaves 21.7 fF.
+
+Deep n-well area
+    A deep n-well of 30 um by 15 um gave 22 fF from each source to VDD, since the whole p-well sits
+    over it. With the wells drawn tight around M1 and M2 (about 34 um² each) it is 5.5 fF, and
+    the slow corner came to 1.507 MHz with R1 of 47 and R of 34.5 squares.
+
+Loop buses side by side
+    The D and E buses first ran 1.17 um apart near the axis and coupled E1 to D1 by 5.3 fF and D1
+    to D2 by 3.4 fF. They now run 1.2 um and 5.5 um from the axis (3.4 fF and 2.2 fF).
+
+Deep n-well diode
+    Magic extracts the ps2dn diode only under the photodiode marker, so the schematic's estimated
+    deep n-well diode could not match LVS and was removed. Extraction keeps its area capacitance
+    between VDD and VSS, not its leakage.

@@ -1,6 +1,4 @@
-# SOKO core drawn from the kit's device generators, for Magic with the sky130A tech
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/soko_core.tcl
-# Writes build/layout/soko_core.mag with its device cells and build/layout/soko_core.gds.
+# SOKO core from the kit's device generators, written into build/layout (make layout)
 
 # Device sizes, as in the schematic
 # Widths are totals over all fingers and sections, as netgen compares them.
@@ -30,7 +28,7 @@ set size {
 dict for {key value} $size {set $key $value}
 
 # Cells are saved by their bare names, so Magic runs inside the output folder.
-set out_dir [file normalize [expr {[info exists env(SOKO_LAYOUT_DIR)] ? $env(SOKO_LAYOUT_DIR) : "build/layout"}]]
+set out_dir [file normalize build/layout]
 file mkdir $out_dir
 cd $out_dir
 file delete {*}[glob -nocomplain *.mag *.gds]

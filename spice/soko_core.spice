@@ -8,6 +8,8 @@ xm2 D2 E2 S2 S2 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.
 xr1a VDD D1 VSS sky130_fd_pr__res_high_po w=0.69 l=64 $ 30 kohm, stage-1 gain near 4 at the lowest trim current, short of triode compression at the highest
 xr1b VDD D2 VSS sky130_fd_pr__res_high_po w=0.69 l=64 $ matches R1 on D1
 
+* The p-well and deep n-well junctions and all wiring come from the extracted layout.
+
 * timing capacitor, halves in anti-parallel
 xc0a S1 S2 sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ 1.5 pF half
 xc0b S2 S1 sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ 1.5 pF half, plates swapped
