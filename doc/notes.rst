@@ -148,12 +148,13 @@ MIM top plate counted twice
 
 Deep n-well area
     A deep n-well of 30 um by 15 um gave 22 fF from each source to VDD, since the whole p-well sits
-    over it. With the wells drawn tight around M1 and M2 (about 34 um² each) it is 5.5 fF, and
-    the slow corner came to 1.507 MHz with R1 of 47 and R of 34.5 squares.
+    over it. With the wells drawn tight around M1 and M2 (about 34 um² each) it is 5.5 fF.
 
 Loop buses side by side
     The D and E buses first ran 1.17 um apart near the axis and coupled E1 to D1 by 5.3 fF and D1
-    to D2 by 3.4 fF. They now run 1.2 um and 5.5 um from the axis (3.4 fF and 2.2 fF).
+    to D2 by 3.4 fF. They now run 1.2 um and 5.5 um from the axis (3.4 fF and 2.2 fF). With the
+    narrow top contact and the tight wells the slow corner rose from 1.450 to 1.507 MHz with R1 of
+    47 and R of 34.5 squares.
 
 Deep n-well diode
     Magic extracts the ps2dn diode only under the photodiode marker, so the schematic's estimated
