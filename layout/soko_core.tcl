@@ -277,7 +277,6 @@ set y_res_top [expr {min($y_row2 - $sink_unit_w - 1.8, $y_row1 - $tail_fw - 1.2)
 set y_res_bottom [expr {$y_res_top - $r1_l - 4.1}]
 
 # sink array columns, trunks at the edges
-set sink_pitch [expr {$sink_l + 0.29}]
 set big_width [mos_width $sink_l $sink_big]
 set small_width [mos_width $sink_l $sink_small]
 set row_span [expr {2 * $big_width + 2 * $small_width + 3 * $gap}]
@@ -420,8 +419,6 @@ set first [lindex $swing 1 1]
 set last [lindex $swing 4 1]
 set a_left [lindex [dict get $first strips] 0]
 set a_right [lindex [dict get $last strips] end]
-set b_left [lindex [dict get [lindex $swing 2 1] strips] 0]
-set b_right [lindex [dict get [lindex $swing 3 1] strips] end]
 foreach item $swing {
     lassign $item role device
     switch $role {
@@ -624,7 +621,6 @@ foreach side {-1 1} {
     set y [tap_bar $device [strip_indices $device 1] $left $right]
     wire m1 0.4 $centre $y [expr {$side * $vss_x}] $y
     stack [expr {$side * $vss_x}] $y 1 3
-    set tail_tap_y $y
     gate_bar $device
     set x [expr {$centre - $side * 1.0}]
     rect m1 [expr {$x - 0.15}] [expr {$y_row1 + 0.16}] [expr {$x + 0.15}] [expr {$nbf_y + 0.13}]
