@@ -14,7 +14,7 @@ the top of the script and follows the schematic, and the floorplan is computed f
 Floorplan
 ---------
 
-The block is 127.4 um wide and 152.0 um tall and is symmetric about one vertical axis. Side 1
+The block is 127.4 um wide and 138.0 um tall and is symmetric about one vertical axis. Side 1
 (S1, D1, E1) is on the left, side 2 on the right.
 
 ============================ ==============================================================================
@@ -74,9 +74,10 @@ comparator as schematic), from `signoff run signoff/soko_core.toml`:
 Load sizes                                    tt        slow      fast
 ============================================= ========= ========= =========
 R1 of 47 squares, R of 34.5                   1.926     1.507     2.474
-R1 of 64 squares, R of 37 (current)           1.669     1.296     2.136
+R1 of 64 squares, R of 37                     1.669     1.296     2.136
+R1 of 50 squares, R of 37 (current)           1.763     1.377     2.267
 ============================================= ========= ========= =========
 
 With the current loads the slow corner misses 1.5 MHz, because the bias in this tree still sets
 the sink current for the shorter loads. The whole circuit with the extracted core gives
-1.669 MHz at tt (`signoff sim signoff/soko.toml top --corner tt`, current loads).
+1.763 MHz at tt (`signoff sim signoff/soko.toml top --corner tt`, current loads).

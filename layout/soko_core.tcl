@@ -19,7 +19,7 @@ set size {
     tail_l       1
     tail_nf      8
     res_w        0.69
-    r1_l         64
+    r1_l         50
     r_l          37
     c0_side      27.2
     preset_w     1
