@@ -79,5 +79,5 @@ R1 of 50 squares, R of 37 (current)           1.763     1.377     2.267
 ============================================= ========= ========= =========
 
 With the current loads the slow corner misses 1.5 MHz, because the bias in this tree still sets
-the sink current for the shorter loads. The whole circuit with the extracted core gives
+the sink current for the earlier loads. The whole circuit with the extracted core gives
 1.763 MHz at tt (`signoff sim signoff/soko.toml top --corner tt`, current loads).
