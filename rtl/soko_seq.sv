@@ -2,12 +2,15 @@
 // transparent, so RUN follows EN without a clock, and once the bias is up RUN only falls through a
 // stop flop set at a CLK_RAW edge. EN reaches the gate only through two CLK_RAW flops, and a latch
 // that is transparent in the low phase releases CLK from CLK_RAW's fifth rising edge after RUN, so
-// every CLK pulse is a whole CLK_RAW pulse.
+// every CLK pulse is a whole CLK_RAW pulse. BIAS_OK falls early while the reference is being
+// lost and the core still runs: it clears the release count, so the gate closes in a low phase
+// and READY falls at the edge after, and the release is counted again once BIAS_OK returns.
 
 module soko_seq (
     input  logic EN,
     input  logic CLK_RAW,
     input  logic ALIVE,
+    input  logic BIAS_OK,
     input  logic POR_N,
     output logic RUN,
     output logic RUN_N,
@@ -24,6 +27,9 @@ module soko_seq (
     logic enable_sync;
     logic [1:0] edges;
     logic counted;
+    logic release_clear_n;
+    logic [1:0] release_edges;
+    logic release_counted;
     logic gate_enable;
     logic gate_open;
 
@@ -63,12 +69,25 @@ module soko_seq (
 
     assign counted = edges == 2'd3;
 
+    // rising edges since the bias was last sound
+    // BIAS_OK clears this count asynchronously but reaches the gate only through gate_enable, a
+    // CLK_RAW flop, so a warning at any phase ends CLK on a whole pulse.
+    assign release_clear_n = clear_n & BIAS_OK;
+
+    always_ff @(posedge CLK_RAW or negedge release_clear_n)
+        if (!release_clear_n)
+            release_edges <= 2'd0;
+        else if (!release_counted)
+            release_edges <= release_edges + 2'd1;
+
+    assign release_counted = release_edges == 2'd3;
+
     // gate enable from the fourth edge
     always_ff @(posedge CLK_RAW or negedge clear_n)
         if (!clear_n)
             gate_enable <= 1'b0;
         else
-            gate_enable <= enable_sync & counted;
+            gate_enable <= enable_sync & release_counted;
 
     // clock gate
     always_latch
@@ -80,11 +99,15 @@ module soko_seq (
     assign CLK = CLK_RAW & gate_open;
 
     // ready flag
+    // It stays up through an EN shutdown until sleep, and falls at the first edge after a bias
+    // warning has closed the gate.
     always_ff @(posedge CLK_RAW or negedge clear_n)
         if (!clear_n)
             READY <= 1'b0;
         else if (gate_open)
             READY <= 1'b1;
+        else if (!release_counted)
+            READY <= 1'b0;
 
     // shutdown decision
     // RUN may only fall at an edge where the gate was already closed through the whole low phase

@@ -8,7 +8,7 @@ set rtl $root/rtl/soko_seq.sv
 set cells $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 set liberty $cells/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set kitSpice $cells/spice/sky130_fd_sc_hd.spice
-set ports {EN CLK_RAW ALIVE POR_N RUN RUN_N CLK READY}
+set ports {EN CLK_RAW ALIVE BIAS_OK POR_N RUN RUN_N CLK READY}
 set outputDriver sky130_fd_sc_hd__buf_4
 
 file mkdir $build

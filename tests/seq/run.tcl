@@ -19,6 +19,9 @@ set cases {
     en_fall_0ns
     en_fall_plus_0p5ns
     stopped_clock
+    warning_loss
+    warning_sag
+    warning_en_fall
     en_return_0p3
     en_return_1
     en_return_1p5

@@ -9,6 +9,9 @@ module soko_seq_tb;
     localparam realtime BIAS_DECAY = 150.0;
     localparam realtime FIRST_EDGE = 120.0;
     localparam realtime COMPARATOR_DELAY = 2.0;
+    localparam realtime WARNING_START = 600.0;
+    localparam realtime WARNING_DECAY = 30.0;
+    localparam realtime LOSS_DECAY = 2000.0;
 
     // checks
     localparam realtime SETTLE = 0.001;
@@ -19,11 +22,15 @@ module soko_seq_tb;
     logic EN;
     logic POR_N;
     logic iref_ok;
+    logic iref_sag;
     logic force_unknown;
     logic oscillation;
     wire alive_model;
+    wire bias_ok_model;
+    wire iref_held;
     wire clk_raw_model;
     wire ALIVE;
+    wire BIAS_OK;
     wire CLK_RAW;
     wire RUN;
     wire RUN_N;
@@ -34,6 +41,7 @@ module soko_seq_tb;
         .EN(EN),
         .CLK_RAW(CLK_RAW),
         .ALIVE(ALIVE),
+        .BIAS_OK(BIAS_OK),
         .POR_N(POR_N),
         .RUN(RUN),
         .RUN_N(RUN_N),
@@ -41,11 +49,17 @@ module soko_seq_tb;
         .READY(READY)
     );
 
-    // The bias needs BIAS_START of RUN to come up and drops BIAS_DECAY after RUN or IREF goes.
-    // The comparator holds CLK_RAW low while either is missing, and its first edge is a rising one.
-    assign #(BIAS_START, BIAS_DECAY) alive_model = RUN & iref_ok;
+    // The bias needs BIAS_START of RUN to come up and drops BIAS_DECAY after RUN goes, but only
+    // LOSS_DECAY after IREF goes, since the core runs on the decaying bias. The comparator holds
+    // CLK_RAW low while either is missing, and its first edge is a rising one. The bias warning
+    // rises before ALIVE and falls well before it, and also on a sag of IREF that leaves the core
+    // running.
+    assign #(0, LOSS_DECAY) iref_held = iref_ok;
+    assign #(BIAS_START, BIAS_DECAY) alive_model = RUN & iref_held;
+    assign #(WARNING_START, WARNING_DECAY) bias_ok_model = RUN & iref_ok & ~iref_sag;
     assign #(COMPARATOR_DELAY) clk_raw_model = oscillation & RUN & alive_model;
     assign ALIVE = force_unknown ? 1'bx : alive_model;
+    assign BIAS_OK = force_unknown ? 1'bx : bias_ok_model;
     assign CLK_RAW = force_unknown ? 1'bx : clk_raw_model;
 
     initial begin
@@ -126,6 +140,9 @@ module soko_seq_tb;
     realtime run_rise = -1.0e9;
     realtime run_fall = -1.0e9;
     realtime first_clk = -1.0e9;
+    realtime warning_fall = -1.0e9;
+    realtime clk_fall = -1.0e9;
+    int warnings = 0;
     int raw_edges_since_run = 0;
     int clk_pulses = 0;
     int wakes = 0;
@@ -145,18 +162,20 @@ module soko_seq_tb;
     always @(posedge CLK) begin
         clk_rise = $realtime;
         #(SETTLE);
+        if (BIAS_OK !== 1'b1 && clk_rise > warning_fall + PERIOD)
+            fail("CLK rose a period into a bias warning");
         if (CLK_RAW !== 1'b1 || clk_rise - raw_rise > EDGE_TOLERANCE)
             fail("CLK rose away from a CLK_RAW rising edge");
         if (!released) begin
             released = 1'b1;
             first_clk = clk_rise;
             if (raw_edges_since_run != RELEASE_EDGE)
-                fail($sformatf("first CLK edge is CLK_RAW rising edge %0d after RUN",
+                fail($sformatf("first CLK edge is CLK_RAW rising edge %0d after RUN or BIAS_OK",
                                raw_edges_since_run));
             fork
                 begin
                     #(PERIOD);
-                    if (RUN === 1'b1 && ALIVE === 1'b1 && READY !== 1'b1)
+                    if (RUN === 1'b1 && ALIVE === 1'b1 && BIAS_OK === 1'b1 && READY !== 1'b1)
                         fail("READY not high one period after the first CLK edge");
                 end
             join_none
@@ -184,9 +203,32 @@ module soko_seq_tb;
 
     always @(negedge READY) begin
         #(SETTLE);
-        if (RUN === 1'b1 && ALIVE === 1'b1 && POR_N === 1'b1)
+        if (RUN === 1'b1 && ALIVE === 1'b1 && POR_N === 1'b1 && BIAS_OK === 1'b1)
             fail("READY fell while running");
     end
+
+    // bias warning: CLK ends on a whole pulse and READY falls within a period of its last edge
+    always @(negedge CLK)
+        clk_fall = $realtime;
+
+    always @(negedge BIAS_OK) begin
+        if (RUN === 1'b1 && POR_N === 1'b1) begin
+            warning_fall = $realtime;
+            warnings++;
+            #(1.5 * PERIOD + EDGE_TOLERANCE);
+            if (CLK !== 1'b0 || clk_rise > warning_fall + PERIOD)
+                fail("CLK still released 1.5 periods after the bias warning");
+            released = 1'b0;
+            #(PERIOD);
+            if (READY !== 1'b0)
+                fail("READY high 2.5 periods after the bias warning");
+            else if (ready_change - clk_fall > PERIOD + EDGE_TOLERANCE)
+                fail($sformatf("READY fell %0.1f ns after the last CLK edge", ready_change - clk_fall));
+        end
+    end
+
+    always @(posedge BIAS_OK)
+        raw_edges_since_run = 0;
 
     // RUN rises only from EN with the bias gone
     always @(posedge RUN) begin
@@ -214,6 +256,11 @@ module soko_seq_tb;
             fail("RUN fell at an edge that the gate let through");
         end
     end
+
+    // CLK rises in the last two periods
+    function automatic int gate_closed_pulses();
+        return (clk_rise > $realtime - 2 * PERIOD) ? 1 : 0;
+    endfunction
 
     // stimulus helpers
     task automatic power_on(input realtime hold);
@@ -321,6 +368,7 @@ module soko_seq_tb;
         EN = 1'b0;
         POR_N = 1'b0;
         iref_ok = 1'b1;
+        iref_sag = 1'b0;
         force_unknown = 1'b0;
 
         if (!$value$plusargs("case=%s", case_name)) begin
@@ -368,7 +416,7 @@ module soko_seq_tb;
             @(posedge CLK_RAW);
             #(PERIOD / 8);
             iref_ok = 1'b0;
-            #(BIAS_DECAY + 10);
+            #(LOSS_DECAY + BIAS_DECAY + 10);
             if (ALIVE !== 1'b0 || CLK_RAW !== 1'b0)
                 fail("bias model did not stop the clock");
             if (CLK !== 1'b0 || READY !== 1'b0)
@@ -386,6 +434,60 @@ module soko_seq_tb;
             iref_ok = 1'b1;
             #(PERIOD);
             check_asleep("with IREF back");
+            wake_and_release();
+            shutdown_at(-PERIOD / 4);
+        end else if (case_name == "warning_loss") begin
+            // reference lost at four phases, back after 3 us with EN high
+            power_on(200);
+            wake_and_release();
+            foreach (phases[i]) begin
+                @(posedge CLK_RAW);
+                #(phases[i] * PERIOD);
+                edges_before = warnings;
+                iref_ok = 1'b0;
+                #3000;
+                if (warnings != edges_before + 1)
+                    fail("no bias warning on the loss");
+                if (RUN !== 1'b1 || CLK_RAW !== 1'b0 || READY !== 1'b0)
+                    fail($sformatf("after the loss RUN=%b CLK_RAW=%b READY=%b", RUN, CLK_RAW, READY));
+                iref_ok = 1'b1;
+                wait_released(8 * PERIOD + BIAS_START + FIRST_EDGE);
+                repeat (3) @(posedge CLK);
+            end
+            shutdown_at(-PERIOD / 4);
+        end else if (case_name == "warning_sag") begin
+            // IREF sags for a while and the core keeps running
+            power_on(200);
+            wake_and_release();
+            foreach (phases[i]) begin
+                @(posedge CLK_RAW);
+                #(phases[i] * PERIOD);
+                iref_sag = 1'b1;
+                #(4 * PERIOD);
+                if (RUN !== 1'b1 || ALIVE !== 1'b1 || READY !== 1'b0 || gate_closed_pulses() != 0)
+                    fail("gate not closed with the core running through a sag");
+                iref_sag = 1'b0;
+                wait_released(8 * PERIOD + WARNING_START);
+                repeat (3) @(posedge CLK);
+            end
+            shutdown_at(PERIOD / 4);
+        end else if (case_name == "warning_en_fall") begin
+            // EN falls during a sag, so the stop acts with the release count cleared
+            power_on(200);
+            wake_and_release();
+            @(posedge CLK_RAW);
+            #(PERIOD / 3);
+            iref_sag = 1'b1;
+            #(3 * PERIOD);
+            edges_before = sleeps;
+            EN = 1'b0;
+            #(5 * PERIOD);
+            if (sleeps == edges_before)
+                fail("RUN still high five periods after EN fell during a sag");
+            wait_sleep(BIAS_DECAY + 100);
+            iref_sag = 1'b0;
+            #(2 * PERIOD);
+            check_asleep("after a shutdown during a sag");
             wake_and_release();
             shutdown_at(-PERIOD / 4);
         end else if (case_name == "en_return_0p3") begin
