@@ -1,6 +1,6 @@
 * SOKO comparator: E1/E2 to CLK_RAW, held low while unbiased
 
-.subckt soko_comp VDD VSS E1 E2 NBF NCAS RUN RUNB CLK_RAW ALIVE
+.subckt soko_comp VDD VSS E1 E2 NBF NCAS RUN RUNB CLK_RAW ALIVE BIAS_OK
 
 * level shift pair
 xshift1 L1 E1 T1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate load on E1, steers fully on 0.35 V
@@ -27,6 +27,18 @@ xsense SENSE NBF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.5
 xweak SENSE VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ about 0.6 uA, the only current of the sense. W=0.42 hits a bad ss model bin
 xfilter SENSE VSS sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 $ 0.15 pF, about 200 ns from bias loss to ALIVE low
 xalive SENSE VSS VSS VDD VDD ALIVE sky130_fd_sc_hd__inv_1
+
+* early bias-loss warning
+* Two NBF units against a resistor pull-up, so BIAS_OK falls once the sink current has dropped
+* to about 45 %, while the core still runs. The pull-up is a resistor rather than a PMOS because
+* its current follows R as the PTAT bias does, which keeps the trip near the same share of the
+* bias at every corner. Once tripped the switch shorts the top segment, so the bias must return
+* to about 53 % before BIAS_OK rises again, and a slow decay gives one clean edge.
+xwsense WSENSE NBF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ two NBF units, 5 uA when sound
+xwbottom WMID WSENSE VSS sky130_fd_pr__res_high_po w=0.35 l=255 $ 255 kohm, trip near 3 uA at tt
+xwtop VDD WMID VSS sky130_fd_pr__res_high_po w=0.35 l=45 $ 45 kohm, the hysteresis
+xwshort WMID BIAS_OK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on while BIAS_OK is low
+xwarn WSENSE VSS VSS VDD VDD BIAS_OK sky130_fd_sc_hd__inv_1
 
 * output held high while unbiased
 xhold B ALIVE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, off while running

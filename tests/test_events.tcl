@@ -77,4 +77,37 @@ test en-return-missing "a missing or garbled waveform fails" -body {
         [catch {exec tclsh [file join $root tools post_en_return.tcl] [garble en_return_clean.txt] 1.8}]
 } -result {1 1}
 
+test iref-return-clean "whole pulses, READY 0.3 periods after the last edge, fifth edge released" -body {
+    set result [figures post_iref_return.tcl iref_return_clean.txt]
+    list [near [dict get $result min_pulse_frac] 0.5 0.001] \
+        [near [dict get $result ready_lag_periods] 0.3 0.001] \
+        [dict get $result return_edge_index] [dict get $result clk_glitches]
+} -result {1 1 5 0}
+
+test iref-return-cut "a 50 ns last pulse, READY 3.3 periods late, fourth edge released" -body {
+    set result [figures post_iref_return.tcl iref_return_cut.txt]
+    list [near [dict get $result min_pulse_frac] 0.1 0.001] \
+        [near [dict get $result ready_lag_periods] 3.3 0.001] \
+        [dict get $result return_edge_index]
+} -result {1 1 4}
+
+test iref-return-late "a short pulse after the return and READY falling before the last edge" -body {
+    set result [figures post_iref_return.tcl iref_return_late.txt]
+    list [near [dict get $result min_pulse_frac] 0.15 0.001] \
+        [near [dict get $result ready_lag_periods] 0.4 0.001] \
+        [dict get $result return_edge_index]
+} -result {1 1 5}
+
+test iref-return-lost "a reference that never returns fails" -body {
+    catch {figures post_iref_return.tcl iref_return_lost.txt} message
+    string match "*no loss of the reference followed by its return*" $message
+} -result 1
+
+test iref-return-missing "a missing or garbled waveform fails with the reader's message" -body {
+    catch {figures post_iref_return.tcl no_such_file.txt} missing
+    catch {exec tclsh [file join $root tools post_iref_return.tcl] [garble iref_return_clean.txt] 1.8} garbled
+    list [string match "*post_iref_return: wave: cannot read*" $missing] \
+        [string match "*post_iref_return: wave:*is not a number*" $garbled]
+} -result {1 1}
+
 cleanupTests

@@ -118,3 +118,34 @@ writeCase en_return_runt_last.txt [list \
     v(en) [steps 0 {0.2e-6 4.5e-6 4.6e-6} 10.5e-6] \
     v(clk) [square 2.5e-6 [concat $short [repeat 2 {250e-9 250e-9}]] 10.5e-6] \
     v(xdut.run) [steps 0 {0.2e-6 5.0e-6 7.0e-6 9.0e-6 9.05e-6} 10.5e-6]] 20e-9 10.5e-6
+
+# reference lost at 5 us and back at 8 us, EN high: CLK_RAW stops after its fall at 4.75 us and
+# restarts at 8.2 us, and CLK returns on the fifth edge at 10.2 us; READY falls at 4.9 us
+set reference {0 10e-6 5e-6 10e-6 5.02e-6 0 8e-6 0 8.02e-6 10e-6 14.5e-6 10e-6}
+set rawReturn [square 2e-6 [concat [repeat 5 {250e-9 250e-9}] {250e-9 3450e-9} [repeat 12 {250e-9 250e-9}]] 14.5e-6]
+writeCase iref_return_clean.txt [list \
+    i(vref) $reference \
+    v(clk) [square 2e-6 [concat [repeat 5 {250e-9 250e-9}] {250e-9 5450e-9} [repeat 8 {250e-9 250e-9}]] 14.5e-6] \
+    v(ready) [steps 0 {2e-6 4.9e-6 10.2e-6} 14.5e-6] \
+    v(xdut.clk_raw) $rawReturn] 20e-9 14.5e-6
+
+# the last CLK pulse cut to 50 ns, READY falling only at 6.2 us and CLK back on the fourth edge
+writeCase iref_return_cut.txt [list \
+    i(vref) $reference \
+    v(clk) [square 2e-6 [concat [repeat 5 {250e-9 250e-9}] {50e-9 5150e-9} [repeat 9 {250e-9 250e-9}]] 14.5e-6] \
+    v(ready) [steps 0 {2e-6 6.2e-6 9.7e-6} 14.5e-6] \
+    v(xdut.clk_raw) $rawReturn] 20e-9 14.5e-6
+
+# whole pulses until the loss, a 75 ns first pulse after the return, READY falling at 4.55 us
+writeCase iref_return_late.txt [list \
+    i(vref) $reference \
+    v(clk) [square 2e-6 [concat [repeat 5 {250e-9 250e-9}] {250e-9 5450e-9} {75e-9 425e-9} [repeat 7 {250e-9 250e-9}]] 14.5e-6] \
+    v(ready) [steps 0 {2e-6 4.55e-6 10.2e-6} 14.5e-6] \
+    v(xdut.clk_raw) $rawReturn] 20e-9 14.5e-6
+
+# the reference never returns
+writeCase iref_return_lost.txt [list \
+    i(vref) {0 10e-6 5e-6 10e-6 5.02e-6 0 14.5e-6 0} \
+    v(clk) [square 2e-6 [concat [repeat 5 {250e-9 250e-9}] {250e-9 250e-9}] 14.5e-6] \
+    v(ready) [steps 0 {2e-6 4.9e-6} 14.5e-6] \
+    v(xdut.clk_raw) [square 2e-6 [repeat 6 {250e-9 250e-9}] 14.5e-6]] 20e-9 14.5e-6

@@ -162,8 +162,8 @@ module soko_seq_tb;
     always @(posedge CLK) begin
         clk_rise = $realtime;
         #(SETTLE);
-        if (BIAS_OK !== 1'b1 && clk_rise > warning_fall + PERIOD)
-            fail("CLK rose a period into a bias warning");
+        if (BIAS_OK !== 1'b1)
+            fail("CLK rose during a bias warning");
         if (CLK_RAW !== 1'b1 || clk_rise - raw_rise > EDGE_TOLERANCE)
             fail("CLK rose away from a CLK_RAW rising edge");
         if (!released) begin
@@ -215,15 +215,15 @@ module soko_seq_tb;
         if (RUN === 1'b1 && POR_N === 1'b1) begin
             warning_fall = $realtime;
             warnings++;
-            #(1.5 * PERIOD + EDGE_TOLERANCE);
-            if (CLK !== 1'b0 || clk_rise > warning_fall + PERIOD)
-                fail("CLK still released 1.5 periods after the bias warning");
-            released = 1'b0;
-            #(PERIOD);
+            #(SETTLE);
             if (READY !== 1'b0)
-                fail("READY high 2.5 periods after the bias warning");
+                fail("READY still high after the bias warning");
+            #(PERIOD / 2 + COMPARATOR_DELAY + EDGE_TOLERANCE);
+            if (CLK !== 1'b0)
+                fail("CLK still high half a period after the bias warning");
             else if (ready_change - clk_fall > PERIOD + EDGE_TOLERANCE)
                 fail($sformatf("READY fell %0.1f ns after the last CLK edge", ready_change - clk_fall));
+            released = 1'b0;
         end
     end
 
