@@ -34,9 +34,11 @@ let por_delay_us = (release_fast - cross_fast) * 1e6
 
 * 1 ms ramp, where the sensing node is held only by its coupling capacitor
 meas tran release_long when v(por_long)=half rise=1
+meas tran long_at_1v when v(long)=1.0 rise=1
+meas tran por_long_at_1v find v(por_long) at=long_at_1v
 meas tran por_release_long_v find v(long) at=release_long
 meas tran long_low min v(por_long) from=1.001m to=1.05m
-let por_long_held = long_low > 0.9 * supply
+let por_long_held = long_low gt (0.9 * supply)
 
 * settled supply current, before the collapse
 meas tran supply_slow avg i(vslow) from=30u to=40u
@@ -55,5 +57,6 @@ echo por_rearm_high_v = $&rearm_high
 echo por_rearm_release_v = $&por_rearm_release_v
 echo por_release_long_v = $&por_release_long_v
 echo por_long_held = $&por_long_held
+echo por_long_at_1v = $&por_long_at_1v
 .endc
 .end

@@ -3,8 +3,8 @@
 // stop flop set at a CLK_RAW edge. EN reaches the gate only through two CLK_RAW flops, and a latch
 // that is transparent in the low phase releases CLK from CLK_RAW's fifth rising edge after RUN, so
 // every CLK pulse is a whole CLK_RAW pulse. BIAS_OK falls early while the reference is being
-// lost and the core still runs: it clears the release count, so the gate closes in a low phase
-// and READY falls at the edge after, and the release is counted again once BIAS_OK returns.
+// lost and the core still runs: it drops READY and the gate enable at once, the latch closes the
+// gate in the low phase, and the release is counted again once BIAS_OK returns.
 
 module soko_seq (
     input  logic EN,
@@ -70,8 +70,6 @@ module soko_seq (
     assign counted = edges == 2'd3;
 
     // rising edges since the bias was last sound
-    // BIAS_OK clears this count asynchronously but reaches the gate only through gate_enable, a
-    // CLK_RAW flop, so a warning at any phase ends CLK on a whole pulse.
     assign release_clear_n = clear_n & BIAS_OK;
 
     always_ff @(posedge CLK_RAW or negedge release_clear_n)
@@ -83,8 +81,10 @@ module soko_seq (
     assign release_counted = release_edges == 2'd3;
 
     // gate enable from the fourth edge
-    always_ff @(posedge CLK_RAW or negedge clear_n)
-        if (!clear_n)
+    // BIAS_OK clears it without waiting for an edge, because the core may give only one more
+    // whole period once the warning trips. The latch below still holds a pulse that has begun.
+    always_ff @(posedge CLK_RAW or negedge release_clear_n)
+        if (!release_clear_n)
             gate_enable <= 1'b0;
         else
             gate_enable <= enable_sync & release_counted;
@@ -99,15 +99,11 @@ module soko_seq (
     assign CLK = CLK_RAW & gate_open;
 
     // ready flag
-    // It stays up through an EN shutdown until sleep, and falls at the first edge after a bias
-    // warning has closed the gate.
-    always_ff @(posedge CLK_RAW or negedge clear_n)
-        if (!clear_n)
+    always_ff @(posedge CLK_RAW or negedge release_clear_n)
+        if (!release_clear_n)
             READY <= 1'b0;
         else if (gate_open)
             READY <= 1'b1;
-        else if (!release_counted)
-            READY <= 1'b0;
 
     // shutdown decision
     // RUN may only fall at an edge where the gate was already closed through the whole low phase

@@ -3,19 +3,23 @@
 .subckt soko_comp VDD VSS E1 E2 NBF NCAS RUN RUNB CLK_RAW ALIVE BIAS_OK
 
 * level shift pair
+* The drop from VDD to the low level is the tail current times the loads, so it grows with the
+* PTAT bias and is largest when fast, where the body effect also raises the pair's VGS. Half of
+* 0.5 V of drop sits in the shared resistor, so the pair keeps about 100 mV above VDSAT when fast
+* and the gain stage's tail keeps room when slow.
 xshift1 L1 E1 T1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate load on E1, steers fully on 0.35 V
 xshift2 L2 E2 T1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the E1 side
 xload1 TOP L1 VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm, 0.25 V of swing at 5 uA
 xload2 TOP L2 VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ matches the L1 load
-xshare VDD TOP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, both levels 0.5 V below VDD
+xshare VDD TOP VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm, keeps the shift pair saturated when fast
 xcas1 T1 NCAS Q1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ two cascode units, holds the level shift
 xsink1 Q1 NBF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ two NBF units, 5 uA
 
 * gain stage
 xgain1 M L1 T2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ high VGS keeps the output low level down
 xgain2 B L2 T2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the mirror side
-xmirror1 M M VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short channel for a low VSG when slow
-xmirror2 B M VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the diode
+xmirror1 M M VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ short and wide for a low VSG when slow
+xmirror2 B M VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the diode
 xsink2 T2 NBF VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ three NBF units, 7.5 uA for fast edges at the output
 
 * bias sense
