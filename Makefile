@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 CONFIG := signoff/soko.toml
 SEQ_NETLIST := build/soko_seq.spice
 
-.PHONY: all seq unit-tests test signoff core-run op-table review-runs clean
+.PHONY: all seq unit-tests test signoff core-run op-table review-runs crossings clean
 
 # whole macro at tt: frequency, wake-up, duty, currents
 all: seq
@@ -43,6 +43,10 @@ op-table: seq
 
 review-runs: seq
 	tclsh scripts/review_runs.tcl
+
+# crossing corners outside CI, into doc/crossings.txt
+crossings: seq
+	tclsh scripts/crossings.tcl
 
 clean:
 	rm -rf build

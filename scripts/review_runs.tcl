@@ -59,8 +59,8 @@ proc por {corner} {
             lappend figures "$name=[format %.4g $value]"
         }
     }
-    if {[llength $figures] != 6} {
-        error "review_runs: power-on reset at $corner printed [llength $figures] of 6 figures (status $status)"
+    if {[llength $figures] != 9} {
+        error "review_runs: power-on reset at $corner printed [llength $figures] of 9 figures (status $status)"
     }
     return "por_ramp $corner: [join $figures {, }]"
 }
@@ -76,7 +76,7 @@ if {[catch {
         }
         lappend report ""
     }
-    lappend report "por_ramp, power-on reset alone on ramps of 10 us and 1 us, a collapse and a second ramp"
+    lappend report "por_ramp, power-on reset alone on ramps of 10 us, 1 us and 1 ms, a collapse and a second ramp"
     foreach corner {tt slow fast} {
         lappend report "  [por $corner]"
     }

@@ -34,10 +34,10 @@ xalive SENSE VSS VSS VDD VDD ALIVE sky130_fd_sc_hd__inv_1
 
 * early bias-loss warning
 * Two NBF units against a resistor pull-up, so BIAS_OK falls once the sink current has dropped
-* to about 45 %, while the core still runs. The pull-up is a resistor rather than a PMOS because
-* its current follows R as the PTAT bias does, which keeps the trip near the same share of the
-* bias at every corner. Once tripped the switch shorts the top segment, so the bias must return
-* to about 53 % before BIAS_OK rises again, and a slow decay gives one clean edge.
+* to about 60 % at tt, while the core still runs. The pull-up is a resistor rather than a PMOS
+* because its current follows R as the PTAT bias does, which keeps the trip near the same share
+* of the bias at every corner. Once tripped the switch shorts the top segment, so the bias must
+* return to about 70 % before BIAS_OK rises again, and a slow decay gives one clean edge.
 xwsense WSENSE NBF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ two NBF units, 5 uA when sound
 xwbottom WMID WSENSE VSS sky130_fd_pr__res_high_po w=0.35 l=255 $ 255 kohm, trip near 3 uA at tt
 xwtop VDD WMID VSS sky130_fd_pr__res_high_po w=0.35 l=45 $ 45 kohm, the hysteresis
