@@ -1,6 +1,6 @@
 * SOKO comparator: E1/E2 to CLK_RAW, held low while unbiased
 
-.subckt soko_comp VDD VSS E1 E2 NBF NCAS RUN RUNB CLK_RAW ALIVE BIAS_OK
+.subckt soko_comp VDD VSS E1 E2 NBF NCAS IREF RUN RUNB CLK_RAW ALIVE BIAS_OK
 
 * level shift pair
 * The drop from VDD to the low level is the tail current times the loads, so it grows with the
@@ -32,15 +32,18 @@ xweak SENSE VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.
 xfilter SENSE VSS sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 $ 0.15 pF, about 200 ns from bias loss to ALIVE low
 xalive SENSE VSS VSS VDD VDD ALIVE sky130_fd_sc_hd__inv_1
 
-* early bias-loss warning
-* Two NBF units against a resistor pull-up, so BIAS_OK falls once the sink current has dropped
-* to about 60 % at tt, while the core still runs. The pull-up is a resistor rather than a PMOS
-* because its current follows R as the PTAT bias does, which keeps the trip near the same share
-* of the bias at every corner. Once tripped the switch shorts the top segment, so the bias must
-* return to about 70 % before BIAS_OK rises again, and a slow decay gives one clean edge.
-xwsense WSENSE NBF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ two NBF units, 5 uA when sound
-xwbottom WMID WSENSE VSS sky130_fd_pr__res_high_po w=0.35 l=255 $ 255 kohm, trip near 3 uA at tt
-xwtop VDD WMID VSS sky130_fd_pr__res_high_po w=0.35 l=45 $ 45 kohm, the hysteresis
+* early reference-loss warning
+* A mirror of the IREF diode against a resistor pull-up, so BIAS_OK falls once the reference has
+* dropped to about 60 % at tt, within some 30 ns of an abrupt loss and well before the core stops.
+* The mirror reads IREF itself rather than the PTAT bias, which falls later and moves with
+* temperature. The resistor's current follows R and VDD only, so the trip spans about 50 to 75 %
+* of IREF over the corners. Once tripped the switch shorts the top segment, so IREF must return
+* to about 70 % before BIAS_OK rises again, and a slow decay gives one clean edge. The RUN switch
+* cuts the leg while asleep, when the open pin floats up.
+xwsense WSENSE IREF WRUN VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.4 of the IREF diode, 4 uA when sound
+xwrun WRUN RUN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drop under 10 mV
+xwbottom WMID WSENSE VSS sky130_fd_pr__res_high_po w=0.35 l=320 $ 320 kohm, trip near 2.4 uA at tt
+xwtop VDD WMID VSS sky130_fd_pr__res_high_po w=0.35 l=55 $ 55 kohm, the hysteresis
 xwshort WMID BIAS_OK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on while BIAS_OK is low
 xwarn WSENSE VSS VSS VDD VDD BIAS_OK sky130_fd_sc_hd__inv_1
 

@@ -98,6 +98,11 @@ test iref-return-late "a short pulse after the return and READY falling before t
         [dict get $result return_edge_index]
 } -result {1 1 5}
 
+test iref-return-spike "the spike as the pin switch closes does not set the reference level" -body {
+    set result [figures post_iref_return.tcl iref_return_spike.txt]
+    list [near [dict get $result ready_lag_periods] 0.3 0.001] [dict get $result return_edge_index]
+} -result {1 5}
+
 test iref-return-lost "a reference that never returns fails" -body {
     catch {figures post_iref_return.tcl iref_return_lost.txt} message
     string match "*no loss of the reference followed by its return*" $message

@@ -10,15 +10,16 @@ events::run post_iref_return {
     set data [clock::load $path {time i(vref) v(clk) v(ready) v(xdut.clk_raw)}]
     set times [dict get $data time]
 
-    # loss and return of the reference, at half its largest value
-    # The pin carries no current until RUN closes its switch, so the first fall is the loss.
+    # loss and return of the reference, at half its value at the end of the run
+    # The pin carries no current until RUN closes its switch, and then a spike that charges the
+    # reference diode, so the level is taken once the reference is back.
     set reference {}
     foreach value [dict get $data i(vref)] {
         lappend reference [expr {abs($value)}]
     }
-    set half [expr {0.5 * [tcl::mathfunc::max {*}$reference]}]
+    set half [expr {0.5 * [lindex $reference end]}]
     if {$half < 1e-7} {
-        error "the reference current never exceeds 0.2 uA"
+        error "no loss of the reference followed by its return (below 0.2 uA at the end)"
     }
     set loss [lindex [wave::crossings $times $reference $half fall] 0]
     set return {}

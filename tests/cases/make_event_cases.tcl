@@ -149,3 +149,10 @@ writeCase iref_return_lost.txt [list \
     v(clk) [square 2e-6 [concat [repeat 5 {250e-9 250e-9}] {250e-9 250e-9}] 14.5e-6] \
     v(ready) [steps 0 {2e-6 4.9e-6} 14.5e-6] \
     v(xdut.clk_raw) [square 2e-6 [repeat 6 {250e-9 250e-9}] 14.5e-6]] 20e-9 14.5e-6
+
+# as the clean case, with the 22 uA spike that charges the reference diode as RUN closes its switch
+writeCase iref_return_spike.txt [list \
+    i(vref) [concat {0 0 0.19e-6 0 0.2e-6 22e-6 0.21e-6 10e-6} [lrange $reference 2 end]] \
+    v(clk) [square 2e-6 [concat [repeat 5 {250e-9 250e-9}] {250e-9 5450e-9} [repeat 8 {250e-9 250e-9}]] 14.5e-6] \
+    v(ready) [steps 0 {2e-6 4.9e-6 10.2e-6} 14.5e-6] \
+    v(xdut.clk_raw) $rawReturn] 20e-9 14.5e-6
