@@ -177,6 +177,55 @@ Second reading
      - triangle_phase
      - +1 at all three corners. The model's own check comes with the model (pending).
 
+Third reading
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 14 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - T5
+     - EN high for 0.8 us, falling before the first CLK_RAW edge. The plan let the stop act only on
+       a fall of the synchronised EN, which never rose.
+     - checked
+     - The stop flop acts on the synchronised level once three edges are counted.
+     - en_short rows at EN-high widths of 300 and 800 ns
+     - RUN falls 1.58 us (300 ns) and 1.08 us (800 ns) after EN, no CLK pulse is released, and the
+       supply current returns to 2.42 nA at tt. At tt the first CLK_RAW edge comes before EN falls
+       even at 300 ns, so the case tests a fall before the release rather than before the first edge.
+   * - T6
+     - IREF lost for 3 us with EN high, then back.
+     - checked
+     - The release count restarts once the warning clears, and ALIVE clears the rest.
+     - iref_return_release, iref_return_min_pulse
+     - CLK returns on the fifth CLK_RAW edge at tt, slow and fast, with whole pulses.
+   * - T7
+     - The power-on reset on a 1 ms ramp, where the sensing node is held only by its coupling
+       capacitor.
+     - serious
+     - Not mended (see the design notes). Valid VDD is taken as 1.28 V, the lowest supply at which
+       the kit characterises sky130_fd_sc_hd.
+     - por_ramp review run, listed as open
+     - On the 1 ms ramp POR_N is already high at 1.0 V at tt and fast, and rises at 1.107 V at
+       slow. On the 10 us ramp it rises at 1.17 V at fast.
+   * - T10
+     - IREF removed in 20 ns with EN high cut a CLK pulse to 0.10 of the period, and READY stayed
+       high for 1.1 to 2.6 us after the oscillation stopped.
+     - serious
+     - A mirror of the IREF diode against a resistor pull-up (BIAS_OK in soko_comp) trips 9 to 14 ns
+       after the loss. It clears the gate enable and READY at once, and the low-phase latch closes
+       the gate. ALIVE stays for a stopped clock.
+     - iref_return rows at every corner, bias_loss_shutdown, Icarus cases warning_loss,
+       warning_sag and warning_en_fall
+     - Shortest CLK pulse 0.450 (tt), 0.490 (slow), 0.490 (fast) and 0.499 at ff, 1.62 V, 125 C
+       with low R and C. READY falls 0.03 to 0.40 periods from the last CLK edge.
+
 Changes to the plan
 -------------------
 

@@ -113,3 +113,47 @@ Tools
 
 Icarus Verilog 13 has no ``case`` on strings, and ``$isunknown`` on a concatenation reported
 unknown for known values. The sequencer testbench uses if-chains and a reduction-XOR check.
+
+Bias loss and power-on reset
+----------------------------
+
+The core stops soon after an abrupt loss of IREF
+    With IREF removed in 20 ns the PTAT bias falls to about 30 % within 200 ns, because the
+    reference diode discharges its own gate and pin capacitance, and the core's swing falls with
+    IL. The half period in progress ends early once the swing drops below the capacitor voltage,
+    and the CLK_RAW pulse after it was 58 ns at tt (iref_return bench, loss at 5 us). A first
+    warning that sensed the PTAT sink current and reached the gate only through the gate-enable
+    flop let that pulse through. The warning now clears the gate enable and READY asynchronously,
+    and the low-phase latch still holds a pulse that has begun.
+
+A PTAT sense trips late when hot
+    A sense of two NBF units against a resistor trips at a share of the bias that follows the
+    resistor but not the temperature of the PTAT current. At ff, 1.62 V, 125 C with low R and C it
+    tripped 118 ns after the loss, while a cut low phase had already started a CLK_RAW pulse, and
+    CLK got a pulse of 0.366 of the period. The warning now reads a mirror of the IREF diode at the
+    IREF pin, which falls before the PTAT output, and trips 9 ns (tt) to 14 ns (that crossing)
+    after the loss.
+
+Comparisons in ngspice control blocks
+    ``let x = a > b`` in a control block is an output redirection, not a comparison, and wrote a
+    file named after the right-hand side. The benches use ``gt`` and ``lt``.
+
+The reference pin spikes at wake-up
+    When RUN closes the pin switch the 2 pF pin capacitance discharges into the reference diode,
+    and i(vref) peaks at 15 to 22 uA. The loss-and-return script first took half of the peak as
+    its level and found no loss. It now takes half of the final value.
+
+Comparator level shift in triode when fast
+    The drop from VDD to the level shifter's low output is the tail current times the loads. The
+    tail is PTAT, so the drop grows by about a third at 125 C, and the body effect raises the
+    pair's VGS at the high source level. At fast the conducting device sat at 37 mV of VDS in
+    triode (operating-point table). Halving the shared load to 50 kohm raises both levels by
+    0.25 V at tt, and the wider mirror (W = 8 um) keeps the gain pair's drain up when slow.
+
+The power-on reset releases early on a slow ramp
+    On a 1 ms ramp the delay node follows VDD, so the sensing inverter's input sits near VDD and
+    its pull-up is off. The sensing node is then held only by its 32 fF coupling capacitor, and at
+    tt and fast POR_N follows VDD from below 1 V (por_ramp review run). A pull-up on the sensing
+    node gated by POR_N holds it: with L = 4 um the fast corner releases at 1.40 V on the 1 ms
+    ramp, but at slow the stack never overcomes it and draws 570 nA, and with L = 8 or 12 um slow
+    works and fast still fails. This is not mended and is listed as open.

@@ -82,8 +82,12 @@ When EN falls, the synchronised EN closes the gate in a low phase and RUN falls 
 three to four periods in all in the sequencer's Icarus test. If the synchronised EN is high again at
 that decision the macro keeps running and the gate reopens. After RUN has fallen a new EN is taken
 only once ALIVE shows that the bias has gone, 217 ns later in the sign-off run's en_return case at
-tt with EN low for 1500 ns (schematic). If the reference is lost while running, ALIVE falls, CLK_RAW
-is held low and RUN follows EN directly. soko_por holds the sequencer clear until VDD is valid.
+tt with EN low for 1500 ns (schematic). If the reference is lost while running, the comparator's
+warning (BIAS_OK, a mirror of the IREF diode against a resistor) falls within some 10 ns, while
+the core still runs. It clears the gate enable and READY at once, and the latch closes the gate in
+the low phase, so CLK ends on a whole pulse. ALIVE falls later, CLK_RAW is then held low and RUN
+follows EN directly. When IREF returns with EN high, CLK comes back on CLK_RAW's fifth rising edge
+after the warning clears. soko_por holds the sequencer clear until VDD is valid.
 
 ## How to run
 
@@ -95,6 +99,7 @@ is held low and RUN follows EN directly. soko_por holds the sequencer clear unti
 | `make core-run` | Core-only frequency run at the three corners, into doc/core_run.txt |
 | `make op-table` | Operating-point table of every block at slow and fast, into doc/op_table.txt |
 | `make review-runs` | Bias-loss, power-up and EN-return runs and the power-on reset alone, into doc/review_runs.txt |
+| `make crossings` | Each block's shortest bench at the crossing corners of crossings/soko_crossings.toml, outside CI, into doc/crossings.txt |
 
 `.ci/run` installs what is missing, checks for the tools below and runs `make test`. On a clean
 clone on this 8-core machine `.ci/run` took 15 min 41 s, of which the sign-off run took 938 s.
@@ -121,4 +126,5 @@ clone on this 8-core machine `.ci/run` took 15 min 41 s, of which the sign-off r
 | tools/ | Measurement scripts run after the benches |
 | tests/ | tcltest files, the sequencer testbench (tests/seq), and test inputs in tests/cases |
 | signoff/ | Sign-off configuration, the copied lock and the pending list |
+| crossings/ | Configuration of the crossing corners, run by `make crossings` and not by CI |
 | doc/ | Design review, design notes and the recorded runs |
