@@ -12,9 +12,10 @@
 * supply ramps in 5 us
 vbench vbench 0 pwl(0 0 5u {vdd})
 
-* The system reference comes up with the supply, so it is set by a resistor here: about
-* 10 uA through the mirror diode at the full supply.
-rset pref 0 {(vdd - 0.95) / 10u}
+* The system reference comes up in the last microsecond of the ramp. A resistor on the mirror
+* diode gave only 4.1 uA (slow) to 7.4 uA (fast) at the full supply, since the diode needs 1.28 to
+* 1.47 V.
+iset pref 0 pwl(0 0 4u 0 5u 10u)
 
 * EN tied high
 venable enin vbench 0

@@ -34,16 +34,16 @@ xalive SENSE VSS VSS VDD VDD ALIVE sky130_fd_sc_hd__inv_1
 
 * early reference-loss warning
 * A mirror of the IREF diode against a resistor pull-up, so BIAS_OK falls once the reference has
-* dropped to about 60 % at tt, within some 30 ns of an abrupt loss and well before the core stops.
+* dropped to about 45 % at tt, within some 20 ns of an abrupt loss and well before the core stops.
 * The mirror reads IREF itself rather than the PTAT bias, which falls later and moves with
-* temperature. The resistor's current follows R and VDD only, so the trip spans about 50 to 75 %
+* temperature. The resistor's current follows R and VDD only, so the trip spans about 37 to 55 %
 * of IREF over the corners. Once tripped the switch shorts the top segment, so IREF must return
-* to about 70 % before BIAS_OK rises again, and a slow decay gives one clean edge. The RUN switch
-* cuts the leg while asleep, when the open pin floats up.
+* to about 55 % at tt (67 % at worst) before BIAS_OK rises again, and a slow decay gives one clean
+* edge. The RUN switch cuts the leg while asleep, when the open pin floats up.
 xwsense WSENSE IREF WRUN VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.4 of the IREF diode, 4 uA when sound
 xwrun WRUN RUN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drop under 10 mV
-xwbottom WMID WSENSE VSS sky130_fd_pr__res_high_po w=0.35 l=320 $ 320 kohm, trip near 2.4 uA at tt
-xwtop VDD WMID VSS sky130_fd_pr__res_high_po w=0.35 l=55 $ 55 kohm, the hysteresis
+xwbottom WMID WSENSE VSS sky130_fd_pr__res_high_po w=0.35 l=410 $ 410 kohm, return near 2.2 uA at tt
+xwtop VDD WMID VSS sky130_fd_pr__res_high_po w=0.35 l=90 $ 90 kohm, trip near 1.8 uA at tt
 xwshort WMID BIAS_OK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on while BIAS_OK is low
 xwarn WSENSE VSS VSS VDD VDD BIAS_OK sky130_fd_sc_hd__inv_1
 
