@@ -218,13 +218,16 @@ Third reading
      - IREF removed in 20 ns with EN high cut a CLK pulse to 0.10 of the period, and READY stayed
        high for 1.1 to 2.6 us after the oscillation stopped.
      - serious
-     - A mirror of the IREF diode against a resistor pull-up (BIAS_OK in soko_comp) trips 9 to 14 ns
-       after the loss. It clears the gate enable and READY at once, and the low-phase latch closes
-       the gate. ALIVE stays for a stopped clock.
+     - A mirror of the IREF diode against a resistor pull-up (BIAS_OK in soko_comp) trips near
+       45 % of IREF, 17 to 31 ns after the loss. It clears the gate enable and READY at once, and
+       the low-phase latch closes the gate. ALIVE stays for a stopped clock.
      - iref_return rows at every corner, bias_loss_shutdown, Icarus cases warning_loss,
        warning_sag and warning_en_fall
-     - Shortest CLK pulse 0.450 (tt), 0.490 (slow), 0.490 (fast) and 0.499 at ff, 1.62 V, 125 C
-       with low R and C. READY falls 0.03 to 0.40 periods from the last CLK edge.
+     - Shortest CLK pulse 0.451 (tt), 0.490 (slow), 0.490 (fast) and 0.499 at ff, 1.62 V, 125 C
+       with low R and C, loss at 6.5 us. READY falls 0.006 to 0.39 periods from the last CLK edge.
+       At tt the loss cuts the high phase in progress to 0.451 when it comes late in that phase,
+       because the swing collapses below the capacitor voltage; losses at 6.05 and 6.2 us give
+       0.498.
 
 Changes to the plan
 -------------------

@@ -131,8 +131,16 @@ A PTAT sense trips late when hot
     resistor but not the temperature of the PTAT current. At ff, 1.62 V, 125 C with low R and C it
     tripped 118 ns after the loss, while a cut low phase had already started a CLK_RAW pulse, and
     CLK got a pulse of 0.366 of the period. The warning now reads a mirror of the IREF diode at the
-    IREF pin, which falls before the PTAT output, and trips 9 ns (tt) to 14 ns (that crossing)
-    after the loss.
+    IREF pin, which falls before the PTAT output, and trips 17 ns (fast) to 31 ns (slow) after the
+    loss, 27 ns at that crossing.
+
+The warning threshold against the power-up reference
+    With the warning at 60 % of IREF and its return at 70 %, the power-up bench never released CLK
+    at tt. Its reference was a resistor on the mirror diode, which gave 5.9 uA at tt and 4.1 uA at
+    slow instead of the 10 uA its comment claimed, because the diode needs 1.28 to 1.47 V at
+    10 uA. The bench now ramps a 10 uA reference over the last microsecond of the supply ramp, and
+    the warning trips near 45 % and returns near 55 % at tt, so a reference 30 % low still runs
+    at every corner.
 
 Comparisons in ngspice control blocks
     ``let x = a > b`` in a control block is an output redirection, not a comparison, and wrote a
@@ -148,7 +156,16 @@ Comparator level shift in triode when fast
     tail is PTAT, so the drop grows by about a third at 125 C, and the body effect raises the
     pair's VGS at the high source level. At fast the conducting device sat at 37 mV of VDS in
     triode (operating-point table). Halving the shared load to 50 kohm raises both levels by
-    0.25 V at tt, and the wider mirror (W = 8 um) keeps the gain pair's drain up when slow.
+    0.25 V at tt, and the wider mirror (W = 8 um) keeps the gain pair's drain up when slow. The
+    operating-point table (``make op-table``, schematic) now gives at slow 0.231 V for the
+    level-shift pair, 0.054 V for the gain pair and 0.221 V for the gain-stage tail, and at fast
+    every comparator device above 0.14 V except the level-shift pair at -0.032 V. That figure is
+    taken while the device carries the whole tail, fully steered, where it only passes the tail
+    current to its load. A DC sweep of E1 - E2 with the bias block (a design run) keeps it 0.32 V
+    or more above VDSAT within 0.1 V of the crossing at fast and 98 mV when steered, and the duty
+    bench without mismatch gives 49.83 % (tt), 49.85 % (slow) and 49.83 % (fast), so the two
+    delays stay matched. A narrower pair (W = 1 um, L = 1 um) left it at -0.040 V and was not
+    kept.
 
 The power-on reset releases early on a slow ramp
     On a 1 ms ramp the delay node follows VDD, so the sensing inverter's input sits near VDD and
