@@ -76,7 +76,9 @@ if {[catch {
         }
         lappend report ""
     }
-    lappend report "por_ramp, power-on reset alone on ramps of 10 us, 1 us and 1 ms, a collapse and a second ramp"
+    lappend report "por_ramp, power-on reset alone on ramps of 10 us, 1 us and 1 ms, a collapse and a second ramp." \
+        "POR_N must stay low until VDD reaches 1.28 V, the lowest supply of the kit's sky130_fd_sc_hd" \
+        "libraries. por_long_at_1v is POR_N at VDD = 1.0 V on the 1 ms ramp."
     foreach corner {tt slow fast} {
         lappend report "  [por $corner]"
     }

@@ -83,11 +83,12 @@ three to four periods in all in the sequencer's Icarus test. If the synchronised
 that decision the macro keeps running and the gate reopens. After RUN has fallen a new EN is taken
 only once ALIVE shows that the bias has gone, 217 ns later in the sign-off run's en_return case at
 tt with EN low for 1500 ns (schematic). If the reference is lost while running, the comparator's
-warning (BIAS_OK, a mirror of the IREF diode against a resistor) falls within some 10 ns, while
+warning (BIAS_OK, a mirror of the IREF diode against a resistor) falls within about 30 ns, while
 the core still runs. It clears the gate enable and READY at once, and the latch closes the gate in
 the low phase, so CLK ends on a whole pulse. ALIVE falls later, CLK_RAW is then held low and RUN
 follows EN directly. When IREF returns with EN high, CLK comes back on CLK_RAW's fifth rising edge
-after the warning clears. soko_por holds the sequencer clear until VDD is valid.
+after the warning clears. soko_por holds the sequencer clear while VDD ramps. On a 1 ms ramp,
+and at fast on a 10 us ramp, it releases below 1.28 V, which is listed as open.
 
 ## How to run
 
