@@ -174,3 +174,16 @@ The power-on reset releases early on a slow ramp
     node gated by POR_N holds it: with L = 4 um the fast corner releases at 1.40 V on the 1 ms
     ramp, but at slow the stack never overcomes it and draws 570 nA, and with L = 8 or 12 um slow
     works and fast still fails. This is not mended and is listed as open.
+
+The half period under way at the loss, at the crossings
+    At ss, 1.62 V, -40 C with low R and C and at ff, 1.98 V, 125 C with high R and C the CLK pulse
+    under way when IREF is removed ends 70 to 140 ns after the loss, at 0.377 and 0.365 of the
+    period (doc/crossings.txt). The warning trips after that pulse has begun, and the latch cannot
+    lengthen it. Only a bias that rides through the loss for half a period would keep it whole.
+    This is listed with the crossings.
+
+An ALIVE edge counted as a CLK_RAW edge
+    At ss, 1.62 V, -40 C the core is already running when ALIVE rises after the reference returns,
+    so the comparator's gate gives a 110 ns CLK_RAW pulse that starts with ALIVE. The count's clear
+    is released at the same moment and misses that edge, and CLK returns on the sixth CLK_RAW edge
+    with whole pulses. This is listed with the crossings.
