@@ -28,7 +28,7 @@ rtrim3 trim3 vdd 10k
 xbias vdd 0 iref run run_n trim0 trim1 trim2 trim3 nbt nbf ncas soko_bias
 xcore vdd 0 s1 s2 e1 e2 nbt nbf ncas run soko_core
 xtri vdd 0 s1 s2 nbf trip trin soko_tri
-xcomp vdd 0 e1 e2 nbf ncas run run_n clk_raw alive soko_comp
+xcomp vdd 0 e1 e2 nbf ncas iref run run_n clk_raw alive bias_ok soko_comp
 
 * top-level wire loads of the macro
 cw_nbf nbf 0 20f
@@ -36,6 +36,7 @@ cw_ncas ncas 0 15f
 cw_nbt nbt 0 10f
 cw_clkraw clk_raw 0 10f
 cw_alive alive 0 5f
+cw_biasok bias_ok 0 5f
 cw_run run 0 25f
 cw_runn run_n 0 25f
 cw_trip trip 0 10f
@@ -44,6 +45,7 @@ cw_trin trin 0 10f
 * next stages: sequencer inputs and the PWM comparator's pair
 xclkload clk_raw 0 0 vdd vdd clkload sky130_fd_sc_hd__inv_1
 xaliveload alive 0 0 vdd vdd aliveload sky130_fd_sc_hd__inv_1
+xbiasokload bias_ok 0 0 vdd vdd biasokload sky130_fd_sc_hd__inv_1
 vpwmtail pwmtail 0 0.4
 xpwmp vdd trip pwmtail 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpwmn vdd trin pwmtail 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

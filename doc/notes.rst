@@ -160,3 +160,77 @@ Deep n-well diode
     Magic extracts the ps2dn diode only under the photodiode marker, so the schematic's estimated
     deep n-well diode could not match LVS and was removed. Extraction keeps its area capacitance
     between VDD and VSS, not its leakage.
+
+Bias loss and power-on reset
+----------------------------
+
+The core stops soon after an abrupt loss of IREF
+    With IREF removed in 20 ns the PTAT bias falls to about 30 % within 200 ns, because the
+    reference diode discharges its own gate and pin capacitance, and the core's swing falls with
+    IL. The half period in progress ends early once the swing drops below the capacitor voltage,
+    and the CLK_RAW pulse after it was 58 ns at tt (iref_return bench, loss at 5 us). A first
+    warning that sensed the PTAT sink current and reached the gate only through the gate-enable
+    flop let that pulse through. The warning now clears the gate enable and READY asynchronously,
+    and the low-phase latch still holds a pulse that has begun.
+
+A PTAT sense trips late when hot
+    A sense of two NBF units against a resistor trips at a share of the bias that follows the
+    resistor but not the temperature of the PTAT current. At ff, 1.62 V, 125 C with low R and C it
+    tripped 118 ns after the loss, while a cut low phase had already started a CLK_RAW pulse, and
+    CLK got a pulse of 0.366 of the period. The warning now reads a mirror of the IREF diode at the
+    IREF pin, which falls before the PTAT output, and trips 17 ns (fast) to 31 ns (slow) after the
+    loss, 27 ns at that crossing.
+
+The warning threshold against the power-up reference
+    With the warning at 60 % of IREF and its return at 70 %, the power-up bench never released CLK
+    at tt. Its reference was a resistor on the mirror diode, which gave 5.9 uA at tt and 4.1 uA at
+    slow instead of the 10 uA its comment claimed, because the diode needs 1.28 to 1.47 V at
+    10 uA. The bench now ramps a 10 uA reference over the last microsecond of the supply ramp, and
+    the warning trips near 45 % and returns near 55 % at tt, so a reference 30 % low still runs
+    at every corner.
+
+Comparisons in ngspice control blocks
+    ``let x = a > b`` in a control block is an output redirection, not a comparison, and wrote a
+    file named after the right-hand side. The benches use ``gt`` and ``lt``.
+
+The reference pin spikes at wake-up
+    When RUN closes the pin switch the 2 pF pin capacitance discharges into the reference diode,
+    and i(vref) peaks at 15 to 22 uA. The loss-and-return script first took half of the peak as
+    its level and found no loss. It now takes half of the final value.
+
+Comparator level shift in triode when fast
+    The drop from VDD to the level shifter's low output is the tail current times the loads. The
+    tail is PTAT, so the drop grows by about a third at 125 C, and the body effect raises the
+    pair's VGS at the high source level. At fast the conducting device sat at 37 mV of VDS in
+    triode (operating-point table). Halving the shared load to 50 kohm raises both levels by
+    0.25 V at tt, and the wider mirror (W = 8 um) keeps the gain pair's drain up when slow. The
+    operating-point table (``make op-table``, schematic) now gives at slow 0.231 V for the
+    level-shift pair, 0.054 V for the gain pair and 0.221 V for the gain-stage tail, and at fast
+    every comparator device above 0.14 V except the level-shift pair at -0.032 V. That figure is
+    taken while the device carries the whole tail, fully steered, where it only passes the tail
+    current to its load. A DC sweep of E1 - E2 with the bias block (a design run) keeps it 0.32 V
+    or more above VDSAT within 0.1 V of the crossing at fast and 98 mV when steered, and the duty
+    bench without mismatch gives 49.83 % (tt), 49.85 % (slow) and 49.83 % (fast), so the two
+    delays stay matched. A narrower pair (W = 1 um, L = 1 um) left it at -0.040 V and was not
+    kept.
+
+The power-on reset releases early on a slow ramp
+    On a 1 ms ramp the delay node follows VDD, so the sensing inverter's input sits near VDD and
+    its pull-up is off. The sensing node is then held only by its 32 fF coupling capacitor, and at
+    tt and fast POR_N follows VDD from below 1 V (por_ramp review run). A pull-up on the sensing
+    node gated by POR_N holds it: with L = 4 um the fast corner releases at 1.40 V on the 1 ms
+    ramp, but at slow the stack never overcomes it and draws 570 nA, and with L = 8 or 12 um slow
+    works and fast still fails. This is not mended and is listed as open.
+
+The half period under way at the loss, at the crossings
+    At ss, 1.62 V, -40 C with low R and C and at ff, 1.98 V, 125 C with high R and C the CLK pulse
+    under way when IREF is removed ends 70 to 140 ns after the loss, at 0.377 and 0.365 of the
+    period (doc/crossings.txt). The warning trips after that pulse has begun, and the latch cannot
+    lengthen it. Only a bias that rides through the loss for half a period would keep it whole.
+    This is listed with the crossings.
+
+An ALIVE edge counted as a CLK_RAW edge
+    At ss, 1.62 V, -40 C the core is already running when ALIVE rises after the reference returns,
+    so the comparator's gate gives a 110 ns CLK_RAW pulse that starts with ALIVE. The count's clear
+    is released at the same moment and misses that edge, and CLK returns on the sixth CLK_RAW edge
+    with whole pulses. This is listed with the crossings.
