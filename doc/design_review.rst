@@ -177,8 +177,13 @@ Second reading
      - triangle_phase
      - +1 at all three corners. The model's own check comes with the model (pending).
 
-Third reading
--------------
+Review of the first cut
+-----------------------
+
+The first cut was then run at points that the sign-off does not carry (trim codes 0 and 15 at the
+process corners at 27 C, temperature, supply and IREF at tt, and the crossings), and the revised
+plan was read once more. Each case was checked against the landed netlists and RTL. Two of them
+were already handled by the built design and are kept as tests.
 
 .. list-table::
    :header-rows: 1
@@ -190,6 +195,38 @@ Third reading
      - Fix
      - Covered by
      - Result
+   * - T1
+     - The trim reached only -14.4 % and +20.7 % at tt, because f follows the sink current as
+       about I^0.71. The nearest code left ss at -9.8 % and ff at +7.9 % from 2.00 MHz.
+     - serious
+     - XXX_T1_FIX
+     - trim_span rows, ``make trim-law``
+     - XXX_T1_RESULT
+   * - T2
+     - Four error tests of the triangle measurement called it with one argument too few, so Tcl's
+       own argument error satisfied ``catch`` whatever the script did.
+     - serious
+     - The tests call the script as the bench does, and every error test in tests/ now matches
+       the message that the script itself prints for that input.
+     - tests/test_post_triangle.tcl, tests/test_clock.tcl, tests/test_events.tcl
+     - Each error test was run against copies of its script that crash before measuring, and the
+       mixed-direction test against a copy that skips the direction check. All of them failed
+       there and pass on the real scripts.
+   * - T3
+     - The plain period I/(4 C0 V_turn) leaves out the slowed ramp before each turn and reads about
+       7 % high.
+     - serious
+     - The model integrates the ramp at I(1 - u) through the turn and adds the S-node capacitance
+       and a turn time.
+     - model_agreement
+     - Not built yet. The model is on the pending list.
+   * - T4
+     - Raising f(8) to reach the trimmed row presses the fast corner and the ff, 1.62 V, 125 C
+       crossing.
+     - minor
+     - f(8) stays near the geometric centre of the corners and the trim reaches further instead.
+     - freq_corners, trim_span rows
+     - XXX_T4_RESULT
    * - T5
      - EN high for 0.8 us, falling before the first CLK_RAW edge. The plan let the stop act only on
        a fall of the synchronised EN, which never rose.
@@ -214,6 +251,19 @@ Third reading
      - por_ramp review run, listed as open
      - On the 1 ms ramp POR_N is already high at 1.0 V at tt and fast, and rises at 1.107 V at
        slow. On the 10 us ramp it rises at 1.17 V at fast.
+   * - T8
+     - Magic's rules carry the p-well over deep n-well capacitance, so an estimate kept in the
+       bench would count it twice.
+     - minor
+     - The core's schematic has lost its p-well and wire estimates. Extraction supplies them.
+     - soko_core LVS and extraction, core_frequency
+     - XXX_T8_RESULT
+   * - T9
+     - Untrimmed at code 8 the crossings miss the band where R and C go against the transistors.
+     - checked
+     - None in the circuit. The crossings are listed and the README gives the untrimmed range.
+     - ``make crossings``
+     - XXX_T9_RESULT
    * - T10
      - IREF removed in 20 ns with EN high cut a CLK pulse to 0.10 of the period, and READY stayed
        high for 1.1 to 2.6 us after the oscillation stopped.
