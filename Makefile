@@ -4,12 +4,13 @@ SHELL := /bin/bash
 export TMPDIR := /tmp
 
 CONFIG := signoff/soko.toml
+CORE_CONFIG := signoff/soko_core.toml
 SEQ_NETLIST := build/soko_seq.spice
 
-.PHONY: all seq unit-tests test signoff core-run op-table review-runs crossings clean
+.PHONY: all seq layout layout-png unit-tests test signoff core-run op-table review-runs crossings clean
 
 # whole macro at tt: frequency, wake-up, duty, currents
-all: seq
+all: seq layout
 	signoff sim $(CONFIG) top --corner tt
 	signoff sim $(CONFIG) duty --corner tt --samples 0
 	signoff sim $(CONFIG) sleep --corner tt
@@ -23,15 +24,20 @@ $(SEQ_NETLIST): rtl/soko_seq.sv scripts/map_seq.tcl
 unit-tests: seq
 	tclsh tests/run_tests.tcl
 
-# CI's check: the whole sign-off, then the project's own tests, whose line closes the output
-test: seq
-	@start=$$(date +%s); status=0; \
-	signoff run $(CONFIG) || status=1; \
-	echo "signoff run took $$(( $$(date +%s) - start )) s"; \
+# CI's check: both sign-off configurations, then the project's own tests, whose line closes the
+# output
+test: seq layout
+	@status=0; \
+	for config in $(CORE_CONFIG) $(CONFIG); do \
+	    start=$$(date +%s); \
+	    signoff run $$config || status=1; \
+	    echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
+	done; \
 	tclsh tests/run_tests.tcl || status=1; \
 	exit $$status
 
-signoff: seq
+signoff: seq layout
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 # review runs, written into doc/
@@ -45,8 +51,6 @@ review-runs: seq
 	tclsh scripts/review_runs.tcl
 
 # drawn core into build/layout, and its picture in doc
-.PHONY: layout layout-png
-
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:
