@@ -26,7 +26,7 @@ rtrim3 TRIM3 VDD 10k
 
 * blocks
 xbias VDD 0 IREF RUN RUNB TRIM0 TRIM1 TRIM2 TRIM3 NBT NBF NCAS soko_bias
-xcore VDD 0 S1 S2 E1 E2 NBT NBF NCAS RUN RUNB soko_core
+xcore VDD 0 S1 S2 E1 E2 NBT NBF NCAS RUN soko_core
 xtri VDD 0 S1 S2 NBF TRIP TRIN soko_tri
 xcomp VDD 0 E1 E2 NBF NCAS RUN RUNB CLKRAW ALIVE soko_comp
 

@@ -21,7 +21,7 @@ rtrim1_a trim1a 0 10k
 rtrim2_a trim2a 0 10k
 rtrim3_a trim3a vdd 10k
 xbias_a vdd 0 irefa runa runba trim0a trim1a trim2a trim3a nbta nbfa ncasa soko_bias
-xcore_a vdd 0 s1a s2a e1a e2a nbta nbfa ncasa runa runba soko_core
+xcore_a vdd 0 s1a s2a e1a e2a nbta nbfa ncasa runa soko_core
 xtri_a vdd 0 s1a s2a nbfa tripa trina soko_tri
 xcomp_a vdd 0 e1a e2a nbfa ncasa runa runba clkrawa alivea soko_comp
 xpwmp_a vdd tripa pwmtail 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -46,7 +46,7 @@ rtrim1_b trim1b 0 10k
 rtrim2_b trim2b 0 10k
 rtrim3_b trim3b vdd 10k
 xbias_b vdd 0 irefb runb runbb trim0b trim1b trim2b trim3b nbtb nbfb ncasb soko_bias
-xcore_b vdd 0 s1b s2b e1b e2b nbtb nbfb ncasb runb runbb soko_core
+xcore_b vdd 0 s1b s2b e1b e2b nbtb nbfb ncasb runb soko_core
 xtri_b vdd 0 s1b s2b nbfb tripb trinb soko_tri
 xcomp_b vdd 0 e1b e2b nbfb ncasb runb runbb clkrawb aliveb soko_comp
 xpwmp_b vdd tripb pwmtail 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

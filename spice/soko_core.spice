@@ -1,12 +1,12 @@
 * SOKO core: source-coupled multivibrator with a floating timing capacitor
 
-.subckt soko_core VDD VSS S1 S2 E1 E2 NBT NBF NCAS RUN RUNB
+.subckt soko_core VDD VSS S1 S2 E1 E2 NBT NBF NCAS RUN
 
 * timing pair, each in its own p-well tied to its source
 xm1 D1 E1 S1 S1 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ near weak inversion at 2I for a small m
 xm2 D2 E2 S2 S2 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches M1
-xr1a VDD D1 VSS sky130_fd_pr__res_high_po w=0.69 l=47 $ 2I*R1 near 0.3 V, stage-1 gain 3.2 at tt
-xr1b VDD D2 VSS sky130_fd_pr__res_high_po w=0.69 l=47 $ matches R1 on D1
+xr1a VDD D1 VSS sky130_fd_pr__res_high_po w=0.69 l=64 $ 30 kohm, stage-1 gain near 4 at the lowest trim current, short of triode compression at the highest
+xr1b VDD D2 VSS sky130_fd_pr__res_high_po w=0.69 l=64 $ matches R1 on D1
 
 * p-well and deep n-well junctions
 * The kit's pw2dn diode is given here as its capacitance at 0.8 V of reverse bias. Its series
@@ -29,8 +29,8 @@ xsink2 Q2 NBT VSS VSS sky130_fd_pr__nfet_01v8 w=42 l=2 nf=42 ad=12.18 as=12.18 p
 * swing pair
 xm3 E1 D1 TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion for gain, area for offset
 xm4 E2 D2 TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches M3
-xra VDD E1 VSS sky130_fd_pr__res_high_po w=0.69 l=34.5 $ IL*R near 0.34 V, sets f0 with the core loads
-xrb VDD E2 VSS sky130_fd_pr__res_high_po w=0.69 l=34.5 $ matches the E1 load
+xra VDD E1 VSS sky130_fd_pr__res_high_po w=0.69 l=37 $ IL*R near 0.36 V, swing over m at least 7 at fast
+xrb VDD E2 VSS sky130_fd_pr__res_high_po w=0.69 l=37 $ matches the E1 load
 xcast TAIL NCAS QT VSS sky130_fd_pr__nfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ eight cascode units
 xsinkt QT NBF VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ eight NBF units, IL = 20 uA
 
