@@ -16,7 +16,8 @@ xmpd PG PG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=
 xoffpg PG RUN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up only
 xmpf NBF PG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 uA into the NBF diode
 xmpc NCAS PG VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5 uA into the NCAS diode
-xmpt NBT PG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ I_T = 5 uA into the NBT diode
+xmpt NBT PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ I_T = 10 uA into the NBT diode, two fingers of the mirror diode's width
+xmpr NTR PG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 uA into the steering reference
 
 * NBF diode
 xcasf NBF NCAS XF VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ two cascode units
@@ -32,23 +33,64 @@ xinv1 TRIM1 VSS VSS VDD VDD TRIMB1 sky130_fd_sc_hd__inv_1
 xinv2 TRIM2 VSS VSS VDD VDD TRIMB2 sky130_fd_sc_hd__inv_1
 xinv3 TRIM3 VSS VSS VDD VDD TRIMB3 sky130_fd_sc_hd__inv_1
 
-* NBT diode, 24 fixed units and binary legs
-* The legs share one cascode with the fixed units, so every unit drain sits near 0.2 V as in the
-* core sinks. A leg leaves through the switch in its drain, and no sink is ever switched.
-xcast NBT NCAS XT VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ NCAS unit density at 5 uA
-xdt24 XT NBT VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=2 nf=24 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 24 units
-xswt0 XT TRIMB0 DT0 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drop under 5 mV
-xdt0 DT0 NBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 unit
-xswt1 XT TRIMB1 DT1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drop under 5 mV
-xdt1 DT1 NBT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 units
-xswt2 XT TRIMB2 DT2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drop under 5 mV
-xdt2 DT2 NBT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 units
-xswt3 XT TRIMB3 DT3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drop under 5 mV
-xdt3 DT3 NBT VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 units
+* steering reference
+xcasr NTR NCAS XR VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ NCAS unit density at 5 uA
+xdtr XR NTR VSS VSS sky130_fd_pr__nfet_01v8 w=26 l=2 nf=26 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ 26 units, one steering unit is I_T/52
+
+* NBT diode, 36 fixed units, binary legs and binary steering legs
+* While its bit is low, a diode leg adds a unit weight to the diode and a steering leg takes the same
+* weight of NTR units out of I_T, so I follows (37 + code)/(51 - code) with steps near 4.7 %. The
+* steering sits on the NMOS side because PMOS legs narrower than the 20 um mirror fingers carry
+* up to three times their share, by an amount that moves with the corner. Every leg drain is on XT
+* below the shared cascode, near 0.2 V as in the core sinks, and no sink is ever switched.
+* Each leg unit is its own single-finger device. A single 1 um finger carries about 10 % less than a
+* finger inside a multi-finger device at the slow corner, so legs drawn as one device of nf fingers
+* each would lose one such share and the steps would follow the count of legs that are on.
+xcast NBT NCAS XT VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ NCAS unit density at 10 uA
+xdtf XT NBT VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=2 nf=36 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 36 units, f(8) near the centre of the slow and fast corners
+xswt0 XT TRIMB0 DT0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ width follows the leg, drop under 3 mV
+xdt0 DT0 NBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 unit
+xswt1 XT TRIMB1 DT1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ width follows the leg, drop under 3 mV
+xdt1a DT1 NBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit 1 of 2
+xdt1b DT1 NBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswt2 XT TRIMB2 DT2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ width follows the leg, drop under 3 mV
+xdt2a DT2 NBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit 1 of 4
+xdt2b DT2 NBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdt2c DT2 NBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdt2d DT2 NBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswt3 XT TRIMB3 DT3 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ width follows the leg, drop under 3 mV
+xdt3a DT3 NBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit 1 of 8
+xdt3b DT3 NBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdt3c DT3 NBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdt3d DT3 NBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdt3e DT3 NBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdt3f DT3 NBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdt3g DT3 NBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdt3h DT3 NBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsws0 XT TRIMB0 DS0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ width follows the leg, drop under 3 mV
+xds0 DS0 NTR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 steering unit
+xsws1 XT TRIMB1 DS1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ width follows the leg, drop under 3 mV
+xds1a DS1 NTR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit 1 of 2
+xds1b DS1 NTR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsws2 XT TRIMB2 DS2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ width follows the leg, drop under 3 mV
+xds2a DS2 NTR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit 1 of 4
+xds2b DS2 NTR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xds2c DS2 NTR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xds2d DS2 NTR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsws3 XT TRIMB3 DS3 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ width follows the leg, drop under 3 mV
+xds3a DS3 NTR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit 1 of 8
+xds3b DS3 NTR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xds3c DS3 NTR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xds3d DS3 NTR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xds3e DS3 NTR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xds3f DS3 NTR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xds3g DS3 NTR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xds3h DS3 NTR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sleep pull-downs
 xoffbt NBT RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down only
 xoffbf NBF RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down only
+xofftr NTR RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down only
 xoffcas NCAS RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down only
 
 .ends soko_bias
