@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 CONFIG := signoff/soko.toml
 SEQ_NETLIST := build/soko_seq.spice
 
-.PHONY: all seq unit-tests test signoff core-run op-table review-runs clean
+.PHONY: all seq unit-tests test signoff core-run op-table trim-law review-runs clean
 
 # whole macro at tt: frequency, wake-up, duty, currents
 all: seq
@@ -40,6 +40,9 @@ core-run:
 
 op-table: seq
 	tclsh scripts/op_table.tcl
+
+trim-law:
+	tclsh scripts/trim_law.tcl
 
 review-runs: seq
 	tclsh scripts/review_runs.tcl

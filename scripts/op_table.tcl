@@ -1,11 +1,13 @@
 #!/usr/bin/env tclsh
-# Operating-point table of every block at slow and fast, written to doc/op_table.txt
+# Operating-point table of every block at slow and fast and at the trim ends, written to doc/op_table.txt
 #   tclsh scripts/op_table.tcl ?CORNER ...?   (default: slow fast)
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools wave.tcl]
+source [file join $root scripts trim_law.tcl]
 
 set corners [expr {[llength $argv] ? $argv : {slow fast}}]
+set codes {8 0 15}
 set output [file join $root doc op_table.txt]
 set work [file join $root build op_table]
 
@@ -36,8 +38,11 @@ set devices {
     xbias.xmpt     p "NBT mirror output"
     xbias.xcasf    n "NBF cascode"
     xbias.xsinkf   n "NBF diode"
+    xbias.xmpr     p "NTR mirror output"
     xbias.xcast    n "NBT cascode"
-    xbias.xdt24    n "NBT fixed diode"
+    xbias.xdtf     n "NBT fixed diode"
+    xbias.xcasr    n "NTR cascode"
+    xbias.xdtr     n "NTR diode"
 }
 
 # S2 parasitics taken from the devices, and the fixed estimates of the netlist
@@ -80,7 +85,7 @@ proc mean {values} {
     expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
 }
 
-proc deck {corner folder} {
+proc deck {corner code folder} {
     global root devices s2Devices env
     set header [exec tclsh [file join $root scripts corner_header.tcl] $corner]
     set saves {}
@@ -93,7 +98,7 @@ proc deck {corner folder} {
     }
     lappend saves v(xdut.s1) v(xdut.s2) v(trip) v(trin) v(xdut.xtri.sp) v(xdut.xtri.sn) v(vdd)
 
-    set lines [list "* SOKO operating points at $corner" $header]
+    set lines [list "* SOKO operating points at $corner, TRIM = $code" $header]
     lappend lines ".include $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     foreach file {spice/soko_bias.spice spice/soko_core.spice spice/soko_tri.spice spice/soko_comp.spice
             spice/soko_por.spice build/soko_seq.spice spice/soko.spice benches/include/fixture.sp} {
@@ -104,41 +109,50 @@ proc deck {corner folder} {
     }
     lappend lines {vbench vbench 0 {vdd}} {iset pref 0 10u} \
         {venable enin 0 pwl(0 0 200n 0 201n {vdd})} \
-        .control "set num_threads=1" "save [join $saves]" "tran 1n 6u 0 1n" \
+        .control "set num_threads=1" "alterparam trim_code=$code" reset "save [join $saves]" \
+        "tran 1n 6u 0 1n" \
         "set wr_singlescale" "set wr_vecnames" "wrdata op.txt [join $saves]" .endc .end
     set channel [open [file join $folder op.sp] w]
     puts $channel [join $lines \n]
     close $channel
 }
 
-proc table {corner data} {
+# Smallest |VDS| - |VDSAT| while the current lies between the two shares of its peak, as a list
+# of margin, |VDS| and |VDSAT|, or empty if it never does
+proc worstMargin {vds vdsat current low high} {
+    set peak 0.0
+    foreach value $current {
+        set peak [expr {max($peak, abs($value))}]
+    }
+    set worst {}
+    foreach drain $vds saturation $vdsat value $current {
+        if {abs($value) < $low * $peak || abs($value) > $high * $peak} {
+            continue
+        }
+        set margin [expr {abs($drain) - abs($saturation)}]
+        if {$worst eq "" || $margin < [lindex $worst 0]} {
+            set worst [list $margin [expr {abs($drain)}] [expr {abs($saturation)}]]
+        }
+    }
+    return $worst
+}
+
+proc table {corner code data core} {
     global devices s2Devices s2Fixed timingCapacitor
     set times [dict get $data time]
     set from 4e-6
     set to [lindex $times end]
     set lines {}
-    lappend lines "Corner $corner, settled oscillation from 4 us to the end of the run" ""
-    lappend lines [format "%-16s %-28s %9s %9s %9s" device role "min |VDS|" "|VDSAT|" margin]
+    lappend lines "Corner $corner, TRIM = $code, settled oscillation from 4 us to the end of the run" ""
+    lappend lines [format "%-16s %-28s %9s %9s %9s %9s" device role "min |VDS|" "|VDSAT|" margin "at turn"]
     foreach {path polarity role} $devices {
         set vds [window $times [column $data [vector $path $polarity vds]] $from $to]
         set vdsat [window $times [column $data [vector $path $polarity vdsat]] $from $to]
         set current [window $times [column $data [vector $path $polarity id]] $from $to]
-        set peak 0.0
-        foreach value $current {
-            set peak [expr {max($peak, abs($value))}]
-        }
-        set worst {}
-        foreach drain $vds saturation $vdsat value $current {
-            if {abs($value) < 0.5 * $peak} {
-                continue
-            }
-            set margin [expr {abs($drain) - abs($saturation)}]
-            if {$worst eq "" || $margin < [lindex $worst 0]} {
-                set worst [list $margin [expr {abs($drain)}] [expr {abs($saturation)}]]
-            }
-        }
-        lassign $worst margin drain saturation
-        lappend lines [format "%-16s %-28s %9.3f %9.3f %9.3f" $path $role $drain $saturation $margin]
+        lassign [worstMargin $vds $vdsat $current 0.5 1.0] margin drain saturation
+        set turn [lindex [worstMargin $vds $vdsat $current 0.25 0.75] 0]
+        set turn [expr {$turn eq "" ? "-" : [format %.3f $turn]}]
+        lappend lines [format "%-16s %-28s %9.3f %9.3f %9.3f %9s" $path $role $drain $saturation $margin $turn]
     }
 
     # triangle buffer headroom
@@ -168,29 +182,44 @@ proc table {corner data} {
     }
     lappend lines [format "  %-32s %7.1f fF, %.1f %% of C0" total [expr {1e15 * $total}] \
         [expr {100.0 * $total / $timingCapacitor}]]
+
+    # balanced-state figures from the core run
+    lappend lines "" "Core run at the same corner and code (benches/core_run.sp)"
+    foreach {name label} {f_mhz "frequency (MHz)" i_ua "sink current I (uA)" m_mv "m (mV)"
+            swing_over_m "swing over m" stage1_gain "stage-1 gain R1*I/m" balance_gain "loop gain at balance"} {
+        lappend lines [format "  %-32s %7.3f" $label [dict get $core $name]]
+    }
     return $lines
 }
 
 if {[catch {
     set report [list "SOKO operating-point table" "" \
         "Made by make op-table (tclsh scripts/op_table.tcl) from whole-circuit transients of the" \
-        "schematic at TRIM = 8. A margin is the smallest |VDS| - |VDSAT| over the window while" \
-        "the device carries at least half of its peak current, so a switching device is judged" \
-        "only while it conducts. A negative margin is a device out of saturation." ""]
+        "schematic at TRIM = 8, 0 and 15. A margin is the smallest |VDS| - |VDSAT| over the window" \
+        "while the device carries at least half of its peak current, so a switching device is" \
+        "judged only while it conducts. The column at turn takes the same while the device carries" \
+        "25 to 75 % of its peak, which a switching device does only while it turns; a dash marks a" \
+        "device whose current never falls there. A negative margin is a device out of saturation." \
+        "The core figures come from a core run (core, bias, triangle buffer and comparator) at the" \
+        "same corner and code." ""]
     foreach corner $corners {
-        set folder [file join $work $corner]
-        file mkdir $folder
-        deck $corner $folder
-        file copy -force [file join $root scripts spiceinit] [file join $folder .spiceinit]
-        set here [pwd]
-        cd $folder
-        file delete op.txt
-        set failed [catch {exec ngspice -b op.sp >& op.log}]
-        cd $here
-        if {$failed || ![file exists [file join $folder op.txt]]} {
-            error "op_table: the run at $corner failed, see [file join $folder op.log]"
+        foreach code $codes {
+            set folder [file join $work $corner c$code]
+            file mkdir $folder
+            deck $corner $code $folder
+            file copy -force [file join $root scripts spiceinit] [file join $folder .spiceinit]
+            set here [pwd]
+            cd $folder
+            file delete op.txt
+            set failed [catch {exec ngspice -b op.sp >& op.log}]
+            cd $here
+            if {$failed || ![file exists [file join $folder op.txt]]} {
+                error "op_table: the run at $corner, TRIM = $code failed, see [file join $folder op.log]"
+            }
+            set core [trim_law::simulate $root op_$corner $corner {} {} $code]
+            set data [wave::read [file join $folder op.txt]]
+            set report [concat $report [table $corner $code $data $core] [list ""]]
         }
-        set report [concat $report [table $corner [wave::read [file join $folder op.txt]]] [list ""]]
     }
     file mkdir [file dirname $output]
     set channel [open $output w]
