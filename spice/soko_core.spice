@@ -5,8 +5,8 @@
 * timing pair, each in its own p-well tied to its source
 xm1 D1 E1 S1 S1 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ near weak inversion at 2I for a small m
 xm2 D2 E2 S2 S2 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches M1
-xr1a VDD D1 VSS sky130_fd_pr__res_high_po w=0.69 l=64 $ 30 kohm, stage-1 gain near 4 at the lowest trim current, short of triode compression at the highest
-xr1b VDD D2 VSS sky130_fd_pr__res_high_po w=0.69 l=64 $ matches R1 on D1
+xr1a VDD D1 VSS sky130_fd_pr__res_high_po w=0.69 l=50 $ 23.6 kohm, the most that keeps the triangle within 2 % at TRIM = 15 when fast
+xr1b VDD D2 VSS sky130_fd_pr__res_high_po w=0.69 l=50 $ matches R1 on D1
 
 * p-well and deep n-well junctions
 * The kit's pw2dn diode is given here as its capacitance at 0.8 V of reverse bias. Its series
