@@ -35,11 +35,11 @@ xinv3 TRIM3 VSS VSS VDD VDD TRIMB3 sky130_fd_sc_hd__inv_1
 
 * steering reference
 xcasr NTR NCAS XR VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ NCAS unit density at 5 uA
-xdtr XR NTR VSS VSS sky130_fd_pr__nfet_01v8 w=26 l=2 nf=26 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ 26 units, one steering unit is I_T/52
+xdtr XR NTR VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=2 nf=24 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 24 units, one steering unit is I_T/48
 
-* NBT diode, 36 fixed units, binary legs and binary steering legs
+* NBT diode, 39 fixed units, binary legs and binary steering legs
 * While its bit is low, a diode leg adds a unit weight to the diode and a steering leg takes the same
-* weight of NTR units out of I_T, so I follows (37 + code)/(51 - code) with steps near 4.7 %. The
+* weight of NTR units out of I_T, so I follows (33 + code)/(54 - code) with steps near 4.8 %. The
 * steering sits on the NMOS side because PMOS legs narrower than the 20 um mirror fingers carry
 * up to three times their share, by an amount that moves with the corner. Every leg drain is on XT
 * below the shared cascode, near 0.2 V as in the core sinks, and no sink is ever switched.
@@ -47,7 +47,7 @@ xdtr XR NTR VSS VSS sky130_fd_pr__nfet_01v8 w=26 l=2 nf=26 ad=7.54 as=7.54 pd=52
 * finger inside a multi-finger device at the slow corner, so legs drawn as one device of nf fingers
 * each would lose one such share and the steps would follow the count of legs that are on.
 xcast NBT NCAS XT VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ NCAS unit density at 10 uA
-xdtf XT NBT VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=2 nf=36 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 36 units, f(8) near the centre of the slow and fast corners
+xdtf XT NBT VSS VSS sky130_fd_pr__nfet_01v8 w=39 l=2 nf=39 ad=11.31 as=11.31 pd=78.58 ps=78.58 $ 39 units, f(8) near the centre of the slow and fast corners
 xswt0 XT TRIMB0 DT0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ width follows the leg, drop under 3 mV
 xdt0 DT0 NBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 unit
 xswt1 XT TRIMB1 DT1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ width follows the leg, drop under 3 mV
