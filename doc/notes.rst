@@ -113,3 +113,40 @@ Tools
 
 Icarus Verilog 13 has no ``case`` on strings, and ``$isunknown`` on a concatenation reported
 unknown for known values. The sequencer testbench uses if-chains and a reduction-XOR check.
+
+Trim
+----
+
+The law could not reach ±3 % at the process corners
+    With the sink reference at 24 fixed units and binary diode legs, f(0)/f(8) was -14.4 % and
+    f(15)/f(8) +20.7 % at tt, because f follows I only as about I^0.71. The reference now has
+    steering legs as well: while its bit is low, a diode leg adds units to the NBT diode and a
+    steering leg, mirrored from a new NTR reference, takes the same weight out of I_T. The
+    current then follows (37 + code)/(51 - code), and every step is near 4.7 % in I.
+
+PMOS trim legs carried three times their share
+    A first cut added PMOS legs of 0.8 um fingers to the NBT mirror output. Against the 20 um
+    finger of the mirror diode such a finger carries 3.3 times its share at tt and 3.8 times at
+    slow, and a 2.5 um finger still 1.55 to 1.65 times. The current-adding part of the law is
+    therefore taken on the NMOS side by steering, and the PMOS output is two 20 um fingers.
+
+Steps followed the count of legs that were on
+    At slow the step from code 7 to code 8 was 4.4 % while its neighbours were 3.5 %, and every
+    step that switched leg 0 off was smaller than the next. At ss and -40 C a single-finger device
+    of W = 1 um carries about 10 % less than one finger of a multi-finger device (0.949 for two
+    fingers, 0.989 for eight), and the legs were one device each. Every leg unit is now its own
+    single-finger device, and the steps at slow lie between 3.3 and 3.6 %.
+
+Stage-1 gain against the top of the law
+    The stage-1 gain R1·I/m grows with the trim current, and at the top codes the conducting
+    timing device goes into triode past its turn, since its drain drop 2·I·R1 exceeds its
+    gate-source voltage. With R1 of 64 squares, chosen for a stage-1 gain near 4 at code 0, the
+    triangle nonlinearity at TRIM = 15 rose to 2.27 % at tt and 5.7 % at fast (triangle bench),
+    and the top seven codes at fast added only 16 % to the frequency. R1 is now 50 squares, which
+    gives 1.18 % at tt and 1.62 % at fast at TRIM = 15, and the fixed diode and NTR units were
+    recentred for it. The stage-1 gain at code 0 is then 2.5 at fast and 3.0 at slow, below the
+    4 that was aimed for, and the balanced-state loop gain stays above 9.
+
+Deck variable next to a dot
+    ``wrdata trim_span_$code.txt`` stopped ngspice with "code.txt: no such variable", because a
+    dot may belong to a variable name. The bench writes ``trim_span_{$code}.txt``.

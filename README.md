@@ -53,6 +53,10 @@ extracted core, which does not exist yet, so those rows are met on the schematic
 | TRIP - TRIN rising while CLK_RAW high (CLK follows CLK_RAW without inversion) | +1 | +1 | +1 | +1 |
 | Supply ramp with EN high: first CLK on CLK_RAW edge | 5 | 5 | 5 | 5 |
 
+The table predates the wider trim, in which the core's R1 and R loads grew (50 and 37 squares)
+and the sink reference gained steering legs. The design runs of that change, on the schematic,
+are in doc/trim_law.txt and doc/op_table.txt.
+
 Not built yet, and listed in signoff/pending: the real-number model and its agreement row, the
 trim bench and the trimmed-frequency stretch row, the sequencer's self-checking bench around the
 model, its OpenROAD flow and slack rows, the drawn core with DRC, LVS and extraction, the four
@@ -68,7 +72,7 @@ and each design failure met so far is in doc/notes.rst.
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | EN | in | High runs the macro. Asynchronous, CMOS levels |
 | IREF | in | 10 uA sunk from the system reference. Opened while asleep, so the pin rises to the source's compliance |
-| TRIM[3:0] | in | Static frequency code. The design law is f(code)/f(8) = 31/(39 - code), not yet measured (the trim bench is pending). Set while EN is low |
+| TRIM[3:0] | in | Static frequency code, set while EN is low. The sink current follows (37 + code)/(51 - code), and the measured law is in doc/trim_law.txt (schematic, -25 % to +27 % at tt in steps of 2.9 to 3.7 %) |
 | CLK | out | Gated clock. Low while asleep and until released, then whole pulses only |
 | READY | out | High from the first released edge until sleep |
 | TRIP, TRIN | out | Differential triangle. TRIP - TRIN rises while CLK is high, and its turning points fall on the CLK edges |
@@ -93,7 +97,8 @@ is held low and RUN follows EN directly. soko_por holds the sequencer clear unti
 | `make test` | CI's check: `signoff run signoff/soko.toml`, then the project's own tests, ending with a line `N passed, N failed` |
 | `make unit-tests` | The project's own tests alone: measurement scripts (tcltest) and the sequencer's Icarus test |
 | `make core-run` | Core-only frequency run at the three corners, into doc/core_run.txt |
-| `make op-table` | Operating-point table of every block at slow and fast, into doc/op_table.txt |
+| `make op-table` | Operating-point table of every block at slow and fast, at TRIM = 8, 0 and 15, into doc/op_table.txt |
+| `make trim-law` | Core run at all 16 trim codes at tt, slow, fast and at 27 C, 1.8 V for ss and ff, into doc/trim_law.txt |
 | `make review-runs` | Bias-loss, power-up and EN-return runs and the power-on reset alone, into doc/review_runs.txt |
 
 `.ci/run` installs what is missing, checks for the tools below and runs `make test`. On a clean
