@@ -144,7 +144,7 @@ Stage-1 gain against the top of the law
     triangle nonlinearity at TRIM = 15 rose to 2.27 % at tt and 5.7 % at fast (triangle bench),
     and the top seven codes at fast added only 16 % to the frequency. R1 is now 50 squares, which
     gives 1.18 % at tt and 1.62 % at fast at TRIM = 15, and the fixed diode and NTR units were
-    recentred for it. The stage-1 gain at code 0 is then 2.5 at fast and 3.0 at slow, below the
+    recentred for it. The stage-1 gain at code 0 is then 2.49 at fast and 3.03 at slow, below the
     4 that was aimed for, and the balanced-state loop gain stays above 9.
 
 Deck variable next to a dot

@@ -72,7 +72,7 @@ and each design failure met so far is in doc/notes.rst.
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | EN | in | High runs the macro. Asynchronous, CMOS levels |
 | IREF | in | 10 uA sunk from the system reference. Opened while asleep, so the pin rises to the source's compliance |
-| TRIM[3:0] | in | Static frequency code, set while EN is low. The sink current follows (37 + code)/(51 - code), and the measured law is in doc/trim_law.txt (schematic, -25 % to +27 % at tt in steps of 2.9 to 3.7 %) |
+| TRIM[3:0] | in | Static frequency code, set while EN is low. The sink current follows (37 + code)/(51 - code), and the measured law is in doc/trim_law.txt (schematic, -23.9 % to +28.9 % at tt in steps of 3.4 to 3.8 %) |
 | CLK | out | Gated clock. Low while asleep and until released, then whole pulses only |
 | READY | out | High from the first released edge until sleep |
 | TRIP, TRIN | out | Differential triangle. TRIP - TRIN rises while CLK is high, and its turning points fall on the CLK edges |
