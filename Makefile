@@ -7,7 +7,7 @@ CONFIG := signoff/soko.toml
 CORE_CONFIG := signoff/soko_core.toml
 SEQ_NETLIST := build/soko_seq.spice
 
-.PHONY: all seq layout layout-png unit-tests test signoff core-run op-table review-runs crossings clean
+.PHONY: all seq layout layout-png unit-tests test signoff core-run op-table trim-law review-runs crossings clean
 
 # whole macro at tt: frequency, wake-up, duty, currents
 all: seq layout
@@ -46,6 +46,9 @@ core-run:
 
 op-table: seq
 	tclsh scripts/op_table.tcl
+
+trim-law:
+	tclsh scripts/trim_law.tcl
 
 review-runs: seq
 	tclsh scripts/review_runs.tcl
