@@ -64,7 +64,7 @@ layout-png: layout
 	$(PYTHON_EXE) layout/render_png.py build/layout/soko_core.gds doc/soko_core_layout.png
 
 # crossing corners outside CI, into doc/crossings.txt
-crossings: seq
+crossings: seq layout
 	tclsh scripts/crossings.tcl
 
 clean:

@@ -65,8 +65,9 @@ vwait done
 
 set report [list "SOKO crossing runs" "" \
     "Made by make crossings (tclsh scripts/crossings.tcl) from signoff sim runs of" \
-    "crossings/soko_crossings.toml, one corner a run, on the schematic at TRIM = 8. These runs are" \
-    "outside CI. A missed row is printed as the run gave it." ""]
+    "crossings/soko_crossings.toml, one corner a run, at TRIM = 8, with the drawn core extracted and the" \
+    "other blocks as schematic. These runs are outside CI, and signoff sim words every row as met or" \
+    "missed on the schematic. A missed row is printed as the run gave it." ""]
 foreach corner $corners {
     lappend report "Corner $corner"
     foreach bench $benches {
