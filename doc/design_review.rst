@@ -199,9 +199,15 @@ were already handled by the built design and are kept as tests.
      - The trim reached only -14.4 % and +20.7 % at tt, because f follows the sink current as
        about I^0.71. The nearest code left ss at -9.8 % and ff at +7.9 % from 2.00 MHz.
      - serious
-     - XXX_T1_FIX
+     - The sink reference gained a second, 24-unit reference (NTR) that drives binary steering
+       legs. While a bit is low a diode leg adds units to the NBT diode and a steering leg takes
+       the same weight out of the NBT mirror, so I follows (33 + code)/(54 - code) with IL fixed.
+       Every leg unit is a single-finger device, because a lone finger carries about 10 % less
+       than one inside a multi-finger device when slow.
      - trim_span rows, ``make trim-law``
-     - XXX_T1_RESULT
+     - -23.9 % to +28.9 % at tt, monotonic, worst step 3.98 % (ff at 27 C, code 15).
+       The nearest code reaches 2.00 MHz within -1.67 % (ss at 27 C, code 15) and +0.59 % (ff at
+       27 C, code 2). Core run on the schematic, doc/trim_law.txt.
    * - T2
      - Four error tests of the triangle measurement called it with one argument too few, so Tcl's
        own argument error satisfied ``catch`` whatever the script did.
@@ -226,7 +232,9 @@ were already handled by the built design and are kept as tests.
      - minor
      - f(8) stays near the geometric centre of the corners and the trim reaches further instead.
      - freq_corners, trim_span rows
-     - XXX_T4_RESULT
+     - f(8) stays at 1.93 MHz at tt on the schematic core run, and the trim reaches the
+       process corners instead (T1). The frequency rows with the extracted core are in the
+       README's results table.
    * - T5
      - EN high for 0.8 us, falling before the first CLK_RAW edge. The plan let the stop act only on
        a fall of the synchronised EN, which never rose.
@@ -257,13 +265,17 @@ were already handled by the built design and are kept as tests.
      - minor
      - The core's schematic has lost its p-well and wire estimates. Extraction supplies them.
      - soko_core LVS and extraction, core_frequency
-     - XXX_T8_RESULT
+     - The extracted core carries 5.5 fF from each S node to VDD (p-well over deep n-well)
+       and about 24 fF to VSS, against the 50 fF and 40 fF estimates that were removed. The
+       schematic's deep n-well diode could not match LVS (Magic extracts ps2dn only under the
+       photodiode marker) and was removed, so its leakage is not simulated.
    * - T9
      - Untrimmed at code 8 the crossings miss the band where R and C go against the transistors.
      - checked
      - None in the circuit. The crossings are listed and the README gives the untrimmed range.
      - ``make crossings``
-     - XXX_T9_RESULT
+     - Untrimmed at code 8 the band is missed where R and C go against the transistors and
+       temperature. The figures are in doc/crossings.txt and on the pending list.
    * - T10
      - IREF removed in 20 ns with EN high cut a CLK pulse to 0.10 of the period, and READY stayed
        high for 1.1 to 2.6 us after the oscillation stopped.

@@ -68,7 +68,12 @@ Magic extracts no diode for the deep n-well, so that junction is only a capacita
 and VSS.
 
 Core frequency at TRIM = 8 (bench core, extracted core with the bias, triangle buffer and
-comparator as schematic), from `signoff run signoff/soko_core.toml`:
+comparator as schematic), from `signoff run signoff/soko_core.toml` inside `.ci/run` on a clean
+clone, with the bias of the wider trim: 1.959 MHz at tt, 1.553 MHz at slow and 2.485 MHz at fast
+(SIGNOFF PASS, planted load-length fault caught). The planted fault draws the swing loads at the
+length of the stage-1 loads.
+
+Earlier design runs of the same bench, before the bias of the wider trim was in:
 
 ============================================= ========= ========= =========
 Load sizes                                    tt        slow      fast
@@ -77,7 +82,3 @@ R1 of 47 squares, R of 34.5                   1.926     1.507     2.474
 R1 of 64 squares, R of 37                     1.669     1.296     2.136
 R1 of 50 squares, R of 37 (current)           1.763     1.377     2.267
 ============================================= ========= ========= =========
-
-With the current loads the slow corner misses 1.5 MHz, because the bias in this tree still sets
-the sink current for the earlier loads. The whole circuit with the extracted core gives
-1.763 MHz at tt (`signoff sim signoff/soko.toml top --corner tt`, current loads).

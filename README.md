@@ -29,41 +29,58 @@ sequencer mapped onto sky130_fd_sc_hd cells inside every whole-circuit run.
 
 ## Results
 
-First cut, schematic only (no block is drawn yet). Every figure below comes from the run of
-`signoff run signoff/soko.toml` inside `.ci/run` on a clean clone (verdict SIGNOFF OPEN), on the
-schematic netlists, at the corners
-of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff,
-1.98 V, 125 C, low R and C), at TRIM = 8. The lock describes the frequency and duty rows with an
-extracted core, which does not exist yet, so those rows are met on the schematic only.
+The core (soko_core) is drawn, DRC- and LVS-clean, and every whole-circuit bench simulates its
+extracted netlist, with the other blocks as schematic and the sequencer mapped onto kit cells.
+Every figure below comes from the run of `make test` inside `.ci/run` on a clean clone: `signoff
+run signoff/soko_core.toml` (SIGNOFF PASS) and `signoff run signoff/soko.toml`, at TRIM = 8
+unless a code is named, at the corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V,
+-40 C, high R and C) and fast (ff, 1.98 V, 125 C, low R and C). The whole-circuit run ends SIGNOFF
+OPEN: two of its rows are missed with the extracted core (marked below) and stand on
+signoff/pending with the rows not built yet.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Frequency (MHz) | 1.8 to 2.2 at tt, 1.5 to 2.5 | 1.895 | 1.551 | 2.368 |
-| Duty cycle, 30 mismatch samples (%) | 48 to 52 | 49.37 to 50.26 | 49.30 to 50.35 | 49.46 to 50.19 |
-| Triangle, differential peak-to-peak (mV) | 400 min | 594 | 512 | 684 |
-| Triangle nonlinearity, central 80 % (%) | 2 max | 0.81 | 0.76 | 0.57 |
-| Triangle at TRIM 0 and 15 (mV) | 400 min | 562, 618 | 487, 531 | 643, 717 |
-| EN to first released edge (us) | 5 max | 2.41 | 3.06 | 1.90 |
+| Core frequency, drawn core extracted, neighbours as schematic (MHz) | 1.5 to 2.5 | 1.959 | 1.553 | 2.485 |
+| Frequency, whole circuit (MHz) | 1.8 to 2.2 at tt, 1.5 to 2.5 | 1.959 | 1.553 | 2.485 |
+| Duty cycle, 30 mismatch samples (%) | 48 to 52 | 48.94 to 50.46 | 48.84 to 50.60 | 49.09 to 50.35 |
+| Triangle, differential peak-to-peak (mV) | 400 min | 651 | 541 | 778 |
+| Triangle nonlinearity, central 80 % (%) | 2 max | 0.94 | 0.84 | 0.71 |
+| Triangle at TRIM 0 and 15 (mV) | 400 min | 608, 673 | 505, 561 | 719, 806 |
+| Triangle nonlinearity at TRIM 0 and 15 (%) | 2 max | 0.62, 1.28 | 0.60, 1.08 | 0.55, **2.30 (missed)** |
+| Trim span, f(0)/f(8) and f(15)/f(8) (%) | -30 to -18, +25.5 to +36 | -23.8, +28.5 | -21.7, +25.7 | -24.8, +25.8 |
+| EN to first released edge (us) | 5 max | 2.34 | 3.06 | 1.81 |
 | First period over settled period | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
-| Shortest released pulse over period | 0.40 min | 0.499 | 0.499 | 0.499 |
-| Active current, IREF included (uA) | 150 max at tt | 95.9 | | |
-| Sleep current, IREF included (nA) | 200 max at tt, 2000 at fast | 0.97 | | 451 |
-| Core start-up, worst initial state (us) | 1.5 max | 0.157 | 0.477 | 0.091 |
-| Released CLK edges in 8 us | 8 min | 16 | 13 | 19 |
-| TRIP - TRIN rising while CLK_RAW high (CLK follows CLK_RAW without inversion) | +1 | +1 | +1 | +1 |
+| Shortest released pulse over period | 0.40 min | 0.498 | 0.499 | 0.498 |
+| Active current, IREF included (uA) | 150 max at tt | 111.3 | | |
+| Sleep current, IREF included (nA) | 200 max at tt, 2000 at fast | 1.11 | | 453 |
+| Core start-up, worst initial state (us) | 1.5 max | 0.156 | 0.174 | 0.086 |
+| Released CLK edges in 8 us | 8 min | 16 | 13 | 20 |
+| TRIP - TRIN rising while CLK high | +1 | +1 | +1 | +1 |
 | Supply ramp with EN high: first CLK on CLK_RAW edge | 5 | 5 | 5 | 5 |
+| IREF lost and restored with EN high: shortest CLK pulse over period | 0.40 min | 0.498 | 0.496 | **0.397 (missed)** |
+| Same: READY low after the last CLK edge (periods) | 1 max | 0.35 | 0.39 | 0.14 |
+| Same: first CLK after the return on CLK_RAW edge | 5 | 5 | 5 | 5 |
+| EN high for 300 and 800 ns: RUN low after EN falls (us), then sleep current (nA) | 3 max, 200 max | 1.52 and 1.02, 2.49 | | |
 
-The table predates the wider trim, in which the core's R1 and R loads grew (50 and 37 squares)
-and the sink reference gained steering legs. The design runs of that change, on the schematic,
-are in doc/trim_law.txt and doc/op_table.txt.
+The frequency keeps 3.5 % of margin at slow but only 0.6 % at fast, short of the 3 % aimed for
+(listed as freq_margin). The untrimmed frequency over the crossings (doc/crossings.txt, `make
+crossings`, drawn core extracted) spans about 1.36 to 2.70 MHz, because R and C can go against
+the transistors and temperature, so a part is trimmed at test. The 16-code trim law is in
+doc/trim_law.txt (core run, schematic): -23.9 % to +28.9 % at tt, steps of 3.2 to 4.0 %, and the
+nearest code comes within 1.7 % of 2.00 MHz at ss, tt and ff at 27 C and 1.8 V.
 
-Not built yet, and listed in signoff/pending: the real-number model and its agreement row, the
-trim bench and the trimmed-frequency stretch row, the sequencer's self-checking bench around the
-model, its OpenROAD flow and slack rows, the drawn core with DRC, LVS and extraction, the four
-planted faults, and the crossing runs. The review of the plan, with the result for each finding,
-is in doc/design_review.rst. The core-only frequency run, the operating-point table at slow and
-fast and the sequencing runs are in doc/core_run.txt, doc/op_table.txt and doc/review_runs.txt,
-and each design failure met so far is in doc/notes.rst.
+Open items are in signoff/pending: the model, the logic bench, the flow and the trim search,
+which are not built yet, and these design misses: the two rows marked above, the frequency
+margin at fast, the stage-1 gain at TRIM = 0 (2.5 at fast against 4), the triangle buffer's tail
+margin at slow (28 to 39 mV against 50 mV), the power-on reset on a 1 ms ramp, and the listed
+crossings. The review of the plan and of the first cut, with the result for each case, is in
+doc/design_review.rst, the drawn core in doc/layout.rst, and each design failure in
+doc/notes.rst.
+
+![Drawn core](doc/soko_core_layout.png)
+
+The drawn core (layout/soko_core.tcl, rendered by `make layout-png`): C0 at the top, the sink
+array in the middle, the loads at the bottom.
 
 ## Ports
 
@@ -72,7 +89,7 @@ and each design failure met so far is in doc/notes.rst.
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | EN | in | High runs the macro. Asynchronous, CMOS levels |
 | IREF | in | 10 uA sunk from the system reference. Opened while asleep, so the pin rises to the source's compliance |
-| TRIM[3:0] | in | Static frequency code, set while EN is low. The sink current follows (37 + code)/(51 - code), and the measured law is in doc/trim_law.txt (schematic, -23.9 % to +28.9 % at tt in steps of 3.4 to 3.8 %) |
+| TRIM[3:0] | in | Static frequency code, set while EN is low. The sink current follows (33 + code)/(54 - code), and the measured law is in doc/trim_law.txt (schematic, -23.9 % to +28.9 % at tt in steps of 3.4 to 3.8 %) |
 | CLK | out | Gated clock. Low while asleep and until released, then whole pulses only |
 | READY | out | High from the first released edge until sleep |
 | TRIP, TRIN | out | Differential triangle. TRIP - TRIN rises while CLK is high, and its turning points fall on the CLK edges |
@@ -99,7 +116,9 @@ and at fast on a 10 us ramp, it releases below 1.28 V, which is listed as open.
 | Command | What it does |
 |---|---|
 | `make` | Maps the sequencer, then simulates the whole macro at tt: frequency, wake-up, pulses and active current (top), duty cycle without mismatch, sleep current |
-| `make test` | CI's check: `signoff run signoff/soko.toml`, then the project's own tests, ending with a line `N passed, N failed` |
+| `make test` | CI's check: draws the core, runs `signoff run` on signoff/soko_core.toml and signoff/soko.toml, then the project's own tests, ending with a line `N passed, N failed` |
+| `make layout` | Draws the core with Magic into build/layout (the .mag files and GDS that both configurations read) |
+| `make layout-png` | Renders the drawn core into doc/soko_core_layout.png with KLayout's Python module ($PYTHON_EXE) |
 | `make unit-tests` | The project's own tests alone: measurement scripts (tcltest) and the sequencer's Icarus test |
 | `make core-run` | Core-only frequency run at the three corners, into doc/core_run.txt |
 | `make op-table` | Operating-point table of every block at slow and fast, at TRIM = 8, 0 and 15, into doc/op_table.txt |
@@ -118,6 +137,8 @@ clone on this 8-core machine `.ci/run` took 15 min 41 s, of which the sign-off r
   signoff/pending.
 - ngspice 45, with the SKY130 kit (sky130A) under $PDK_ROOT. Plain runs outside signoff copy
   scripts/spiceinit into their folder, because the kit's models need ngspice's hsa mode.
+- Magic 8.3 and Netgen for the layout, DRC, extraction and LVS, and KLayout for its DRC deck and
+  the layout picture.
 - Yosys (maps rtl/soko_seq.sv onto sky130_fd_sc_hd, read with its own `read_verilog -sv`), Icarus
   Verilog 13, tclsh with tcllib, GNU make.
 
@@ -125,6 +146,7 @@ clone on this 8-core machine `.ci/run` took 15 min 41 s, of which the sign-off r
 
 | Path | Content |
 |---|---|
+| layout/ | The Magic script that draws soko_core, and the picture generator |
 | spice/ | One block a file: soko_bias, soko_core, soko_tri, soko_comp, soko_por, and the top level soko |
 | rtl/ | soko_seq.sv, the sequencer |
 | scripts/ | Sequencer mapping, corner header, core run, operating-point table, review runs |
