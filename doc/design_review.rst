@@ -274,8 +274,9 @@ were already handled by the built design and are kept as tests.
      - checked
      - None in the circuit. The crossings are listed and the README gives the untrimmed range.
      - ``make crossings``
-     - Untrimmed at code 8 the band is missed where R and C go against the transistors and
-       temperature. The figures are in doc/crossings.txt and on the pending list.
+     - Untrimmed at code 8, with the drawn core extracted, 2.685 MHz at ss, 1.62 V, -40 C with
+       low R and C, 1.447 MHz at ff, 1.98 V, 125 C with high R and C, and 2.526 MHz at ff, 1.62 V,
+       125 C with low R and C. Listed. Every other crossing row is met (doc/crossings.txt).
    * - T10
      - IREF removed in 20 ns with EN high cut a CLK pulse to 0.10 of the period, and READY stayed
        high for 1.1 to 2.6 us after the oscillation stopped.
@@ -290,6 +291,20 @@ were already handled by the built design and are kept as tests.
        At tt the loss cuts the high phase in progress to 0.451 when it comes late in that phase,
        because the swing collapses below the capacitor voltage; losses at 6.05 and 6.2 us give
        0.498.
+
+Corners and margin
+------------------
+
+The operating-point table (doc/op_table.txt, schematic, codes 0, 8 and 15 at slow and fast) leaves
+these devices out of saturation or short of 50 mV of margin. M1 and M2 reach triode at fast
+(down to -0.134 V at TRIM = 15) just after each turns on, while its source is still pulled up, so
+the device is past its turn. The comparator's level-shift pair is in triode at fast only while it
+is fully steered and passes the whole tail. Both are judged harmless by the rows that would show
+them: freq_corners, core_startup, duty_mismatch and the triangle rows, which are met, except
+triangle_linearity_trim_ends at fast and TRIM = 15 (2.30 % with the extracted core), where the
+conducting timing device is deepest in triode. That row, the stage-1 gain at TRIM = 0 (2.53 at fast
+against 4), the triangle buffer's tail margin at slow (28 to 39 mV) and the comparator's gain pair
+at slow and TRIM = 15 (47 mV) are open on the pending list.
 
 Changes to the plan
 -------------------

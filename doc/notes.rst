@@ -271,3 +271,18 @@ Stage-1 gain against the top of the law
 Deck variable next to a dot
     ``wrdata trim_span_$code.txt`` stopped ngspice with "code.txt: no such variable", because a
     dot may belong to a variable name. The bench writes ``trim_span_{$code}.txt``.
+
+Integration
+-----------
+
+Linearity at the top trim code with the extracted core
+    On the schematic with the estimated S-node loads the triangle stayed within 1.62 % at fast and
+    TRIM = 15. With the drawn core extracted and the comparator's new level shift it reads 2.30 %
+    (sign-off run). The extracted S nodes carry about 30 fF each, against the 90 fF estimate. The
+    likely cause, not yet checked by a separate run, is that the lighter nodes leave the
+    conducting timing device in triode over more of each slope. Not mended yet and listed.
+
+A cut pulse at fast after the loss of IREF
+    The loss-and-return run gave 0.490 of a period at fast on the schematic and 0.397 with the
+    extracted core. The collapse of the swing still ends the pulse under way at the loss, and
+    with the lighter S nodes it ends sooner in that run. Listed with the other open rows.

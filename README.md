@@ -64,7 +64,7 @@ signoff/pending with the rows not built yet.
 
 The frequency keeps 3.5 % of margin at slow but only 0.6 % at fast, short of the 3 % aimed for
 (listed as freq_margin). The untrimmed frequency over the crossings (doc/crossings.txt, `make
-crossings`, drawn core extracted) spans about 1.36 to 2.70 MHz, because R and C can go against
+crossings`, drawn core extracted) spans 1.45 to 2.69 MHz, because R and C can go against
 the transistors and temperature, so a part is trimmed at test. The 16-code trim law is in
 doc/trim_law.txt (core run, schematic): -23.9 % to +28.9 % at tt, steps of 3.2 to 4.0 %, and the
 nearest code comes within 1.7 % of 2.00 MHz at ss, tt and ff at 27 C and 1.8 V.
