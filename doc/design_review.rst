@@ -254,8 +254,9 @@ were already handled by the built design and are kept as tests.
      - The power-on reset on a 1 ms ramp, where the sensing node is held only by its coupling
        capacitor.
      - serious
-     - Not mended (see the design notes). Valid VDD is taken as 1.28 V, the lowest supply at which
-       the kit characterises sky130_fd_sc_hd.
+     - Not mended (see the design notes). Valid VDD is taken as 1.0 V, because a kit dfrtp_1 and
+       dlrtn_1 take and hold a reset from 0.8 V at slow and from 0.3 V at fast
+       (benches/por_cells.sp, schematic). A static detector of the supply level is not built yet.
      - por_ramp review run, listed as open
      - On the 1 ms ramp POR_N is already high at 1.0 V at tt and fast, and rises at 1.107 V at
        slow. On the 10 us ramp it rises at 1.17 V at fast.

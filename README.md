@@ -108,8 +108,10 @@ warning (BIAS_OK, a mirror of the IREF diode against a resistor) falls within ab
 the core still runs. It clears the gate enable and READY at once, and the latch closes the gate in
 the low phase, so CLK ends on a whole pulse. ALIVE falls later, CLK_RAW is then held low and RUN
 follows EN directly. When IREF returns with EN high, CLK comes back on CLK_RAW's fifth rising edge
-after the warning clears. soko_por holds the sequencer clear while VDD ramps. On a 1 ms ramp,
-and at fast on a 10 us ramp, it releases below 1.28 V, which is listed as open.
+after the warning clears. soko_por holds the sequencer clear while VDD ramps. Its release follows
+the ramp rate, and on a 1 ms ramp at tt and fast POR_N already follows VDD below 1.0 V, the level
+taken as valid because the kit's flops and reset latches take a reset from 0.8 V at slow
+(benches/por_cells.sp). This is listed as open.
 
 ## How to run
 
