@@ -129,7 +129,7 @@ taken as valid because the kit's flops and reset latches take a reset from 0.8 V
 | `make crossings` | Each block's shortest bench at the crossing corners of crossings/soko_crossings.toml, outside CI, into doc/crossings.txt |
 
 `.ci/run` installs what is missing, checks for the tools below and runs `make test`. On a clean
-clone on this 8-core machine `.ci/run` took 23 min 54 s. Most of it is the whole-circuit configuration, whose 30 duty samples at each corner are its longest part. The drawn core's configuration took 39 s.
+clone on this 8-core machine `.ci/run` took 23 min 54 s. The whole-circuit configuration took 1391 s of it and the drawn core's 39 s.
 
 ## Tools
 
