@@ -269,7 +269,10 @@ were already handled by the built design and are kept as tests.
      - The extracted core carries 5.5 fF from each S node to VDD (p-well over deep n-well)
        and about 24 fF to VSS, against the 50 fF and 40 fF estimates that were removed. The
        schematic's deep n-well diode could not match LVS (Magic extracts ps2dn only under the
-       photodiode marker) and was removed, so its leakage is not simulated.
+       photodiode marker) and was removed. The p-well junction leakage is not in the
+       whole-circuit runs. The kit's pw2dn diode alone, reverse-biased at an operating point
+       (``make pwell-junction``, doc/pwell_junction.txt), leaks at most 40 pA a p-well at fast,
+       six parts per million of a sink.
    * - T9
      - Untrimmed at code 8 the crossings miss the band where R and C go against the transistors.
      - checked
@@ -313,5 +316,6 @@ Changes to the plan
 Shutdown takes three to four CLK_RAW periods from EN falling, against one to three in the plan,
 because EN passes two flops and the gate enable a third before RUN may fall.
 
-The p-well junctions of M1 and M2 are modelled as 50 fF estimated capacitors. The kit's pw2dn
-diode stops ngspice, so their leakage is not simulated (listed as open).
+The p-well junctions of M1 and M2 appear in the whole-circuit runs only as their extracted
+capacitance, because the kit's pw2dn diode stops an ngspice transient. Their leakage was run
+alone at an operating point (doc/pwell_junction.txt) and is at most 40 pA at fast.

@@ -100,7 +100,11 @@ P-well diode model
     path, and the transient stopped with "timestep too small". The model's series resistance,
     scaled by an area given in square microns, becomes picohms. The p-well junctions are
     therefore modelled as 50 fF estimated capacitors from each source to VDD, and the kit diode
-    stays only for the deep n-well to substrate junction.
+    stays only for the deep n-well to substrate junction. Since the core is drawn, extraction
+    gives the capacitance, and the leakage is checked apart: the same diode alone at an
+    operating point does converge, and gives at most 40 pA a p-well at fast
+    (benches/pwell_junction.sp, doc/pwell_junction.txt), so nothing of it is missing from the
+    transients at the scale of a sink current.
 
 Chatter at wake-up
     For 100 to 150 ns after RUN, E1 - E2 crossed zero many times at millivolt level. Asleep, S2
