@@ -7,7 +7,7 @@ CONFIG := signoff/soko.toml
 CORE_CONFIG := signoff/soko_core.toml
 SEQ_NETLIST := build/soko_seq.spice
 
-.PHONY: all seq layout layout-png unit-tests test signoff core-run op-table trim-law review-runs crossings clean
+.PHONY: all seq layout layout-png unit-tests test signoff core-run op-table trim-law review-runs review-runs-por crossings clean
 
 # whole macro at tt: frequency, wake-up, duty, currents
 all: seq layout
@@ -52,6 +52,9 @@ trim-law:
 
 review-runs: seq
 	tclsh scripts/review_runs.tcl
+
+review-runs-por:
+	tclsh scripts/review_runs.tcl por
 
 # drawn core into build/layout, and its picture in doc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

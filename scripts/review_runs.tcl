@@ -1,9 +1,15 @@
 #!/usr/bin/env tclsh
 # Whole-circuit runs for the review's sequencing findings, written to doc/review_runs.txt
+#   tclsh scripts/review_runs.tcl ?por?   (por: only the power-on reset part of the file is made again)
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set output [file join $root doc review_runs.txt]
+set porOnly [expr {$argv eq "por"}]
+if {!$porOnly && [llength $argv] > 0} {
+    puts stderr "usage: tclsh scripts/review_runs.tcl ?por?"
+    exit 2
+}
 
 # bench, corner, what it shows
 set runs {
@@ -59,28 +65,49 @@ proc por {corner} {
             lappend figures "$name=[format %.4g $value]"
         }
     }
-    if {[llength $figures] != 9} {
-        error "review_runs: power-on reset at $corner printed [llength $figures] of 9 figures (status $status)"
+    if {[llength $figures] != 10} {
+        error "review_runs: power-on reset at $corner printed [llength $figures] of 10 figures (status $status)"
     }
     return "por_ramp $corner: [join $figures {, }]"
 }
 
-if {[catch {
-    set report [list "SOKO review runs" "" \
-        "Made by make review-runs (tclsh scripts/review_runs.tcl). Whole-circuit schematic runs at" \
-        "TRIM = 8 through signoff sim, and the power-on reset alone in plain ngspice." ""]
-    foreach {bench corner about} $runs {
-        lappend report "$bench at $corner, $about"
-        foreach line [simulate $bench $corner] {
-            lappend report "  $line"
-        }
-        lappend report ""
-    }
-    lappend report "por_ramp, power-on reset alone on ramps of 10 us, 1 us and 1 ms, a collapse and a second ramp." \
-        "POR_N must stay low until VDD reaches 1.28 V, the lowest supply of the kit's sky130_fd_sc_hd" \
-        "libraries. por_long_at_1v is POR_N at VDD = 1.0 V on the 1 ms ramp."
+# Power-on reset part, kept apart so that it can be made again alone
+proc porPart {} {
+    set part [list "por_ramp, the power-on reset alone (schematic) on ramps of 10 us, 1 us and 1 ms, a 1 ms ramp" \
+        "that stalls at 0.9 V for 0.3 ms, and a collapse to 0 V for 20 us followed by a 10 us ramp" \
+        "(rearm_release) and a 1 ms ramp (rearm_long). Each _v figure is VDD where POR_N crosses half" \
+        "the supply of the moment. POR_N must stay low until VDD is above 1.0 V, where the kit's flop" \
+        "and reset latch take and hold a reset at every corner. por_extra_edges counts POR_N rising" \
+        "edges beyond one a ramp, por_static_na is the supply current after release."]
     foreach corner {tt slow fast} {
-        lappend report "  [por $corner]"
+        lappend part "  [por $corner]"
+    }
+    return $part
+}
+
+if {[catch {
+    if {$porOnly} {
+        set channel [open $output]
+        set lines [split [string trimright [read $channel] \n] \n]
+        close $channel
+        set start [lsearch -glob $lines "por_ramp, *"]
+        if {$start < 0} {
+            error "review_runs: no power-on reset part in $output"
+        }
+        set report [concat [lrange $lines 0 [expr {$start - 1}]] [porPart]]
+    } else {
+        set report [list "SOKO review runs" "" \
+            "Made by make review-runs (tclsh scripts/review_runs.tcl). Whole-circuit schematic runs at" \
+            "TRIM = 8 through signoff sim, and the power-on reset alone in plain ngspice. make" \
+            "review-runs-por makes the power-on reset part again alone." ""]
+        foreach {bench corner about} $runs {
+            lappend report "$bench at $corner, $about"
+            foreach line [simulate $bench $corner] {
+                lappend report "  $line"
+            }
+            lappend report ""
+        }
+        set report [concat $report [porPart]]
     }
     set channel [open $output w]
     puts $channel [join $report \n]
