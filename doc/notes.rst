@@ -220,7 +220,8 @@ The power-on reset releases early on a slow ramp
     tt and fast POR_N follows VDD from below 1 V (por_ramp review run). A pull-up on the sensing
     node gated by POR_N holds it: with L = 4 um the fast corner releases at 1.40 V on the 1 ms
     ramp, but at slow the stack never overcomes it and draws 570 nA, and with L = 8 or 12 um slow
-    works and fast still fails. This is not mended and is listed as open.
+    works and fast still fails. The delay node has since been replaced by a level detector (see
+    the last section).
 
 The half period under way at the loss, at the crossings
     At ss, 1.62 V, -40 C with low R and C and at ff, 1.98 V, 125 C with high R and C the CLK pulse
@@ -286,3 +287,47 @@ A cut pulse at fast after the loss of IREF
     The loss-and-return run gave 0.490 of a period at fast on the schematic and 0.397 with the
     extracted core. The collapse of the swing still ends the pulse under way at the loss, and
     with the lighter S nodes it ends sooner in that run. Listed with the other open rows.
+
+Power-on reset level detector
+-----------------------------
+
+The reset now compares VDD with two NMOS drops. A stack of two diode-connected devices feeds a
+sense device eight times wider, against a load of eight short PMOS in series, and a latch of three
+skewed inverters switches the detector off once POR_N is high. The figures below are from the
+por_ramp review run (schematic) unless another run is named.
+
+A long load lost to the sense device at low supply
+    With a single long PMOS load (L = 8 um) the sense node sat below half the supply from 0 to
+    about 0.5 V at fast, since a long PMOS has a far higher threshold than the sense NMOS, so the
+    detector read the supply as valid before it was. A chain of eight minimum PMOS keeps the
+    short device's low threshold and is still weak in strong inversion. With the sense device
+    eight times the stack the trip falls at 1.30 V at tt, 1.41 V at slow and 1.17 V at fast in a
+    DC sweep of the detector alone.
+
+The latch powered up released
+    With the load gated by the first inverter's output and plain inverters after it, the latch
+    landed in the released state at about 0.3 V on the 1 ms ramp at tt, and POR_N rose at 0.49 V.
+    The load, the stack switch and the hold device now take POR_N itself, three inverters away
+    from the sense node, and each inverter is sized to lean towards the reset state (a weak L = 8
+    um pull-up after the sense node, a strong pull-up in the second stage, a weak output
+    pull-up).
+
+Charge left on the latch after a collapse
+    At slow, after VDD fell to 0 V in 1 us, POR_N kept 0.46 V and the first inverter's output
+    0.26 V for the whole 20 us at 0 V, because the PMOS drain junctions stop conducting below
+    about 0.5 V at -40 C, and the latch came back released on the next ramp. A PMOS draining that
+    node to VSS with its gate at VDD, a capacitor holding it down and stronger reset-side sizing
+    all failed at slow, since every gate drive left at 0 V is below threshold there. A collapse
+    clear now does it. A capacitor charged to VDD less one NMOS drop keeps its charge when VDD
+    falls, and once VDD is a PMOS threshold below it, a PMOS with its own well at that capacitor
+    raises a node that empties POR_N and the latch through two NMOS. POR_N is at 0 V within
+    0.1 us of VDD reaching 0 V, and the clear lets go at about 0.5 V of the next ramp. It acts
+    on a fall over 1 ms as well. A dip that stops short of 0 V is another matter. In a design run
+    of the block alone a 2 us dip reset the latch only below about 0.5 V at tt and 0.3 V at fast,
+    and at slow not even at 0.3 V, so a brown-out that is not a collapse is not covered.
+
+Short PMOS leakage when hot
+    The first complete version drew 225 nA at fast once released. A PMOS of W = 1 um, L = 0.15 um
+    that is off leaks about 210 nA at ff and 125 C, against 1 pA at L = 0.5 um. Every PMOS that is
+    off after release is now 0.35 um long or more, except the series load chain, and the block
+    draws 1.3 nA at fast and 0.09 nA at tt.

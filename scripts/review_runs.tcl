@@ -65,8 +65,8 @@ proc por {corner} {
             lappend figures "$name=[format %.4g $value]"
         }
     }
-    if {[llength $figures] != 10} {
-        error "review_runs: power-on reset at $corner printed [llength $figures] of 10 figures (status $status)"
+    if {[llength $figures] != 11} {
+        error "review_runs: power-on reset at $corner printed [llength $figures] of 11 figures (status $status)"
     }
     return "por_ramp $corner: [join $figures {, }]"
 }
@@ -74,11 +74,14 @@ proc por {corner} {
 # Power-on reset part, kept apart so that it can be made again alone
 proc porPart {} {
     set part [list "por_ramp, the power-on reset alone (schematic) on ramps of 10 us, 1 us and 1 ms, a 1 ms ramp" \
-        "that stalls at 0.9 V for 0.3 ms, and a collapse to 0 V for 20 us followed by a 10 us ramp" \
-        "(rearm_release) and a 1 ms ramp (rearm_long). Each _v figure is VDD where POR_N crosses half" \
+        "that stalls at 0.9 V for 0.3 ms, a collapse to 0 V in 1 us and 20 us at 0 V followed by a" \
+        "10 us ramp (rearm_release) or a 1 ms ramp (rearm_long), and a fall to 0 V over 1 ms followed" \
+        "by a 10 us ramp (fall_release). Each _v figure is VDD where POR_N crosses half" \
         "the supply of the moment. POR_N must stay low until VDD is above 1.0 V, where the kit's flop" \
         "and reset latch take and hold a reset at every corner. por_extra_edges counts POR_N rising" \
-        "edges beyond one a ramp, por_static_na is the supply current after release."]
+        "edges beyond one a ramp, por_delay_us is the release less the time at which VDD passes 1.5 V" \
+        "on the 1 us ramp, and por_static_na is the supply current after release. This part is also" \
+        "made alone by make review-runs-por."]
     foreach corner {tt slow fast} {
         lappend part "  [por $corner]"
     }
