@@ -156,8 +156,8 @@ Second reading
        run latch, synchroniser, counter, gate and stop flop. The same flops are held clear while RUN
        or ALIVE is low.
      - power_up_release, power_up_glitches, power_up_min_pulse, POR review run
-     - Fifth edge at all three corners. POR_N rises at 1.17 V (fast) to 1.50 V (slow) on a 10 us
-       ramp and draws 0.004 nA at tt.
+     - Fifth edge at all three corners. With the level detector of T7, POR_N rises at 1.24 V
+       (fast) to 1.45 V (slow) on a 10 us ramp and the block draws 0.09 nA at tt.
    * - R4
      - EN returning near the moment RUN falls gives RUN a runt, and whether the gate reopens was not
        defined.
@@ -254,12 +254,17 @@ were already handled by the built design and are kept as tests.
      - The power-on reset on a 1 ms ramp, where the sensing node is held only by its coupling
        capacitor.
      - serious
-     - Not mended (see the design notes). Valid VDD is taken as 1.0 V, because a kit dfrtp_1 and
-       dlrtn_1 take and hold a reset from 0.8 V at slow and from 0.3 V at fast
-       (benches/por_cells.sp, schematic). A static detector of the supply level is not built yet.
-     - por_ramp review run, listed as open
-     - On the 1 ms ramp POR_N is already high at 1.0 V at tt and fast, and rises at 1.107 V at
-       slow. On the 10 us ramp it rises at 1.17 V at fast.
+     - The delay node is replaced by a static level detector (two NMOS drops against a chain of
+       short PMOS) in a latch that switches it off once POR_N is high, and a collapse clear that
+       empties the latch when VDD falls to 0 V. Valid VDD is taken as 1.0 V, because a kit dfrtp_1
+       and dlrtn_1 take and hold a reset from 0.8 V at slow and from 0.3 V at fast
+       (benches/por_cells.sp, schematic).
+     - por_ramp review run at tt, slow and fast, power_up rows, sleep_current
+     - POR_N rises at 1.32 V (tt), 1.42 V (slow) and 1.21 V (fast) on the 1 ms ramp and at
+       1.35, 1.45 and 1.24 V on the 10 us ramp, the same after a collapse, with one edge a ramp,
+       and stays low through 0.3 ms at 0.9 V. The block draws 0.09 nA at tt and 1.3 nA at fast
+       after release. In six fixed-seed mismatch runs of the ramp bench (design runs, schematic)
+       every release stays within 1.41 to 1.48 V at slow and 1.18 to 1.26 V at fast.
    * - T8
      - Magic's rules carry the p-well over deep n-well capacitance, so an estimate kept in the
        bench would count it twice.

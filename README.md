@@ -72,8 +72,7 @@ nearest code comes within 1.7 % of 2.00 MHz at ss, tt and ff at 27 C and 1.8 V.
 Open items are in signoff/pending: the model, the logic bench, the flow and the trim search,
 which are not built yet, and these design misses: the two rows marked above, the frequency
 margin at fast, the stage-1 gain at TRIM = 0 (2.5 at fast against 4), the triangle buffer's tail
-margin at slow (28 to 39 mV against 50 mV), the power-on reset on a 1 ms ramp, and the listed
-crossings. The review of the plan and of the first cut, with the result for each case, is in
+margin at slow (28 to 39 mV against 50 mV), and the listed crossings. The review of the plan and of the first cut, with the result for each case, is in
 doc/design_review.rst, the drawn core in doc/layout.rst, and each design failure in
 doc/notes.rst.
 
@@ -108,10 +107,11 @@ warning (BIAS_OK, a mirror of the IREF diode against a resistor) falls within ab
 the core still runs. It clears the gate enable and READY at once, and the latch closes the gate in
 the low phase, so CLK ends on a whole pulse. ALIVE falls later, CLK_RAW is then held low and RUN
 follows EN directly. When IREF returns with EN high, CLK comes back on CLK_RAW's fifth rising edge
-after the warning clears. soko_por holds the sequencer clear while VDD ramps. Its release follows
-the ramp rate, and on a 1 ms ramp at tt and fast POR_N already follows VDD below 1.0 V, the level
-taken as valid because the kit's flops and reset latches take a reset from 0.8 V at slow
-(benches/por_cells.sp). This is listed as open.
+after the warning clears. soko_por holds the sequencer clear while VDD ramps. It compares VDD
+with two NMOS drops and releases POR_N once, at 1.21 to 1.45 V over tt, slow and fast on ramps of
+10 us and 1 ms (por_ramp review run, schematic), above the 1.0 V taken as valid because the kit's
+flops and reset latches take a reset from 0.8 V at slow (benches/por_cells.sp). A latch then
+switches the detector off, and a collapse of VDD to 0 V clears the latch for the next ramp.
 
 ## How to run
 
@@ -126,6 +126,7 @@ taken as valid because the kit's flops and reset latches take a reset from 0.8 V
 | `make op-table` | Operating-point table of every block at slow and fast, at TRIM = 8, 0 and 15, into doc/op_table.txt |
 | `make trim-law` | Core run at all 16 trim codes at tt, slow, fast and at 27 C, 1.8 V for ss and ff, into doc/trim_law.txt |
 | `make review-runs` | Bias-loss, power-up and EN-return runs and the power-on reset alone, into doc/review_runs.txt |
+| `make review-runs-por` | The power-on reset part of doc/review_runs.txt alone |
 | `make crossings` | Each block's shortest bench at the crossing corners of crossings/soko_crossings.toml, outside CI, into doc/crossings.txt |
 
 `.ci/run` installs what is missing, checks for the tools below and runs `make test`. On a clean
