@@ -25,7 +25,8 @@ rtrim2 trim2 0 10k
 rtrim3 trim3 vdd 10k
 
 * blocks, wired as in the macro
-xbias vdd 0 iref run run_n trim0 trim1 trim2 trim3 nbt nbf ncas soko_bias
+* No clock is gated here, so the bias hold stays off with its CLK input tied low.
+xbias vdd 0 iref run run_n trim0 trim1 trim2 trim3 0 bias_ok nbt nbf ncas soko_bias
 xcore vdd 0 s1 s2 e1 e2 nbt nbf ncas run soko_core
 xtri vdd 0 s1 s2 nbf trip trin soko_tri
 xcomp vdd 0 e1 e2 nbf ncas iref run run_n clk_raw alive bias_ok soko_comp

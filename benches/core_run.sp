@@ -25,7 +25,8 @@ rtrim2 TRIM2 0 10k
 rtrim3 TRIM3 VDD 10k
 
 * blocks
-xbias VDD 0 IREF RUN RUNB TRIM0 TRIM1 TRIM2 TRIM3 NBT NBF NCAS soko_bias
+* No clock is gated here, so the bias hold stays off with its CLK input tied low.
+xbias VDD 0 IREF RUN RUNB TRIM0 TRIM1 TRIM2 TRIM3 0 BIASOK NBT NBF NCAS soko_bias
 xcore VDD 0 S1 S2 E1 E2 NBT NBF NCAS RUN soko_core
 xtri VDD 0 S1 S2 NBF TRIP TRIN soko_tri
 xcomp VDD 0 E1 E2 NBF NCAS IREF RUN RUNB CLKRAW ALIVE BIASOK soko_comp

@@ -20,7 +20,7 @@ rtrim0_a trim0a 0 10k
 rtrim1_a trim1a 0 10k
 rtrim2_a trim2a 0 10k
 rtrim3_a trim3a vdd 10k
-xbias_a vdd 0 irefa runa runba trim0a trim1a trim2a trim3a nbta nbfa ncasa soko_bias
+xbias_a vdd 0 irefa runa runba trim0a trim1a trim2a trim3a 0 biasoka nbta nbfa ncasa soko_bias
 xcore_a vdd 0 s1a s2a e1a e2a nbta nbfa ncasa runa soko_core
 xtri_a vdd 0 s1a s2a nbfa tripa trina soko_tri
 xcomp_a vdd 0 e1a e2a nbfa ncasa irefa runa runba clkrawa alivea biasoka soko_comp
@@ -45,7 +45,7 @@ rtrim0_b trim0b 0 10k
 rtrim1_b trim1b 0 10k
 rtrim2_b trim2b 0 10k
 rtrim3_b trim3b vdd 10k
-xbias_b vdd 0 irefb runb runbb trim0b trim1b trim2b trim3b nbtb nbfb ncasb soko_bias
+xbias_b vdd 0 irefb runb runbb trim0b trim1b trim2b trim3b 0 biasokb nbtb nbfb ncasb soko_bias
 xcore_b vdd 0 s1b s2b e1b e2b nbtb nbfb ncasb runb soko_core
 xtri_b vdd 0 s1b s2b nbfb tripb trinb soko_tri
 xcomp_b vdd 0 e1b e2b nbfb ncasb irefb runb runbb clkrawb aliveb biasokb soko_comp

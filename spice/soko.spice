@@ -5,7 +5,7 @@
 xenbuf EN VSS VSS VDD VDD en_int sky130_fd_sc_hd__buf_2
 
 * analog blocks
-xbias VDD VSS IREF run run_n TRIM0 TRIM1 TRIM2 TRIM3 nbt nbf ncas soko_bias
+xbias VDD VSS IREF run run_n TRIM0 TRIM1 TRIM2 TRIM3 clk_int bias_ok nbt nbf ncas soko_bias
 xcore VDD VSS s1 s2 e1 e2 nbt nbf ncas run soko_core
 xtri VDD VSS s1 s2 nbf TRIP TRIN soko_tri
 xcomp VDD VSS e1 e2 nbf ncas IREF run run_n clk_raw alive bias_ok soko_comp

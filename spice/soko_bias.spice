@@ -1,6 +1,6 @@
 * SOKO bias: PTAT cell from IREF, cascoded mirror bank and the NBT trim
 
-.subckt soko_bias VDD VSS IREF RUN RUNB TRIM0 TRIM1 TRIM2 TRIM3 NBT NBF NCAS
+.subckt soko_bias VDD VSS IREF RUN RUNB TRIM0 TRIM1 TRIM2 TRIM3 CLK BIAS_OK NBT NBF NCAS
 
 * reference input and sleep cut-off
 xswref IREF RUN NREF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drop under 5 mV at 10 uA
@@ -14,10 +14,24 @@ xrptat SPTAT VSS VSS sky130_fd_pr__res_high_po w=0.69 l=31.5 $ sets I_P to 5 uA 
 * PMOS mirror
 xmpd PG PG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ short enough for 1.62 V, long enough to match
 xoffpg PG RUN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up only
-xmpf NBF PG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 uA into the NBF diode
-xmpc NCAS PG VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5 uA into the NCAS diode
-xmpt NBT PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ I_T = 10 uA into the NBT diode, two fingers of the mirror diode's width
-xmpr NTR PG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 uA into the steering reference
+
+* mirror gate hold
+* A released CLK pulse must end on the core's own turn, but the bias collapses 70 to 140 ns after
+* an abrupt loss of IREF. When BIAS_OK falls during a CLK pulse, the switch opens and the mirror
+* gates keep their voltage on their own 0.4 pF, so every sink keeps its current until CLK falls.
+* The filter resistor slows the gates by about 200 ns, so they have hardly moved when the warning
+* opens the switch some 40 ns after the loss. The switch closes again in the low phase once the
+* gate has stopped the clock, and the bias then decays, so ALIVE still ends the run if IREF stays
+* away.
+xholdgate BIAS_OK CLK VSS VSS VDD VDD HOLD sky130_fd_sc_hd__nor2b_1
+xholdinv HOLD VSS VSS VDD VDD HOLDB sky130_fd_sc_hd__inv_1
+xholdfilter PG PGF VSS sky130_fd_pr__res_high_po w=0.35 l=500 $ about 500 kohm
+xholdn PGF HOLDB PGM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum channel charge, carries no DC current
+xholdp PGF HOLD PGM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ conducts near VDD - VSG at slow
+xmpf NBF PGM VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 uA into the NBF diode
+xmpc NCAS PGM VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5 uA into the NCAS diode
+xmpt NBT PGM VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ I_T = 10 uA into the NBT diode, two fingers of the mirror diode's width
+xmpr NTR PGM VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 uA into the steering reference
 
 * NBF diode
 xcasf NBF NCAS XF VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ two cascode units
