@@ -241,15 +241,19 @@ were already handled by the built design and are kept as tests.
      - checked
      - The stop flop acts on the synchronised level once three edges are counted.
      - en_short rows at EN-high widths of 300 and 800 ns
-     - RUN falls 1.58 us (300 ns) and 1.08 us (800 ns) after EN, no CLK pulse is released, and the
-       supply current returns to 2.42 nA at tt. At tt the first CLK_RAW edge comes before EN falls
-       even at 300 ns, so the case tests a fall before the release rather than before the first edge.
+     - RUN falls 0.4 ns (300 ns) and 1.26 us (800 ns) after EN, no CLK pulse is released, and the
+       supply current returns to 1.39 and 2.55 nA at tt (signoff sim, drawn core extracted). Since
+       the bias hold's filter slows the start by about 0.2 us, ALIVE is not yet high when EN falls
+       after 300 ns and RUN follows EN at once. After 800 ns the first CLK_RAW edge has come, so
+       that case tests a fall before the release.
    * - T6
      - IREF lost for 3 us with EN high, then back.
      - checked
      - The release count restarts once the warning clears, and ALIVE clears the rest.
      - iref_return_release, iref_return_min_pulse
-     - CLK returns on the fifth CLK_RAW edge at tt, slow and fast, with whole pulses.
+     - CLK returns on the fifth CLK_RAW edge at tt, slow and fast. The shortest CLK pulse of the
+       run is 0.495 (tt), 0.499 (slow) and 0.498 (fast) of the period (signoff sim of the
+       iref_return bench, drawn core extracted).
    * - T7
      - The power-on reset on a 1 ms ramp, where the sensing node is held only by its coupling
        capacitor.
@@ -284,14 +288,19 @@ were already handled by the built design and are kept as tests.
      - serious
      - A mirror of the IREF diode against a resistor pull-up (BIAS_OK in soko_comp) trips near
        45 % of IREF, 17 to 31 ns after the loss. It clears the gate enable and READY at once, and
-       the low-phase latch closes the gate. ALIVE stays for a stopped clock.
+       the low-phase latch closes the gate. ALIVE stays for a stopped clock. The swing still
+       collapsed 70 to 140 ns after the loss and cut a pulse under way when the loss came early in
+       a high phase, so soko_bias now holds its mirror gates (behind a 500 kohm filter) while
+       BIAS_OK is low and CLK is high, and lets them go once the gate has closed.
      - iref_return rows at every corner, bias_loss_shutdown, Icarus cases warning_loss,
        warning_sag and warning_en_fall
-     - Shortest CLK pulse 0.451 (tt), 0.490 (slow), 0.490 (fast) and 0.499 at ff, 1.62 V, 125 C
-       with low R and C, loss at 6.5 us. READY falls 0.006 to 0.39 periods from the last CLK edge.
-       At tt the loss cuts the high phase in progress to 0.451 when it comes late in that phase,
-       because the swing collapses below the capacitor voltage; losses at 6.05 and 6.2 us give
-       0.498.
+     - With the hold, shortest CLK pulse 0.495 (tt), 0.499 (slow) and 0.498 (fast) of the period,
+       loss at 6.5 us, and READY falls 0.08 to 0.28 periods from the last CLK edge (signoff sim,
+       drawn core extracted). Without it the fast corner gave 0.397. Plain runs at fast with the
+       loss stepped over one period in eight steps give at least 0.484 (phase 0.33), against
+       0.400 at phase 0.10 without the hold. At tt six phases give at least 0.492 (phase 0.36),
+       against 0.382 at phase 0.16 without it, and at slow four phases at least 0.496 (phase 0.22).
+       Plain runs, drawn core extracted.
 
 Corners and margin
 ------------------

@@ -286,3 +286,41 @@ A cut pulse at fast after the loss of IREF
     The loss-and-return run gave 0.490 of a period at fast on the schematic and 0.397 with the
     extracted core. The collapse of the swing still ends the pulse under way at the loss, and
     with the lighter S nodes it ends sooner in that run. Listed with the other open rows.
+
+A loss early in a high phase cut the pulse at every corner
+    After IREF is removed in 20 ns the core's swing collapses 70 to 140 ns later and ends the half
+    period in progress. In the bench the warning falls 37 ns after the loss begins, but the gate
+    closes only in a low phase, so a pulse under way was cut whenever the loss came early in a
+    high phase. Plain runs at fast with the extracted core, the loss stepped over one period, gave
+    0.400 of the period at phase 0.10 and 0.422 at phase 0.27, and whole pulses (0.496 to 0.498)
+    from phase 0.44 to 0.94. The sign-off run's loss at 6.5 us falls at phase 0.16 (0.397). The
+    row had been met at tt and slow only because there the loss fell late in a high phase. At tt
+    the same runs gave 0.382 at phase 0.16 and 0.433 at phase 0.33.
+
+Held mirror gates
+    A switch between the PTAT diode and the PMOS mirror gates now opens while BIAS_OK is low and
+    CLK is high, so the sinks and tails keep their current until the pulse ends on the core's own
+    turn. It closes in the low phase once the gate has stopped the clock, and the bias then decays
+    as before, so ALIVE still ends the run. Without a filter the gates had already moved 18 mV in
+    the 37 ns before the switch opened, the swing kept shrinking ahead of the sink current, and
+    the pulse still ended at 0.443 of the period at phase 0.27. A 250 kohm filter ahead of the
+    switch gave at least 0.480 and the 500 kohm filter at least 0.484 (phase 0.33), over eight
+    phases at fast (plain runs, extracted core). At tt six phases give at least 0.492 and at slow
+    four phases at least 0.496. What is left comes from the 3 mV that the gates
+    still move before the warning and from the switch's charge. The filter slows the start of
+    the bias. The first released edge comes about 0.2 us later (top bench, 2.57 us at tt), and the
+    core start-up from the worst initial state takes 0.59, 0.78 and 0.82 us at fast, tt and slow
+    against 1.5 us, where it took 0.09 to 0.17 us before (startup bench, signoff sim). A bypass
+    of the filter while BIAS_OK and CLK are both low would give the start back, and is not built
+    yet.
+
+Stop flop cleared by RUN
+    The Icarus test also passed on a copy of the sequencer whose stop flop is cleared by RUN
+    instead of ALIVE. A SymbiYosys proof (abc pdr, multiclock) of a miter between the two, with
+    the copy's reset loop cut by one step of delay and the inputs held until that loop has
+    settled, shows equal outputs in every step as long as CLK_RAW rises only while ALIVE is high,
+    which the comparator's NAND ensures. Without that condition the copy makes a RUN runt when the
+    CLK_RAW edge that sets the stop flop comes with ALIVE falling, where the built sequencer keeps
+    RUN high. The macro never gives that input, so no test case can tell the two apart and none
+    was added. The same miter finds the difference to a stop flop cleared only by POR_N, and its
+    cover traces reach a stop and a later wake. The miter is not kept in the repository.

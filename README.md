@@ -106,7 +106,9 @@ only once ALIVE shows that the bias has gone, 217 ns later in the sign-off run's
 tt with EN low for 1500 ns (schematic). If the reference is lost while running, the comparator's
 warning (BIAS_OK, a mirror of the IREF diode against a resistor) falls within about 30 ns, while
 the core still runs. It clears the gate enable and READY at once, and the latch closes the gate in
-the low phase, so CLK ends on a whole pulse. ALIVE falls later, CLK_RAW is then held low and RUN
+the low phase, so CLK ends on a whole pulse. A pulse already under way keeps its length, because
+the bias holds its mirror gates while BIAS_OK is low and CLK is high, and lets them go once the
+gate has closed. ALIVE falls later, CLK_RAW is then held low and RUN
 follows EN directly. When IREF returns with EN high, CLK comes back on CLK_RAW's fifth rising edge
 after the warning clears. soko_por holds the sequencer clear while VDD ramps. Its release follows
 the ramp rate, and on a 1 ms ramp at tt and fast POR_N already follows VDD below 1.0 V, the level
