@@ -308,7 +308,9 @@ were already handled by the built design and are kept as tests.
        loss stepped over one period in eight steps give at least 0.484 (phase 0.33), against
        0.400 at phase 0.10 without the hold. At tt six phases give at least 0.492 (phase 0.36),
        against 0.382 at phase 0.16 without it, and at slow four phases at least 0.496 (phase 0.22).
-       Plain runs, drawn core extracted.
+       Plain runs, drawn core extracted. BIAS_OK clears the gate enable without an edge, so a
+       warning that falls within the latch's aperture at a CLK_RAW rising edge can still leave a
+       runt. No run has hit it, and it is listed as open.
 
 Corners and margin
 ------------------
