@@ -17,8 +17,8 @@ xcas1 T1 NCAS Q1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58
 xsink1 Q1 NBF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ two NBF units, 5 uA
 
 * gain stage
-xgain1 M L1 T2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ high VGS keeps the output low level down
-xgain2 B L2 T2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the mirror side
+xgain1 M L1 T2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ high VGS keeps the output low level down and the pair 50 mV out of triode when slow
+xgain2 B L2 T2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches the mirror side
 xmirror1 M M VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ short and wide for a low VSG when slow
 xmirror2 B M VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the diode
 xsink2 T2 NBF VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ three NBF units, 7.5 uA for fast edges at the output

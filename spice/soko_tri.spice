@@ -3,8 +3,8 @@
 .subckt soko_tri VDD VSS S1 S2 NBF TRIP TRIN
 
 * input pair
-xinp TRIP S2 SP VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.63 V of VGS at 3 uA when slow, S node load near 30 fF
-xinn TRIN S1 SN VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches the S2 input
+xinp TRIP S2 SP VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 0.58 V of VGS at 3 uA when slow, so the tails keep 50 mV at the lowest S
+xinn TRIN S1 SN VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ matches the S2 input
 
 * degeneration and loads
 xdegen SP SN VSS sky130_fd_pr__res_high_po w=0.35 l=35.2 $ 36 kohm, tails stay above the peak signal current
