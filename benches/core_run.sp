@@ -53,8 +53,8 @@ xsinkhigh SHIGH NBT 0 0 sky130_fd_pr__nfet_01v8 w=63 l=2 nf=63 ad=18.27 as=18.27
 set num_threads=1
 save v(VDD) v(S1) v(S2) v(E1) v(E2) v(xcore.D1) v(xcore.D2) v(SLOW) v(SHIGH) vreplow#branch vrephigh#branch
 save @m.xcore.xm1.msky130_fd_pr__nfet_01v8[id] @m.xcore.xm2.msky130_fd_pr__nfet_01v8[id]
-save @m.xcore.xsink1.msky130_fd_pr__nfet_01v8[id] @m.xcore.xsink2.msky130_fd_pr__nfet_01v8[id]
-save @m.xcore.xsinkt.msky130_fd_pr__nfet_01v8[id]
+save @m.xcore.xcas1.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcas2.msky130_fd_pr__nfet_01v8[id]
+save @m.xcore.xcast.msky130_fd_pr__nfet_01v8[id]
 tran 0.5n 6u 0 1n
 let vgs_low = v(VDD) - v(SLOW)
 let vgs_high = v(VDD) - v(SHIGH)
@@ -62,9 +62,10 @@ let i_low = vreplow#branch
 let i_high = vrephigh#branch
 let i_m1 = @m.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
 let i_m2 = @m.xcore.xm2.msky130_fd_pr__nfet_01v8[id]
-let i_sink1 = @m.xcore.xsink1.msky130_fd_pr__nfet_01v8[id]
-let i_sink2 = @m.xcore.xsink2.msky130_fd_pr__nfet_01v8[id]
-let i_tail = @m.xcore.xsinkt.msky130_fd_pr__nfet_01v8[id]
+* Each sink is 42 devices in series with one cascode, so the cascodes carry the sink currents.
+let i_sink1 = @m.xcore.xcas1.msky130_fd_pr__nfet_01v8[id]
+let i_sink2 = @m.xcore.xcas2.msky130_fd_pr__nfet_01v8[id]
+let i_tail = @m.xcore.xcast.msky130_fd_pr__nfet_01v8[id]
 let d1 = v(xcore.D1)
 let d2 = v(xcore.D2)
 set wr_singlescale

@@ -16,13 +16,13 @@ set devices {
     xcore.xm1      n "timing device M1"
     xcore.xm2      n "timing device M2"
     xcore.xcas1    n "S1 sink cascode"
-    xcore.xsink1   n "S1 sink"
+    xcore.xsink1_01 n "S1 sink, one of 42"
     xcore.xcas2    n "S2 sink cascode"
-    xcore.xsink2   n "S2 sink"
+    xcore.xsink2_01 n "S2 sink, one of 42"
     xcore.xm3      n "swing device M3"
     xcore.xm4      n "swing device M4"
     xcore.xcast    n "IL tail cascode"
-    xcore.xsinkt   n "IL tail sink"
+    xcore.xsinkt_1 n "IL tail sink, one of 8"
     xtri.xinp      n "buffer input, gate S2"
     xtri.xinn      n "buffer input, gate S1"
     xtri.xtailp    n "buffer tail, TRIP side"
@@ -40,19 +40,20 @@ set devices {
     xbias.xsinkf   n "NBF diode"
     xbias.xmpr     p "NTR mirror output"
     xbias.xcast    n "NBT cascode"
-    xbias.xdtf     n "NBT fixed diode"
+    xbias.xdtf_01  n "NBT fixed diode, one of 39"
     xbias.xcasr    n "NTR cascode"
     xbias.xdtr     n "NTR diode"
 }
 
-# S2 parasitics taken from the devices, and the fixed estimates of the netlist
+# S2 parasitics taken from the devices, and the drawn core's wiring and p-well capacitance on S2
+# from its extraction (S1 excluded), which the schematic does not carry
 set s2Devices {
     xtri.xinp          n cgg   "buffer input gate"
     xcore.xm2          n cgs   "M2 gate to source"
     xcore.xcas2        n capbd "sink cascode drain junction"
     xcore.xpresetdummy p capbd "preset twin drain junction"
 }
-set s2Fixed {50e-15 "p-well estimate" 40e-15 "wire estimate"}
+set s2Fixed {41e-15 "wiring and p-well, extracted"}
 set timingCapacitor 3e-12
 
 proc vector {path polarity parameter} {
