@@ -296,16 +296,26 @@ were already handled by the built design and are kept as tests.
 Corners and margin
 ------------------
 
-The operating-point table (doc/op_table.txt, schematic, codes 0, 8 and 15 at slow and fast) leaves
-these devices out of saturation or short of 50 mV of margin. M1 and M2 reach triode at fast
-(down to -0.134 V at TRIM = 15) just after each turns on, while its source is still pulled up, so
-the device is past its turn. The comparator's level-shift pair is in triode at fast only while it
-is fully steered and passes the whole tail. Both are judged harmless by the rows that would show
-them: freq_corners, core_startup, duty_mismatch and the triangle rows, which are met, except
-triangle_linearity_trim_ends at fast and TRIM = 15 (2.30 % with the extracted core), where the
-conducting timing device is deepest in triode. That row, the stage-1 gain at TRIM = 0 (2.53 at fast
-against 4), the triangle buffer's tail margin at slow (28 to 39 mV) and the comparator's gain pair
-at slow and TRIM = 15 (47 mV) are open on the pending list.
+The operating-point table (doc/op_table.txt, schematic, codes 0, 8 and 15 at slow and fast) keeps
+every device that must stay saturated at 50 mV of margin or more. The triangle buffer's tails keep
+62 mV at slow and TRIM = 15 with inputs of 120 um, and the comparator's gain pair 54 mV with
+W = 1.5 um. Two groups leave saturation. M1 and M2 reach triode while each holds its source, at
+fast at every code (down to -0.168 V at TRIM = 15) and at slow at TRIM = 15 (-0.034 V). As the
+held device's current falls before the turn its source then follows its drain, which bends the
+end of each slope. The triangle rows show how far: the worst is 1.72 % at fast and TRIM = 15 with
+the extracted core. The comparator's level-shift pair is in triode at fast only while it is fully
+steered and passes the whole tail, and duty_mismatch (48.89 to 50.69 % at slow over 30 samples)
+shows the delays still matched.
+
+The frequency rows keep 8.9 % of margin at slow (1.634 MHz) and 5.9 % at fast (2.354 MHz), and
+f(8) is 1.938 MHz at tt, near the geometric centre of 1.961 MHz (top bench, whole circuit with the
+extracted core). Changed one at a time from tt, the passives alone spread the frequency by 1.715,
+more than the band's 1.667, and the transistors, temperature and supply pull it back to 1.44 at
+the specified corners. The earlier ratio of 1.600 came from the extracted sinks, whose threshold
+shift at ss and ff the kit scales with the width of each drawn finger; the schematic's NBT diode
+now has the same single-finger units. The stage-1 gain at code 0 (2.57 at fast, 2.95 at slow,
+against 4) is out of reach without a change of topology and stays on the pending list with three
+attempts.
 
 Changes to the plan
 -------------------

@@ -68,9 +68,10 @@ Magic extracts no diode for the deep n-well, so that junction is only a capacita
 and VSS.
 
 Core frequency at TRIM = 8 (bench core, extracted core with the bias, triangle buffer and
-comparator as schematic), from `signoff run signoff/soko_core.toml` inside `.ci/run` on a clean
-clone, with the bias of the wider trim: 1.959 MHz at tt, 1.553 MHz at slow and 2.485 MHz at fast
-(SIGNOFF PASS, planted load-length fault caught). The planted fault draws the swing loads at the
+comparator as schematic), from `signoff run signoff/soko_core.toml` with the NBT diode in
+single-finger units and the 120 um buffer inputs: 1.938 MHz at tt, 1.634 MHz at slow and
+2.354 MHz at fast (SIGNOFF PASS, planted load-length fault caught). Before the diode was written
+in single-finger units the same run gave 1.959, 1.553 and 2.485 MHz. The planted fault draws the swing loads at the
 length of the stage-1 loads.
 
 Earlier design runs of the same bench, before the bias of the wider trim was in:

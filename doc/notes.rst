@@ -276,11 +276,66 @@ Integration
 -----------
 
 Linearity at the top trim code with the extracted core
-    On the schematic with the estimated S-node loads the triangle stayed within 1.62 % at fast and
-    TRIM = 15. With the drawn core extracted and the comparator's new level shift it reads 2.30 %
-    (sign-off run). The extracted S nodes carry about 30 fF each, against the 90 fF estimate. The
-    likely cause, not yet checked by a separate run, is that the lighter nodes leave the
-    conducting timing device in triode over more of each slope. Not mended yet and listed.
+    On the schematic the triangle stayed within 1.70 % at fast and TRIM = 15 (core bench with the
+    triangle measurement), and with the drawn core extracted it read 2.30 % (sign-off run). The
+    bend is in S2 - S1 itself (2.57 % before the buffer, 2.32 % after it). The S-node loads were
+    not the cause: 35 fF more on each S node of the schematic gave 1.66 %, and the drawn finger
+    widths of M1 and M2 (four of 5 um) 1.73 %. The cause was the sink current, 6 % higher in the
+    extracted core at fast (next note), which puts the conducting timing device deeper in triode.
+    In triode the held source follows its drain, so as the device's current falls by u·I before
+    the turn its source rises by up to R1·u·I instead of about m·u/2. With the sinks mended the
+    row reads 1.72 % at fast and TRIM = 15 (triangle bench, whole circuit, extracted core).
+
+Drawn sinks against a multi-finger diode
+    The extracted core ran at 1.553 MHz at slow and 2.485 MHz at fast, a ratio of 1.600, against
+    1.61 and 2.37 MHz (1.47) on the schematic. The kit's nfet_01v8 scales its corner threshold
+    shift (15 mV at ss and ff) by a factor that falls with the instance width, and Magic extracts
+    every drawn finger as its own device. A unit of W = 1 um alone gets 19.1 mV, a unit inside the
+    NBT diode written as one nf=39 device 14.9 mV, so the drawn sinks carried 9 % less than the
+    diode's units at slow and 7 % more at fast (DC run of one unit against one finger of an nf=42
+    device at the sink bias). Every NBT diode unit and every sink and IL tail finger of the
+    schematic core is now its own device, like the trim legs. The extracted core then gives
+    1.652, 1.959 and 2.382 MHz at slow, tt and fast (``signoff run signoff/soko_core.toml``).
+    The NTR diode is still one nf=24 device against single-finger steering legs. Written as units
+    too, it took the up span at fast from 26.8 to 25.7 %, next to the row's 25.5 %, so it is kept.
+
+Where the frequency spread comes from
+    Core bench with the extracted core at TRIM = 8, one corner setting at a time from tt (1.938 MHz):
+    high and low R give -13.1 and +19.1 %, high and low C -10.3 and +12.2 %, both together -22.1 and
+    +33.6 %, a ratio of 1.715 from the passives alone, which is more than the band's 1.667. ss and ff
+    transistors give +3.9 and -3.8 %, -40 and 125 C +2.8 and -5.2 %, 1.62 and 1.98 V +0.9 and
+    -0.7 %. The transistor, temperature and supply terms run against the passives at both
+    specified corners, so the slow and fast corners land at 1.634 and 2.354 MHz (ratio 1.44).
+    Where passives go with them, at the crossings, no centring holds the band.
+
+Tail and gain-pair margin at slow
+    The triangle buffer's tails kept 30 mV of saturation margin at slow and TRIM = 15, because the
+    lowest S level falls as the trim current rises. Input devices of 120 um (from 40 um) lower the
+    gate-source voltage at 3 uA at slow from 0.612 to 0.584 V and give 57 mV (80 um gave 47 mV).
+    They add about 42 fF of gate on each S node and lower the frequency by 1.1 %. The comparator's
+    gain pair kept 49 mV there: W = 1.5 um (from 2 um) gives 61 mV and W = 1 um 73 mV, while L = 1 um
+    gave 15 mV (core bench, extracted core).
+
+Stage-1 gain at the low trim end
+    The conducting timing device stays saturated only while 2·R1·I stays below its gate-source
+    voltage less VDSAT, about 0.45 V at fast. A stage-1 gain of 4 at code 0 sets 2·R1·I at code 15
+    to 8·m·I(15)/I(0), about 1.0 V at fast (m = 60 mV, current ratio 2.1), so a further 0.5 V is
+    needed there. Three attempts, core runs and core bench with the schematic core at code 0 and
+    15 (stage-1 gain at fast and slow, then nonlinearity at fast):
+
+    ==================================================== ============= ============= =============
+    Change                                               gain, fast    gain, slow    TRIM 15
+    ==================================================== ============= ============= =============
+    R1 of 65 squares                                     3.32          3.82          4.97 % fast
+    R1 of 79 squares, swing loads from a shared 40 um    4.01          4.62          11.7 % slow
+    load, so the E-node high level is 0.5 V lower at fast
+    R1 of 79 squares, M1 and M2 at L = 1 um              3.89          4.42          6.93 % fast
+    ==================================================== ============= ============= =============
+
+    The shared load keeps the timing device saturated at fast (1.75 %), but it moves both S
+    nodes down by the same drop. At slow the lowest S falls to 0.36 V and the buffer's tails go
+    into triode (-31 mV), which bends the triangle. The gain stays at 2.57 (fast) and 2.95 (slow) at
+    code 0, with the balanced-state loop gain above 9 and swing over m above 7.
 
 A cut pulse at fast after the loss of IREF
     The loss-and-return run gave 0.490 of a period at fast on the schematic and 0.397 with the
