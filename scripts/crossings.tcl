@@ -7,9 +7,9 @@ set config crossings/soko_crossings.toml
 set output [file join $root doc crossings.txt]
 set corners {ss_cold_1v62 ff_hot_1v62_low_rc ss_low_rc_cold ss_low_rc_hot ff_high_rc_cold ff_high_rc_hot}
 set benches {startup triangle duty top iref_return por_ramp}
-set parallel 2
+set parallel 4
 
-# one signoff sim run a job, at most two at once
+# one signoff sim run a job, at most four at once
 set jobs {}
 foreach corner $corners {
     foreach bench $benches {

@@ -84,7 +84,7 @@ proc trim_law::main {root} {
     set lines [list "SOKO trim law" "" \
         "Made by `make trim-law` (tclsh scripts/trim_law.tcl) from benches/core_run.sp at each of the" \
         "16 trim codes: the schematic of the bias and core, with the triangle buffer and comparator" \
-        "as loads and the estimated S-node wire and p-well capacitances of the netlist. The frequency" \
+        "as loads, and no wiring or p-well capacitance, which only the extracted core has. The frequency" \
         "is that of E1 - E2 over the last 3 us of a 6 us run, and the step is the change from the" \
         "code below. Code 8 is the untrimmed code." "" "Conditions:"]
     foreach {name corner temp vdd about} $conditions {

@@ -7,8 +7,9 @@ core is a source-coupled multivibrator. A floating MIM timing capacitor sits bet
 of an NMOS pair and is charged in turn by two matched sinks, and resistor loads set the swing. The
 frequency then follows the ratio of the sink current to the load current and the product R·C0,
 not the current itself. A degenerated differential pair turns the two source ramps into the
-triangle. This first cut is the whole macro at transistor level, schematic only, with the
-sequencer mapped onto sky130_fd_sc_hd cells inside every whole-circuit run.
+triangle. The whole macro is built at transistor level. The core is drawn and extracted, the
+other blocks are schematic, and the sequencer is mapped onto sky130_fd_sc_hd cells inside every
+whole-circuit run.
 
 ## Block diagram
 
@@ -62,17 +63,16 @@ signoff/pending with the rows not built yet.
 | Same: first CLK after the return on CLK_RAW edge | 5 | 5 | 5 | 5 |
 | EN high for 300 and 800 ns: RUN low after EN falls (us), then sleep current (nA) | 3 max, 200 max | 1.52 and 1.02, 2.49 | | |
 
-The frequency keeps 3.5 % of margin at slow but only 0.6 % at fast, short of the 3 % aimed for
-(listed as freq_margin). The untrimmed frequency over the crossings (doc/crossings.txt, `make
-crossings`, drawn core extracted) spans 1.45 to 2.69 MHz, because R and C can go against
-the transistors and temperature, so a part is trimmed at test. The 16-code trim law is in
-doc/trim_law.txt (core run, schematic): -23.9 % to +28.9 % at tt, steps of 3.2 to 4.0 %, and the
-nearest code comes within 1.7 % of 2.00 MHz at ss, tt and ff at 27 C and 1.8 V.
+The untrimmed frequency over the crossings (doc/crossings.txt, `make crossings`, drawn core
+extracted) spans 1.37 to 2.80 MHz, because R and C can go against the transistors and
+temperature, so a part is trimmed at test. The 16-code trim law is in doc/trim_law.txt (core run,
+schematic): -23.8 % to +28.9 % at tt, steps of 3.1 to 3.9 %, and the nearest code comes within
+1.41 % of 2.00 MHz at ss, tt and ff at 27 C and 1.8 V.
 
 Open items are in signoff/pending: the model, the logic bench, the flow and the trim search,
-which are not built yet, and these design misses: the two rows marked above, the frequency
-margin at fast, the stage-1 gain at TRIM = 0 (2.5 at fast against 4), the triangle buffer's tail
-margin at slow (28 to 39 mV against 50 mV), and the listed crossings. The review of the plan and of the first cut, with the result for each case, is in
+which are not built yet, the stage-1 gain at TRIM = 0 (2.57 at fast against 4, out of reach
+without a change of topology, with three recorded attempts), the reference warning's race with
+the gate latch's closing edge, and the listed crossings. The review of the plan and of the first cut, with the result for each case, is in
 doc/design_review.rst, the drawn core in doc/layout.rst, and each design failure in
 doc/notes.rst.
 
@@ -88,7 +88,7 @@ array in the middle, the loads at the bottom.
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | EN | in | High runs the macro. Asynchronous, CMOS levels |
 | IREF | in | 10 uA sunk from the system reference. Opened while asleep, so the pin rises to the source's compliance |
-| TRIM[3:0] | in | Static frequency code, set while EN is low. The sink current follows (33 + code)/(54 - code), and the measured law is in doc/trim_law.txt (schematic, -23.9 % to +28.9 % at tt in steps of 3.4 to 3.8 %) |
+| TRIM[3:0] | in | Static frequency code, set while EN is low. The sink current follows (33 + code)/(54 - code), and the measured law is in doc/trim_law.txt (schematic, -23.8 % to +28.9 % at tt in steps of 3.4 to 3.8 %) |
 | CLK | out | Gated clock. Low while asleep and until released, then whole pulses only |
 | READY | out | High from the first released edge until sleep |
 | TRIP, TRIN | out | Differential triangle. TRIP - TRIN rises while CLK is high, and its turning points fall on the CLK edges |
@@ -129,6 +129,7 @@ switches the detector off, and a collapse of VDD to 0 V clears the latch for the
 | `make trim-law` | Core run at all 16 trim codes at tt, slow, fast and at 27 C, 1.8 V for ss and ff, into doc/trim_law.txt |
 | `make review-runs` | Bias-loss, power-up and EN-return runs and the power-on reset alone, into doc/review_runs.txt |
 | `make review-runs-por` | The power-on reset part of doc/review_runs.txt alone |
+| `make pwell-junction` | The kit's p-well junction diode alone at the three corners, into doc/pwell_junction.txt |
 | `make crossings` | Each block's shortest bench at the crossing corners of crossings/soko_crossings.toml, outside CI, into doc/crossings.txt |
 
 `.ci/run` installs what is missing, checks for the tools below and runs `make test`. On a clean
