@@ -25,14 +25,17 @@ unit-tests: seq
 	tclsh tests/run_tests.tcl
 
 # CI's check: both sign-off configurations, then the project's own tests, whose line closes the
-# output
+# output. The drawn core's run is short and goes beside the whole circuit's, its output kept apart.
 test: seq layout
-	@status=0; \
-	for config in $(CORE_CONFIG) $(CONFIG); do \
-	    start=$$(date +%s); \
-	    signoff run $$config || status=1; \
-	    echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
-	done; \
+	@status=0; mkdir -p build; \
+	start=$$(date +%s); \
+	( signoff run $(CORE_CONFIG) > build/core_signoff.out 2>&1; echo $$? > build/core_signoff.status; \
+	  echo "signoff run $(CORE_CONFIG) took $$(( $$(date +%s) - start )) s" >> build/core_signoff.out ) & \
+	core=$$!; \
+	signoff run $(CONFIG) || status=1; \
+	echo "signoff run $(CONFIG) took $$(( $$(date +%s) - start )) s"; \
+	wait $$core; cat build/core_signoff.out; \
+	test "$$(cat build/core_signoff.status)" = 0 || status=1; \
 	tclsh tests/run_tests.tcl || status=1; \
 	exit $$status
 

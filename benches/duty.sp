@@ -18,7 +18,7 @@ venable enin 0 pwl(0 0 200n 0 201n {vdd})
 .control
 set num_threads=1
 save v(clk)
-tran 1n 5.5u 0 1n
+tran 1n 5.5u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata duty.txt v(clk)
