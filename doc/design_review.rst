@@ -302,9 +302,9 @@ were already handled by the built design and are kept as tests.
        BIAS_OK is low and CLK is high, and lets them go once the gate has closed.
      - iref_return rows at every corner, bias_loss_shutdown, Icarus cases warning_loss,
        warning_sag and warning_en_fall
-     - With the hold, shortest CLK pulse 0.495 (tt), 0.499 (slow) and 0.498 (fast) of the period,
-       loss at 6.5 us, and READY falls 0.08 to 0.28 periods from the last CLK edge (signoff sim,
-       drawn core extracted). Without it the fast corner gave 0.397. Plain runs at fast with the
+     - With the hold, shortest CLK pulse 0.497 (tt), 0.498 (slow) and 0.498 (fast) of the period,
+       loss at 6.5 us, and READY falls 0.24 to 0.49 periods from the last CLK edge (signoff run in
+       the clean-clone CI, drawn core extracted). Without it the fast corner gave 0.397. Plain runs at fast with the
        loss stepped over one period in eight steps give at least 0.484 (phase 0.33), against
        0.400 at phase 0.10 without the hold. At tt six phases give at least 0.492 (phase 0.36),
        against 0.382 at phase 0.16 without it, and at slow four phases at least 0.496 (phase 0.22).

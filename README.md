@@ -36,32 +36,34 @@ Every figure below comes from the run of `make test` inside `.ci/run` on a clean
 run signoff/soko_core.toml` (SIGNOFF PASS) and `signoff run signoff/soko.toml`, at TRIM = 8
 unless a code is named, at the corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V,
 -40 C, high R and C) and fast (ff, 1.98 V, 125 C, low R and C). The whole-circuit run ends SIGNOFF
-OPEN: two of its rows are missed with the extracted core (marked below) and stand on
-signoff/pending with the rows not built yet.
+OPEN. Every row of it that is built is met with the extracted core, and the rows not built yet
+stand on signoff/pending.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Core frequency, drawn core extracted, neighbours as schematic (MHz) | 1.5 to 2.5 | 1.959 | 1.553 | 2.485 |
-| Frequency, whole circuit (MHz) | 1.8 to 2.2 at tt, 1.5 to 2.5 | 1.959 | 1.553 | 2.485 |
-| Duty cycle, 30 mismatch samples (%) | 48 to 52 | 48.94 to 50.46 | 48.84 to 50.60 | 49.09 to 50.35 |
-| Triangle, differential peak-to-peak (mV) | 400 min | 651 | 541 | 778 |
-| Triangle nonlinearity, central 80 % (%) | 2 max | 0.94 | 0.84 | 0.71 |
-| Triangle at TRIM 0 and 15 (mV) | 400 min | 608, 673 | 505, 561 | 719, 806 |
-| Triangle nonlinearity at TRIM 0 and 15 (%) | 2 max | 0.62, 1.28 | 0.60, 1.08 | 0.55, **2.30 (missed)** |
-| Trim span, f(0)/f(8) and f(15)/f(8) (%) | -30 to -18, +25.5 to +36 | -23.8, +28.5 | -21.7, +25.7 | -24.8, +25.8 |
-| EN to first released edge (us) | 5 max | 2.34 | 3.06 | 1.81 |
+| Frequency, whole circuit (MHz) | 1.8 to 2.2 at tt, 1.5 to 2.5 | 1.938 | 1.634 | 2.353 |
+| Duty cycle, 30 mismatch samples (%) | 48 to 52 | 49.32 to 50.61 | 49.25 to 50.79 | 49.42 to 50.45 |
+| Triangle, differential peak-to-peak (mV) | 400 min | 662 | 557 | 780 |
+| Triangle nonlinearity, central 80 % (%) | 2 max | 0.98 | 1.05 | 0.65 |
+| Triangle at TRIM 0 and 15 (mV) | 400 min | 618, 683 | 524, 574 | 717, 811 |
+| Triangle nonlinearity at TRIM 0 and 15 (%) | 2 max | 0.66, 1.33 | 0.76, 1.34 | 0.50, 1.73 |
+| Trim span, f(0)/f(8) and f(15)/f(8) (%) | -30 to -18, +25.5 to +36 | -23.7, +28.5 | -22.6, +27.0 | -23.9, +26.8 |
+| EN to first released edge (us) | 5 max | 2.60 | 3.26 | 2.09 |
 | First period over settled period | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
-| Shortest released pulse over period | 0.40 min | 0.498 | 0.499 | 0.498 |
+| Shortest released pulse over period | 0.40 min | 0.498 | 0.498 | 0.498 |
 | Active current, IREF included (uA) | 150 max at tt | 111.3 | | |
-| Sleep current, IREF included (nA) | 200 max at tt, 2000 at fast | 1.11 | | 453 |
-| Core start-up, worst initial state (us) | 1.5 max | 0.156 | 0.174 | 0.086 |
-| Released CLK edges in 8 us | 8 min | 16 | 13 | 20 |
+| Sleep current, IREF included (nA) | 200 max at tt, 2000 at fast | 1.14 | | 458 |
+| Core start-up, worst initial state (us) | 1.5 max | 0.54 | 0.81 | 0.60 |
+| Released CLK edges in 8 us | 8 min | 16 | 14 | 19 |
 | TRIP - TRIN rising while CLK high | +1 | +1 | +1 | +1 |
 | Supply ramp with EN high: first CLK on CLK_RAW edge | 5 | 5 | 5 | 5 |
-| IREF lost and restored with EN high: shortest CLK pulse over period | 0.40 min | 0.498 | 0.496 | **0.397 (missed)** |
-| Same: READY low after the last CLK edge (periods) | 1 max | 0.35 | 0.39 | 0.14 |
+| IREF lost and restored with EN high: shortest CLK pulse over period | 0.40 min | 0.497 | 0.498 | 0.498 |
+| Same: READY low after the last CLK edge (periods) | 1 max | 0.24 | 0.45 | 0.49 |
 | Same: first CLK after the return on CLK_RAW edge | 5 | 5 | 5 | 5 |
-| EN high for 300 and 800 ns: RUN low after EN falls (us), then sleep current (nA) | 3 max, 200 max | 1.52 and 1.02, 2.49 | | |
+| EN high for 300 and 800 ns: RUN low after EN falls (us), then sleep current (nA) | 3 max, 200 max | 1.28 at most, 2.74 at most | | |
+
+The frequency keeps 8.9 % of margin at slow and 5.9 % at fast. The core frequency of the drawn
+core's own configuration (core bench, neighbours as schematic) is met at the three corners.
 
 The untrimmed frequency over the crossings (doc/crossings.txt, `make crossings`, drawn core
 extracted) spans 1.37 to 2.80 MHz, because R and C can go against the transistors and
@@ -133,7 +135,8 @@ switches the detector off, and a collapse of VDD to 0 V clears the latch for the
 | `make crossings` | Each block's shortest bench at the crossing corners of crossings/soko_crossings.toml, outside CI, into doc/crossings.txt |
 
 `.ci/run` installs what is missing, checks for the tools below and runs `make test`. On a clean
-clone on this 8-core machine `.ci/run` took 23 min 54 s. The whole-circuit configuration took 1391 s of it and the drawn core's 39 s.
+clone on this 8-core machine `.ci/run` took 32 min 25 s, over the 30 minutes aimed for. The
+whole-circuit configuration took 1940 s of it, and the drawn core's 88 s ran beside it.
 
 ## Tools
 
