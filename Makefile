@@ -7,7 +7,7 @@ CONFIG := signoff/soko.toml
 CORE_CONFIG := signoff/soko_core.toml
 SEQ_NETLIST := build/soko_seq.spice
 
-.PHONY: all seq layout layout-png unit-tests test signoff core-run op-table trim-law review-runs review-runs-por pwell-junction crossings clean
+.PHONY: all seq layout layout-png unit-tests test signoff core-run op-table trim-law review-runs review-runs-por pwell-junction bias-ok-race crossings clean
 
 # whole macro at tt: frequency, wake-up, duty, currents
 all: seq layout
@@ -61,6 +61,9 @@ review-runs-por:
 
 pwell-junction:
 	tclsh scripts/pwell_junction.tcl
+
+bias-ok-race: seq
+	tclsh scripts/bias_ok_race.tcl
 
 # drawn core into build/layout, and its picture in doc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -12,13 +12,13 @@
 vbench vbench 0 {vdd}
 iset pref 0 10u
 
-* EN rises at 200 ns
-venable enin 0 pwl(0 0 200n 0 201n {vdd})
+* EN rises at 50 ns
+venable enin 0 pwl(0 0 50n 0 51n {vdd})
 
 .control
 set num_threads=1
 save v(clk)
-tran 1n 5.5u 0 2n
+tran 1n 5u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata duty.txt v(clk)

@@ -310,7 +310,15 @@ were already handled by the built design and are kept as tests.
        against 0.382 at phase 0.16 without it, and at slow four phases at least 0.496 (phase 0.22).
        Plain runs, drawn core extracted. BIAS_OK clears the gate enable without an edge, so a
        warning that falls within the latch's aperture at a CLK_RAW rising edge can still leave a
-       runt. No run has hit it, and it is listed as open.
+       runt. ``make bias-ok-race`` (doc/bias_ok_race.txt, mapped sequencer alone, schematic of
+       the kit cells) bisects the warning's timing against that edge. The outcome goes from no
+       pulse to a whole pulse within 9.8 ps at tt and fast and 19.5 ps at slow (at 4.9 ps steps),
+       and a warning inside that window gives a partial CLK pulse peaking at 0.39, 0.62 and 0.18
+       of VDD. With the warning's timing unrelated to the clock, a loss of IREF leaves such a
+       pulse about once in 30,000 at slow (19.5 ps in a 612 ns period). We accept this for a
+       fault condition. Retiming the warning to CLK_RAW's falling edge would remove it, but it
+       would let the next high phase through after the bias has decayed unheld in the low phase
+       before it.
 
 Corners and margin
 ------------------

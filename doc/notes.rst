@@ -35,7 +35,11 @@ Flops changed state with no input edge
     now uses ``reltol=1e-4 chgtol=1e-16 method=gear`` (the sign-off options and the header of the
     plain runs) and a 1 ns step limit. The post scripts count partial pulses on CLK and RUN, the
     power-up run counts edges and the duty row has 90 samples, so a recurrence shows as a failed
-    row.
+    row. A looser ``reltol=1e-3`` on the duty deck alone, tried to shorten CI, brought the fault
+    back at once. At slow, mismatch sample 1, the READY flop fell in a quiet low phase with its
+    clock, data and clears steady, the gate closed for one period and the duty read 25.05 %
+    (``signoff sim ... duty --corner slow --samples 2``, extracted core). The tolerances stay, and
+    the duty run was shortened instead (EN at 50 ns, stop at 5 us).
 
 Core-only and whole-circuit frequency disagreed
     The core-only run gave 1.948 MHz at tt where the whole circuit gave 1.862 MHz. The plain runs

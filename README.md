@@ -76,8 +76,7 @@ conditions of the table), and the nearest code comes within
 
 Open items are in signoff/pending: the model, the logic bench, the flow and the trim search,
 which are not built yet, the stage-1 gain at TRIM = 0 (2.57 at fast against 4, out of reach
-without a change of topology, with three recorded attempts), the reference warning's race with
-the gate latch's closing edge, and the listed crossings. The review of the plan and of the first cut, with the result for each case, is in
+without a change of topology, with three recorded attempts), and the listed crossings. The review of the plan and of the first cut, with the result for each case, is in
 doc/design_review.rst, the drawn core in doc/layout.rst, and each design failure in
 doc/notes.rst.
 
@@ -109,7 +108,9 @@ that decision the macro keeps running and the gate reopens. After RUN has fallen
 only once ALIVE shows that the bias has gone. If the reference is lost while running, the comparator's
 warning (BIAS_OK, a mirror of the IREF diode against a resistor) falls about 40 ns after an abrupt loss begins (plain loss-phase runs, drawn core extracted), while
 the core still runs. It clears the gate enable and READY at once, and the latch closes the gate in
-the low phase, so CLK ends on a whole pulse. A pulse already under way keeps its length, because
+the low phase, so CLK ends on a whole pulse. Only a warning that falls within 10 to 20 ps of the
+latch's closing edge can leave a partial pulse (doc/bias_ok_race.txt, mapped sequencer alone), about
+once in 30,000 losses at slow. A pulse already under way keeps its length, because
 the bias holds its mirror gates while BIAS_OK is low and CLK is high, and lets them go once the
 gate has closed. ALIVE falls later, CLK_RAW is then held low and RUN
 follows EN directly. When IREF returns with EN high, CLK comes back on CLK_RAW's fifth rising edge
@@ -134,6 +135,7 @@ switches the detector off, and a collapse of VDD to 0 V clears the latch for the
 | `make review-runs` | Bias-loss, power-up and EN-return runs and the power-on reset alone, into doc/review_runs.txt |
 | `make review-runs-por` | The power-on reset part of doc/review_runs.txt alone |
 | `make pwell-junction` | The kit's p-well junction diode alone at the three corners, into doc/pwell_junction.txt |
+| `make bias-ok-race` | The mapped sequencer alone, BIAS_OK falling against CLK_RAW's rising edge at the three corners, into doc/bias_ok_race.txt |
 | `make crossings` | Each block's shortest bench at the crossing corners of crossings/soko_crossings.toml, outside CI, into doc/crossings.txt |
 
 `.ci/run` installs what is missing, checks for the tools below and runs `make test`. On a clean
