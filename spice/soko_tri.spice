@@ -3,7 +3,7 @@
 .subckt soko_tri VDD VSS S1 S2 NBF TRIP TRIN
 
 * input pair
-xinp TRIP S2 SP VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 0.58 V of VGS at 3 uA when slow, so the tails keep 50 mV at the lowest S
+xinp TRIP S2 SP VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ wide and short for a low VGS, so the tails stay saturated at the lowest S when slow
 xinn TRIN S1 SN VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ matches the S2 input
 
 * degeneration and loads
