@@ -15,10 +15,21 @@ iset pref 0 10u
 * EN rises at 50 ns
 venable enin 0 pwl(0 0 50n 0 51n {vdd})
 
+* CLK rising edges, counted as 1 V each on EDGES
+* The run stops on the fourth released rising edge, which leaves two whole periods after the
+* first one; the count rides on a buffered copy so CLK's load stays as it was.
+eclkcopy clkcopy 0 clk 0 1
+cclkcopy clkcopy clkslope 1p
+vclkslope clkslope 0 0
+bedges 0 edges i = max(i(vclkslope), 0) / {vdd}
+cedges edges 0 1p
+redges edges 0 1t
+
 .control
 set num_threads=1
-save v(clk)
-tran 1n 5u 0 2n
+save v(clk) v(edges)
+stop when v(edges) > 3.9
+tran 1n 6u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata duty.txt v(clk)
