@@ -1,0 +1,161 @@
+#!/usr/bin/env tclsh
+# Takes rtl/soko_seq.sv through the OpenROAD flow on sky130hd at the slow and fast corners
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+proc fail {message} {
+    puts stderr "seq_flow: $message"
+    exit 1
+}
+
+proc read_text {path} {
+    if {![file exists $path]} {
+        fail "$path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# flow in the run folder, then the folders of its reports and logs
+proc run_flow {root} {
+    foreach name {SIGNOFF_DIR FLOW_HOME PDK_ROOT} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            fail "$name is not set"
+        }
+    }
+    set work [file normalize $::env(SIGNOFF_DIR)]
+    if {[string first $root/ $work/] == 0 && [string first $root/build/ $work/] != 0} {
+        fail "the run folder $work lies in the source tree outside build"
+    }
+    file mkdir $work
+
+    set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+    set slowLiberty $liberty/sky130_fd_sc_hd__ss_n40C_1v60.lib
+    set fastLiberty $liberty/sky130_fd_sc_hd__ff_100C_1v95.lib
+    foreach path [list $slowLiberty $fastLiberty $root/rtl/soko_seq.sv $root/flow/seq_flow.sdc \
+            $root/flow/seq_flow_report.tcl $::env(FLOW_HOME)/Makefile] {
+        if {![file exists $path]} {
+            fail "$path is missing"
+        }
+    }
+
+    # design configuration
+    # The die is far larger than the 30 cells need, so that the power straps of the platform grid
+    # land inside it.
+    set config [open $work/config.mk w]
+    puts $config "export DESIGN_NAME = soko_seq
+    export PLATFORM = sky130hd
+    export VERILOG_FILES = $root/rtl/soko_seq.sv
+    export SDC_FILE = $root/flow/seq_flow.sdc
+    export SEQ_FLOW_SDC = $root/flow/seq_flow.sdc
+
+    export CORNERS = slow fast
+    export SLOW_LIB_FILES = $slowLiberty
+    export FAST_LIB_FILES = $fastLiberty
+
+    export DIE_AREA = 0 0 60 60
+    export CORE_AREA = 5.52 5.44 54.28 54.4
+    export PLACE_DENSITY = 0.3
+
+    export HOLD_SLACK_MARGIN = 0.1
+    export SETUP_SLACK_MARGIN = 0.1
+    export SKIP_CTS_REPAIR_TIMING = 1
+    export POST_CTS_TCL = $work/post_cts.tcl
+    export POST_FINAL_REPORT_TCL = $root/flow/seq_flow_report.tcl
+    export SKIP_REPORT_METRICS = 1
+    export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4"
+    close $config
+
+    # timing repair once the tree is built
+    # The flow forgets SDC_FILE by this stage, so the constraints come in under a name of our own.
+    set hook [open $work/post_cts.tcl w]
+    puts $hook {set ::clock_tree_built 1
+    source $::env(SEQ_FLOW_SDC)
+    estimate_parasitics -placement
+    repair_timing_helper
+    detailed_placement
+    check_placement -verbose}
+    close $hook
+
+    # flow
+    set start [clock seconds]
+    set status [catch {
+        exec make -C $::env(FLOW_HOME) DESIGN_CONFIG=$work/config.mk WORK_HOME=$work NUM_CORES=1 \
+            finish >& $work/flow.log
+    } message]
+    puts "seq_flow: the flow took [expr {[clock seconds] - $start}] s"
+    if {$status} {
+        fail "the flow stopped, see $work/flow.log ([lindex [split $message \n] end])"
+    }
+
+    return [list $work/reports/sky130hd/soko_seq/base $work/logs/sky130hd/soko_seq/base]
+}
+
+proc print_figures {reports logs} {
+    # routed DRC and antenna violations
+    # The router's report lists each violation that is left, and its log gives the count. The last
+    # antenna check of the route log comes after the repair.
+    set routeLog [read_text $logs/5_2_route.log]
+    set drc [read_text $reports/5_route_drc.rpt]
+    set drcCount [regexp -all -line {^\s*violation type:} $drc]
+    set drcCounts [regexp -all -inline -line {^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.$} $routeLog]
+    set antennaCounts [regexp -all -inline -line {^\[INFO ANT-0002\] Found (\d+) net violations\.$} $routeLog]
+    if {[llength $drcCounts] == 0 || [llength $antennaCounts] == 0} {
+        fail "no violation count in $logs/5_2_route.log"
+    }
+    if {[lindex $drcCounts end] != $drcCount} {
+        fail "$reports/5_route_drc.rpt lists $drcCount violations, the route log [lindex $drcCounts end]"
+    }
+    set antennaNets [lindex $antennaCounts end]
+    puts "routed_drc = $drcCount"
+    puts "antenna_nets = $antennaNets"
+    puts "violations = [expr {$drcCount + $antennaNets}]"
+
+    # worst slack of each corner
+    set slack [read_text $reports/6_corner_slack.rpt]
+    set checks [string first "Constraint checks:" $slack]
+    if {$checks < 0} {
+        fail "no constraint checks in $reports/6_corner_slack.rpt"
+    }
+    set holes [string trim [string range $slack [expr {$checks + 18}] end]]
+    if {$holes ne ""} {
+        fail "check_setup found holes in the constraints:\n$holes"
+    }
+
+    set corner ""
+    set kind ""
+    set figures {}
+    foreach line [split [string range $slack 0 [expr {$checks - 1}]] \n] {
+        if {[regexp {^Corner: (\S+)$} $line -> corner]} {
+            set kind ""
+        } elseif {[regexp {^(Setup|Hold):$} $line -> kind]} {
+            set kind [string tolower $kind]
+        } elseif {[regexp {^(Group\s+Slack|-+|\s*)$} $line]} {
+        } elseif {[regexp {^\S.*\s(-?\d+\.\d+)$} $line -> value] && $corner ne "" && $kind ne ""} {
+            set name ${kind}_slack_${corner}_ns
+            if {![dict exists $figures $name] || $value < [dict get $figures $name]} {
+                dict set figures $name $value
+            }
+        } else {
+            fail "unexpected line '$line' in $reports/6_corner_slack.rpt"
+        }
+    }
+    foreach name {setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns} {
+        if {![dict exists $figures $name]} {
+            fail "no $name in $reports/6_corner_slack.rpt"
+        }
+        puts "$name = [dict get $figures $name]"
+    }
+}
+
+# A finished run's reports alone are read with --read REPORTS LOGS.
+if {[lindex $argv 0] eq "--read"} {
+    if {[llength $argv] != 3} {
+        fail "usage: seq_flow.tcl --read REPORTS LOGS"
+    }
+    print_figures {*}[lrange $argv 1 2]
+} else {
+    print_figures {*}[run_flow $root]
+}
