@@ -1,0 +1,321 @@
+`timescale 1ns/1ps
+
+// Period arithmetic of the source-coupled multivibrator. Voltages in volts, currents in amperes,
+// capacitance in farads, times in seconds.
+package soko_model_math;
+
+    // capacitor voltage on the ramp while the off device carries a share u of its sink
+    // The tanh is the steering of the swing pair, which the stage-1 drains leave as u grows.
+    function automatic real ramp_voltage(input real u, input real swing, input real m,
+                                         input real gain);
+        return swing * $tanh(gain * (1.0 - u)) - m * $ln((2.0 - u) / u);
+    endfunction
+
+    function automatic real loop_gain(input real u, input real swing, input real m,
+                                      input real gain);
+        real steer;
+        steer = $cosh(gain * (1.0 - u));
+        return gain * u * (2.0 - u) * swing / (2.0 * m) / (steer * steer);
+    endfunction
+
+    // turning share: the fold of the ramp, where the loop gain reaches 1
+    function automatic real turning_share(input real swing, input real m, input real gain);
+        real low, high, u;
+        low = 0.0;
+        high = 1.0;
+        repeat (60) begin
+            u = 0.5 * (low + high);
+            if (loop_gain(u, swing, m, gain) < 1.0)
+                low = u;
+            else
+                high = u;
+        end
+        return 0.5 * (low + high);
+    endfunction
+
+    // share of the off device at capacitor voltage x, on the ramp below the turn
+    function automatic real share_at(input real x, input real swing, input real m,
+                                     input real gain, input real turn);
+        real low, high, u;
+        low = 0.0;
+        high = turn;
+        repeat (80) begin
+            u = 0.5 * (low + high);
+            if (ramp_voltage(u, swing, m, gain) < x)
+                low = u;
+            else
+                high = u;
+        end
+        return 0.5 * (low + high);
+    endfunction
+
+    // integral of dx / (1 - u) from -V_turn to V_turn, so the ramp time is C/I times this
+    function automatic real ramp_integral(input real swing, input real m, input real gain,
+                                          input real turn, input integer steps);
+        real vturn, width, x, sum;
+        vturn = ramp_voltage(turn, swing, m, gain);
+        width = 2.0 * vturn / steps;
+        sum = 0.0;
+        for (int step = 0; step < steps; step++) begin
+            x = -vturn + (step + 0.5) * width;
+            sum += width / (1.0 - share_at(x, swing, m, gain, turn));
+        end
+        return sum;
+    endfunction
+
+    function automatic real half_period(input real current, input real capacitance,
+                                        input real swing, input real m, input real gain,
+                                        input real turn_time);
+        real turn;
+        turn = turning_share(swing, m, gain);
+        return capacitance / current * ramp_integral(swing, m, gain, turn, 2000) + turn_time;
+    endfunction
+
+endpackage
+
+// Real-number model of the SOKO oscillator macro for chip simulation. The core runs as a
+// relaxation oscillator whose half period comes from the ramp arithmetic above, with parameters
+// read at time 0 from the file named by +soko_params=PATH. The bias, its reference warning and
+// the power-on reset act through ALIVE, BIAS_OK and POR_N, and the RTL sequencer gates the clock.
+module soko_model (
+    input  logic       EN,
+    input  logic [3:0] TRIM,
+    input  real        VDD,
+    input  real        IREF,
+    output logic       CLK,
+    output logic       READY,
+    output real        TRIP,
+    output real        TRIN
+);
+
+    import soko_model_math::*;
+
+    logic clk_raw;
+    logic alive;
+    logic bias_ok;
+    logic por_n;
+    logic run;
+    logic run_n;
+
+    // parameters
+    real sink_current [0:15];
+    real tail_current;
+    real swing_resistance;
+    real stage1_resistance;
+    real timing_capacitance;
+    real node_capacitance;
+    real slope_factor;
+    real turn_time;
+    real buffer_gain;
+    real buffer_common_mode;
+    real comparator_delay;
+    real comparator_polarity;
+    real bias_settle_time;
+    real warning_rise_time;
+    real warning_delay;
+    real alive_delay;
+    real warning_trip_current;
+    real alive_trip_current;
+    real por_release_voltage = 1.0e9;
+    logic ready_to_run = 1'b0;
+
+    // parameter names, in the order of the value array below
+    localparam int COUNT = 34;
+    string names [COUNT];
+    real values [COUNT];
+    bit seen [COUNT];
+
+    initial begin : name_table
+        string fixed [18];
+        fixed = '{"tail_current", "swing_resistance", "stage1_resistance", "timing_capacitance",
+                  "node_capacitance", "slope_factor", "turn_time", "buffer_gain",
+                  "buffer_common_mode", "comparator_delay", "comparator_polarity",
+                  "bias_settle_time", "warning_rise_time", "warning_delay", "alive_delay",
+                  "warning_trip_current", "alive_trip_current", "por_release_voltage"};
+        foreach (fixed[index])
+            names[index] = fixed[index];
+        for (int code = 0; code < 16; code++)
+            names[18 + code] = $sformatf("sink_current_%0d", code);
+    end
+
+    function automatic int find(input string name);
+        foreach (names[index])
+            if (names[index] == name)
+                return index;
+        return -1;
+    endfunction
+
+    // parameter file
+    // Without +soko_params the tt set beside this source is read, so compile the model by an
+    // absolute path or run the simulation from the folder it was compiled in.
+    initial begin : read_parameters
+        string path, line, name, text, rest, extra, folder;
+        integer file, fields, index;
+        real value;
+
+        #0;
+        if (!$value$plusargs("soko_params=%s", path)) begin
+            folder = `__FILE__;
+            index = folder.len() - 1;
+            while (index >= 0 && folder[index] != "/")
+                index--;
+            if (index < 0)
+                folder = ".";
+            else
+                folder = folder.substr(0, index - 1);
+            path = {folder, "/params_tt.txt"};
+        end
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "soko_model: cannot open parameter file %0s", path);
+        while ($fgets(line, file)) begin
+            fields = $sscanf(line, "%s %s %s", name, text, extra);
+            if (fields <= 0 || name.substr(0, 0) == "#")
+                continue;
+            if (fields != 2)
+                $fatal(1, "soko_model: %0s: line '%0s' is not 'name value'", path, name);
+            if ($sscanf(text, "%f%s", value, rest) != 1)
+                $fatal(1, "soko_model: %0s: value '%0s' of %0s is not a number", path, text, name);
+            index = find(name);
+            if (index < 0)
+                $fatal(1, "soko_model: %0s: unknown parameter %0s", path, name);
+            values[index] = value;
+            seen[index] = 1'b1;
+        end
+        $fclose(file);
+
+        foreach (names[index])
+            if (!seen[index])
+                $fatal(1, "soko_model: %0s: no value for %0s", path, names[index]);
+        tail_current = values[0];
+        swing_resistance = values[1];
+        stage1_resistance = values[2];
+        timing_capacitance = values[3];
+        node_capacitance = values[4];
+        slope_factor = values[5];
+        turn_time = values[6];
+        buffer_gain = values[7];
+        buffer_common_mode = values[8];
+        comparator_delay = values[9];
+        comparator_polarity = values[10];
+        bias_settle_time = values[11];
+        warning_rise_time = values[12];
+        warning_delay = values[13];
+        alive_delay = values[14];
+        warning_trip_current = values[15];
+        alive_trip_current = values[16];
+        por_release_voltage = values[17];
+        for (int code = 0; code < 16; code++)
+            sink_current[code] = values[18 + code];
+        ready_to_run = 1'b1;
+    end
+
+    // sequencer
+    soko_seq seq (
+        .EN(EN),
+        .CLK_RAW(clk_raw),
+        .ALIVE(alive),
+        .BIAS_OK(bias_ok),
+        .POR_N(por_n),
+        .RUN(run),
+        .RUN_N(run_n),
+        .CLK(CLK),
+        .READY(READY)
+    );
+
+    // power-on reset
+    always @* por_n = VDD >= por_release_voltage;
+
+    // bias, ALIVE and the reference warning
+    logic bias_wanted;
+    logic warning_wanted;
+    wire alive_delayed;
+    wire warning_delayed;
+    real alive_rise_ns, alive_fall_ns, warning_rise_ns, warning_fall_ns;
+
+    always @* begin
+        bias_wanted = ready_to_run && run === 1'b1 && por_n && IREF >= alive_trip_current;
+        warning_wanted = ready_to_run && run === 1'b1 && por_n && IREF >= warning_trip_current;
+        alive_rise_ns = 1e9 * bias_settle_time;
+        alive_fall_ns = 1e9 * alive_delay;
+        warning_rise_ns = 1e9 * warning_rise_time;
+        warning_fall_ns = 1e9 * warning_delay;
+    end
+
+    assign #(alive_rise_ns, alive_fall_ns) alive_delayed = bias_wanted;
+    assign #(warning_rise_ns, warning_fall_ns) warning_delayed = warning_wanted;
+    always @* alive = alive_delayed === 1'b1;
+    always @* bias_ok = warning_delayed === 1'b1;
+
+    // core and comparator
+    // The comparator output is gated by RUN and ALIVE as in the circuit, so CLK_RAW is low at
+    // once when either falls, while the core itself keeps the phase it had.
+    logic comparator = 1'b0;
+    logic running;
+    real capacitor = 0.0;
+
+    always @* running = run === 1'b1 && alive;
+    assign clk_raw = comparator & running;
+
+    function automatic real half_period_now();
+        real current, gain, swing;
+        if ($isunknown(TRIM))
+            $fatal(1, "soko_model: TRIM is unknown while running");
+        current = sink_current[TRIM];
+        gain = stage1_resistance * current / slope_factor;
+        swing = tail_current * swing_resistance;
+        return half_period(current, timing_capacitance + node_capacitance, swing, slope_factor,
+                           gain, turn_time);
+    endfunction
+
+    function automatic real turn_voltage_now();
+        real current, gain, swing;
+        current = sink_current[TRIM];
+        gain = stage1_resistance * current / slope_factor;
+        swing = tail_current * swing_resistance;
+        return ramp_voltage(turning_share(swing, slope_factor, gain), swing, slope_factor, gain);
+    endfunction
+
+    always begin : oscillator
+        real half_ns, ramp_ns, step_ns, vturn, direction;
+        bit e1_high;
+
+        wait (running);
+        // The preset makes the first CLK_RAW edge a rising one.
+        e1_high = comparator_polarity < 0.0;
+        comparator = 1'b0;
+        while (running) begin
+            half_ns = 1e9 * half_period_now();
+            ramp_ns = half_ns - 1e9 * turn_time;
+            vturn = turn_voltage_now();
+            direction = e1_high ? 1.0 : -1.0;
+
+            // ramp, then the turn
+            for (int step = 0; step < 32 && running; step++) begin
+                capacitor = direction * vturn * (-1.0 + 2.0 * (step + 1) / 32.0);
+                #(ramp_ns / 32.0);
+            end
+            if (running)
+                #(1e9 * turn_time);
+            if (running) begin
+                e1_high = !e1_high;
+                comparator <= #(1e9 * comparator_delay) (comparator_polarity > 0.0) == e1_high;
+            end
+        end
+        capacitor = 0.0;
+        comparator = 1'b0;
+    end
+
+    // triangle buffer
+    // With the bias off the buffer tails carry nothing and both outputs sit at VDD.
+    always @* begin
+        if (alive) begin
+            TRIP = buffer_common_mode + 0.5 * buffer_gain * capacitor;
+            TRIN = buffer_common_mode - 0.5 * buffer_gain * capacitor;
+        end else begin
+            TRIP = VDD;
+            TRIN = VDD;
+        end
+    end
+
+endmodule
