@@ -4,8 +4,8 @@
 // capacitance in farads, times in seconds.
 package soko_model_math;
 
-    // capacitor voltage on the ramp while the off device carries a share u of its sink
-    // The tanh is the steering of the swing pair, which the stage-1 drains leave as u grows.
+    // Capacitor voltage on the ramp while the off device carries a share u of its sink. The tanh
+    // is the steering of the swing pair by the stage-1 drains, whose difference is 2*R1*I*(1 - u).
     function automatic real ramp_voltage(input real u, input real swing, input real m,
                                          input real gain);
         return swing * $tanh(gain * (1.0 - u)) - m * $ln((2.0 - u) / u);
@@ -33,42 +33,49 @@ package soko_model_math;
         return 0.5 * (low + high);
     endfunction
 
-    // share of the off device at capacitor voltage x, on the ramp below the turn
-    function automatic real share_at(input real x, input real swing, input real m,
-                                     input real gain, input real turn);
-        real low, high, u;
-        low = 0.0;
-        high = turn;
-        repeat (80) begin
-            u = 0.5 * (low + high);
-            if (ramp_voltage(u, swing, m, gain) < x)
-                low = u;
-            else
-                high = u;
-        end
-        return 0.5 * (low + high);
-    endfunction
-
-    // integral of dx / (1 - u) from -V_turn to V_turn, so the ramp time is C/I times this
+    // Integral of dx / (1 - u) over the ramp from -V_turn to V_turn, so the ramp time is C/I
+    // times this. It runs over s = ln(u), because the share at the start of the ramp is tiny,
+    // with dx/ds = u * dx/du = 2m / (2 - u) * (1 - loop gain).
     function automatic real ramp_integral(input real swing, input real m, input real gain,
-                                          input real turn, input integer steps);
-        real vturn, width, x, sum;
+                                          input real turn);
+        localparam int STEPS = 400;
+        real vturn, low, high, start, width, s, u, weight, sum;
         vturn = ramp_voltage(turn, swing, m, gain);
-        width = 2.0 * vturn / steps;
-        sum = 0.0;
-        for (int step = 0; step < steps; step++) begin
-            x = -vturn + (step + 0.5) * width;
-            sum += width / (1.0 - share_at(x, swing, m, gain, turn));
+
+        // start of the ramp, on the branch below the turn
+        low = -700.0;
+        high = $ln(turn);
+        repeat (100) begin
+            s = 0.5 * (low + high);
+            if (ramp_voltage($exp(s), swing, m, gain) < -vturn)
+                low = s;
+            else
+                high = s;
         end
-        return sum;
+        start = 0.5 * (low + high);
+
+        // Simpson's rule
+        width = ($ln(turn) - start) / STEPS;
+        sum = 0.0;
+        for (int step = 0; step <= STEPS; step++) begin
+            s = start + step * width;
+            u = $exp(s);
+            if (step == 0 || step == STEPS)
+                weight = 1.0;
+            else if (step % 2 == 1)
+                weight = 4.0;
+            else
+                weight = 2.0;
+            sum += weight * 2.0 * m / (2.0 - u) * (1.0 - loop_gain(u, swing, m, gain))
+                   / (1.0 - u);
+        end
+        return sum * width / 3.0;
     endfunction
 
     function automatic real half_period(input real current, input real capacitance,
                                         input real swing, input real m, input real gain,
-                                        input real turn_time);
-        real turn;
-        turn = turning_share(swing, m, gain);
-        return capacitance / current * ramp_integral(swing, m, gain, turn, 2000) + turn_time;
+                                        input real turn, input real turn_time);
+        return capacitance / current * ramp_integral(swing, m, gain, turn) + turn_time;
     endfunction
 
 endpackage
@@ -257,27 +264,35 @@ module soko_model (
     always @* running = run === 1'b1 && alive;
     assign clk_raw = comparator & running;
 
-    function automatic real half_period_now();
-        real current, gain, swing;
+    // half period and turn voltage, worked out again only when TRIM moves
+    logic [3:0] cached_code;
+    bit cached = 1'b0;
+    real cached_half;
+    real cached_turn;
+
+    task automatic core_timing(output real half, output real vturn);
+        real current, gain, swing, turn;
         if ($isunknown(TRIM))
             $fatal(1, "soko_model: TRIM is unknown while running");
-        current = sink_current[TRIM];
-        gain = stage1_resistance * current / slope_factor;
-        swing = tail_current * swing_resistance;
-        return half_period(current, timing_capacitance + node_capacitance, swing, slope_factor,
-                           gain, turn_time);
-    endfunction
-
-    function automatic real turn_voltage_now();
-        real current, gain, swing;
-        current = sink_current[TRIM];
-        gain = stage1_resistance * current / slope_factor;
-        swing = tail_current * swing_resistance;
-        return ramp_voltage(turning_share(swing, slope_factor, gain), swing, slope_factor, gain);
-    endfunction
+        if (!cached || TRIM != cached_code) begin
+            current = sink_current[TRIM];
+            gain = stage1_resistance * current / slope_factor;
+            swing = tail_current * swing_resistance;
+            if (gain * swing / (2.0 * slope_factor) <= 1.0)
+                $fatal(1, "soko_model: loop gain at balance is below 1 at code %0d", TRIM);
+            turn = turning_share(swing, slope_factor, gain);
+            cached_half = half_period(current, timing_capacitance + node_capacitance, swing,
+                                      slope_factor, gain, turn, turn_time);
+            cached_turn = ramp_voltage(turn, swing, slope_factor, gain);
+            cached_code = TRIM;
+            cached = 1'b1;
+        end
+        half = cached_half;
+        vturn = cached_turn;
+    endtask
 
     always begin : oscillator
-        real half_ns, ramp_ns, step_ns, vturn, direction;
+        real half, ramp_ns, vturn, direction;
         bit e1_high;
 
         wait (running);
@@ -285,9 +300,8 @@ module soko_model (
         e1_high = comparator_polarity < 0.0;
         comparator = 1'b0;
         while (running) begin
-            half_ns = 1e9 * half_period_now();
-            ramp_ns = half_ns - 1e9 * turn_time;
-            vturn = turn_voltage_now();
+            core_timing(half, vturn);
+            ramp_ns = 1e9 * (half - turn_time);
             direction = e1_high ? 1.0 : -1.0;
 
             // ramp, then the turn
