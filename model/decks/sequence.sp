@@ -6,9 +6,10 @@
 vdd vdd 0 {vdd}
 
 * reference current from a PMOS mirror, with the pin's 2 pF
-* The set current is lost abruptly at 1.6 us, returns at 3 us, and falls slowly from 4.5 us to
-* 7.5 us, so the warning and ALIVE give both their delays and their trip currents.
-iset pref 0 pwl(0 10u 1.6u 10u 1.62u 0 3u 0 3.02u 10u 4.5u 10u 7.5u 0)
+* The set current is lost abruptly at 1.6 us, returns at 6 us, and falls slowly from 7.5 us to
+* 10.5 us, so the warning and ALIVE give both their delays and their trip currents. ALIVE takes
+* about 1.1 us to fall at tt and longer at slow, hence the long gaps.
+iset pref 0 pwl(0 10u 1.6u 10u 1.62u 0 6u 0 6.02u 10u 7.5u 10u 10.5u 0)
 xrefdiode pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrefout irefout pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vref irefout iref 0
@@ -50,7 +51,7 @@ xbiasokload bias_ok 0 0 vdd vdd biasokload sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save v(run) v(e1) v(e2) v(clk_raw) v(alive) v(bias_ok) vref#branch
-tran 0.2n 10u 0 0.5n
+tran 0.2n 14u 0 0.5n
 let ediff = v(e1) - v(e2)
 let iref = i(vref)
 set wr_singlescale
