@@ -109,9 +109,6 @@ proc print_figures {reports logs} {
         fail "$reports/5_route_drc.rpt lists $drcCount violations, the route log [lindex $drcCounts end]"
     }
     set antennaNets [lindex $antennaCounts end]
-    puts "routed_drc = $drcCount"
-    puts "antenna_nets = $antennaNets"
-    puts "violations = [expr {$drcCount + $antennaNets}]"
 
     # worst slack of each corner
     set slack [read_text $reports/6_corner_slack.rpt]
@@ -126,7 +123,8 @@ proc print_figures {reports logs} {
 
     set corner ""
     set kind ""
-    set figures {}
+    set figures [dict create routed_drc $drcCount antenna_nets $antennaNets \
+        violations [expr {$drcCount + $antennaNets}]]
     foreach line [split [string range $slack 0 [expr {$checks - 1}]] \n] {
         if {[regexp {^Corner: (\S+)$} $line -> corner]} {
             set kind ""
@@ -146,7 +144,9 @@ proc print_figures {reports logs} {
         if {![dict exists $figures $name]} {
             fail "no $name in $reports/6_corner_slack.rpt"
         }
-        puts "$name = [dict get $figures $name]"
+    }
+    dict for {name value} $figures {
+        puts "$name = $value"
     }
 }
 
