@@ -18,7 +18,7 @@ proc read_text {path} {
     return $text
 }
 
-# flow in the run folder, then the folders of its reports and logs
+# flow in the run folder, then its route log and its DRC and slack reports
 proc run_flow {root} {
     foreach name {SIGNOFF_DIR FLOW_HOME PDK_ROOT} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -90,31 +90,33 @@ proc run_flow {root} {
         fail "the flow stopped, see $work/flow.log ([lindex [split $message \n] end])"
     }
 
-    return [list $work/reports/sky130hd/soko_seq/base $work/logs/sky130hd/soko_seq/base]
+    set reports $work/reports/sky130hd/soko_seq/base
+    return [list $work/logs/sky130hd/soko_seq/base/5_2_route.log $reports/5_route_drc.rpt \
+        $slackFile]
 }
 
-proc print_figures {reports logs} {
+proc print_figures {routeFile drcFile slackFile} {
     # routed DRC and antenna violations
     # The router's report lists each violation that is left, and its log gives the count. The last
     # antenna check of the route log comes after the repair.
-    set routeLog [read_text $logs/5_2_route.log]
-    set drc [read_text $reports/5_route_drc.rpt]
+    set routeLog [read_text $routeFile]
+    set drc [read_text $drcFile]
     set drcCount [regexp -all -line {^\s*violation type:} $drc]
     set drcCounts [regexp -all -inline -line {^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.$} $routeLog]
     set antennaCounts [regexp -all -inline -line {^\[INFO ANT-0002\] Found (\d+) net violations\.$} $routeLog]
     if {[llength $drcCounts] == 0 || [llength $antennaCounts] == 0} {
-        fail "no violation count in $logs/5_2_route.log"
+        fail "no violation count in $routeFile"
     }
     if {[lindex $drcCounts end] != $drcCount} {
-        fail "$reports/5_route_drc.rpt lists $drcCount violations, the route log [lindex $drcCounts end]"
+        fail "$drcFile lists $drcCount violations, the route log [lindex $drcCounts end]"
     }
     set antennaNets [lindex $antennaCounts end]
 
     # worst slack of each corner
-    set slack [read_text $reports/6_corner_slack.rpt]
+    set slack [read_text $slackFile]
     set checks [string first "Constraint checks:" $slack]
     if {$checks < 0} {
-        fail "no constraint checks in $reports/6_corner_slack.rpt"
+        fail "no constraint checks in $slackFile"
     }
     set holes [string trim [string range $slack [expr {$checks + 18}] end]]
     if {$holes ne ""} {
@@ -137,12 +139,12 @@ proc print_figures {reports logs} {
                 dict set figures $name $value
             }
         } else {
-            fail "unexpected line '$line' in $reports/6_corner_slack.rpt"
+            fail "unexpected line '$line' in $slackFile"
         }
     }
     foreach name {setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns} {
         if {![dict exists $figures $name]} {
-            fail "no $name in $reports/6_corner_slack.rpt"
+            fail "no $name in $slackFile"
         }
     }
     dict for {name value} $figures {
@@ -150,12 +152,12 @@ proc print_figures {reports logs} {
     }
 }
 
-# A finished run's reports alone are read with --read REPORTS LOGS.
+# A finished run's files alone are read with --read ROUTE_LOG DRC_REPORT SLACK_REPORT.
 if {[lindex $argv 0] eq "--read"} {
-    if {[llength $argv] != 3} {
-        fail "usage: seq_flow.tcl --read REPORTS LOGS"
+    if {[llength $argv] != 4} {
+        fail "usage: seq_flow.tcl --read ROUTE_LOG DRC_REPORT SLACK_REPORT"
     }
-    print_figures {*}[lrange $argv 1 2]
+    print_figures {*}[lrange $argv 1 3]
 } else {
     print_figures {*}[run_flow $root]
 }

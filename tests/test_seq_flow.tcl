@@ -7,12 +7,17 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set flowScript [file join $root flow seq_flow.tcl]
 
-# figures of a case folder, which holds both the reports and the route log
-proc flowFigures {name} {
-    global flowScript cases
+# the route log and the two reports of a case folder
+proc flowFiles {name} {
+    global cases
     set folder [file join $cases $name]
+    return [list $folder/5_2_route.txt $folder/5_route_drc.rpt $folder/6_corner_slack.rpt]
+}
+
+proc flowFigures {name} {
+    global flowScript
     set result {}
-    foreach line [split [exec tclsh $flowScript --read $folder $folder] \n] {
+    foreach line [split [exec tclsh $flowScript --read {*}[flowFiles $name]] \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> figure value]} {
             dict set result $figure $value
         }
@@ -21,9 +26,8 @@ proc flowFigures {name} {
 }
 
 proc flowError {name} {
-    global flowScript cases
-    set folder [file join $cases $name]
-    if {[catch {exec tclsh $flowScript --read $folder $folder} message]} {
+    global flowScript
+    if {[catch {exec tclsh $flowScript --read {*}[flowFiles $name]} message]} {
         return $message
     }
     return "no error, printed: $message"
@@ -61,6 +65,6 @@ test flow-one-corner "a corner missing from the report fails" -body {
 
 test flow-missing "a missing report fails" -body {
     flowError seq_flow_no_such_run
-} -match glob -result {seq_flow: *seq_flow_no_such_run/5_2_route.log is missing}
+} -match glob -result {seq_flow: *seq_flow_no_such_run/5_2_route.txt is missing}
 
 cleanupTests
