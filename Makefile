@@ -7,7 +7,7 @@ CONFIG := signoff/soko.toml
 CORE_CONFIG := signoff/soko_core.toml
 SEQ_NETLIST := build/soko_seq.spice
 
-.PHONY: all seq layout layout-png unit-tests test signoff core-run op-table trim-law review-runs review-runs-por pwell-junction crossings clean
+.PHONY: all seq layout layout-png unit-tests logic flow test signoff core-run op-table trim-law review-runs review-runs-por pwell-junction crossings clean
 
 # whole macro at tt: frequency, wake-up, duty, currents
 all: seq layout
@@ -21,8 +21,15 @@ $(SEQ_NETLIST): rtl/soko_seq.sv scripts/map_seq.tcl
 	@mkdir -p build
 	yosys -q -c scripts/map_seq.tcl
 
-unit-tests: seq
+unit-tests:
 	tclsh tests/run_tests.tcl
+
+# sequencer testbench around the model, and the sequencer through the OpenROAD flow
+logic: seq
+	signoff sim $(CONFIG) seq_bench --corner tt
+
+flow:
+	signoff sim $(CONFIG) seq_flow --corner tt
 
 # CI's check: both sign-off configurations, then the project's own tests, whose line closes the
 # output. The drawn core's run is short and goes beside the whole circuit's, its output kept apart.

@@ -24,25 +24,5 @@ foreach test [lsort [glob -nocomplain -directory tests test_*.tcl]] {
     unset -nocomplain total pass skip fail
 }
 
-# sequencer logic tests
-set seqRunner [file join tests seq run.tcl]
-if {![file exists $seqRunner]} {
-    puts "tests/seq: runner missing, counted as one failure"
-    incr failed
-} else {
-    set status [catch {exec tclsh $seqRunner 2>@1} output]
-    puts $output
-    if {[regexp -line {^(\d+) passed, (\d+) failed$} $output -> pass fail]} {
-        incr passed $pass
-        incr failed $fail
-        if {$status && $fail == 0} {
-            incr failed
-        }
-    } else {
-        puts "tests/seq: no closing line, counted as one failure"
-        incr failed
-    }
-}
-
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

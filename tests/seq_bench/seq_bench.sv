@@ -65,9 +65,10 @@ module seq_bench;
 
     // unknown outputs
     // Time zero is left to settle: every net starts unknown in Verilog before the first evaluation.
+    // Icarus reports $isunknown of a concatenation as unknown for known values, hence the XOR.
     initial begin
         #(SETTLE);
-        if ($isunknown({RUN, RUN_N, CLK, READY})) begin
+        if ((^{RUN, RUN_N, CLK, READY}) === 1'bx) begin
             unknown_outputs++;
             $display("FAIL unknown_outputs at %0.3f ns: RUN=%b RUN_N=%b CLK=%b READY=%b",
                      $realtime, RUN, RUN_N, CLK, READY);
@@ -75,7 +76,7 @@ module seq_bench;
     end
 
     function automatic void unknown_seen(input string name, input logic value);
-        if ($realtime > 0 && $isunknown(value)) begin
+        if ($realtime > 0 && value !== 1'b0 && value !== 1'b1) begin
             unknown_outputs++;
             $display("FAIL unknown_outputs at %0.3f ns: %s=%b", $realtime, name, value);
         end
