@@ -514,6 +514,28 @@ module seq_bench;
             repeat (4) @(posedge CLK);
         end
 
+        // a sag between the two trip currents, which drops BIAS_OK and leaves the core running
+        for (int index = 0; index < 2; index++) begin
+            @(posedge CLK_RAW);
+            #(raw_period * (0.2 + 0.5 * index));
+            IREF = 0.5 * (dut.warning_trip_current + dut.alive_trip_current);
+            #3000;
+            check($sformatf("iref_sag_%0d_gated", index), ALIVE === 1'b1 && BIAS_OK === 1'b0 &&
+                  RUN === 1'b1 && READY === 1'b0 && CLK === 1'b0, state());
+            if (index == 0) begin
+                IREF = NOMINAL_IREF;
+                wait_ready(30000, ok);
+                check("iref_sag_0_ready", ok, state());
+                repeat (4) @(posedge CLK);
+            end else begin
+                EN = 1'b0;
+                wait_asleep(30000, ok);
+                check("iref_sag_1_en_low_asleep", ok, state());
+                IREF = NOMINAL_IREF;
+                wake("iref_sag_1_wake");
+            end
+        end
+
         // lost while running, then EN low
         IREF = 0.0;
         while (ALIVE !== 1'b0)
