@@ -6,11 +6,11 @@ source [file join $root tools model_params.tcl]
 source [file join $root tools clock.tcl]
 
 namespace eval bench {
-    # The rest run holds both swing nodes this far below VDD, the ramp drops E2 this far below
-    # VDD, and the buffer gain is the secant over this capacitor voltage either side of zero,
-    # near the turn voltage at every corner.
+    # The rest run holds both swing nodes this far below VDD, and the ramp drops E2 this far
+    # below VDD so that M2 stays off while S2 falls. The buffer gain is the secant over this
+    # capacitor voltage either side of zero, near the turn voltage at every corner.
     variable drop 0.18
-    variable rampLow 0.4
+    variable rampLow 0.8
     variable gainSpan 0.3
 
     # run lengths; the whole circuit's CLK_RAW period is taken from settleFrom to the end
@@ -118,7 +118,8 @@ proc bench::restControl {vdd balance} {
     foreach {name expression} {
         vgs_low {v(vdd) - v(slow)} vgs_high {v(vdd) - v(shigh)}
         i_low {i(vreplow)} i_high {i(vrephigh)}
-        i_swing {-i(vswing)} i_stage1 {-i(vstage1)} trip {v(trip)} trin {v(trin)}} {
+        i_swing {-i(vswing)} i_stage1 {-i(vstage1)} trip {v(trip)} trin {v(trin)}
+        ie1 {i(ve1)} ie2 {i(ve2)}} {
         lappend lines "let $name = $expression" "echo \"$name = \$&$name\""
     }
     foreach side {minus plus} offset [list $gainSpan -$gainSpan] {

@@ -132,7 +132,7 @@ proc model_params::columns {data names} {
 proc model_params::blocks {values ramp vdd drop} {
     variable rampStart
     variable rampFall
-    set names {c0 i_swing i_stage1 vgs_low vgs_high i_low i_high trip trin x_minus x_plus y_minus y_plus}
+    set names {c0 i_swing i_stage1 vgs_low vgs_high i_low i_high trip trin x_minus x_plus y_minus y_plus ie1 ie2}
     for {set code 0} {$code < 16} {incr code} {
         lappend names d1_$code d2_$code
     }
@@ -184,8 +184,16 @@ proc model_params::blocks {values ramp vdd drop} {
     dict set params buffer_gain [expr {([dict get $v y_plus] - [dict get $v y_minus]) / $span}]
     dict set params buffer_common_mode [expr {0.5 * ([dict get $v trip] + [dict get $v trin])}]
 
-    # ramp: node capacitance and the steered tail current
-    columns $ramp {time v(s2) v(e1) v(e2) ie1 ie2}
+    # tail current, from the swing resistors at rest less what the held nodes take
+    set r [dict get $params swing_resistance]
+    set tail [expr {2.0 * $drop / $r - [dict get $v ie1] - [dict get $v ie2]}]
+    if {$tail <= 0} {
+        error "model_params: tail current [format %.3g $tail] A is not positive"
+    }
+    dict set params tail_current $tail
+
+    # node capacitance from the ramp of S2 on its sink
+    columns $ramp {time v(s2)}
     set times [dict get $ramp time]
     set s2 [dict get $ramp v(s2)]
     set start [at $times $s2 $rampStart]
@@ -209,18 +217,6 @@ proc model_params::blocks {values ramp vdd drop} {
         error "model_params: the ramp gives [format %.4g $total] F, less than the timing capacitor"
     }
     dict set params node_capacitance $node
-    set middle [expr {0.5 * ($rampStart + $end)}]
-    set r [dict get $params swing_resistance]
-    set tail 0.0
-    foreach side {1 2} {
-        set level [at $times [dict get $ramp v(e$side)] $middle]
-        set source [at $times [dict get $ramp ie$side] $middle]
-        set tail [expr {$tail + ($vdd - $level) / $r - $source}]
-    }
-    if {$tail <= 0} {
-        error "model_params: tail current [format %.3g $tail] A is not positive"
-    }
-    dict set params tail_current $tail
     return $params
 }
 

@@ -47,9 +47,10 @@ xclkload clk_raw 0 0 vdd vdd clkload sky130_fd_sc_hd__inv_1
 xaliveload alive 0 0 vdd vdd aliveload sky130_fd_sc_hd__inv_1
 
 * swing nodes held by the bench
-* Both gates sit at the balanced level, so each timing device carries its own sink current and
-* the stage-1 drains read R1*I. In the transient E1 rises to VDD and E2 falls below the low
-* level, so M2 turns off, S2 ramps down on its sink alone and the swing pair is fully steered.
+* Both gates sit at the balanced level, so each timing device carries its own sink current, the
+* stage-1 drains read R1*I and the swing resistors carry the tail between them. In the transient
+* E1 rises to VDD and E2 falls well below the turn level, so M2 stays off and S2 ramps down on its
+* sink alone.
 ve1 e1 0 dc @EBALANCE@ pwl(0 @EBALANCE@ 20n @EBALANCE@ 21n @EHIGH@)
 ve2 e2 0 dc @EBALANCE@ pwl(0 @EBALANCE@ 20n @EBALANCE@ 21n @ELOW@)
 
@@ -75,12 +76,10 @@ set num_threads=1
 ac lin 1 1meg 1meg
 let c0 = -imag(i(vcap)) / (2 * pi * 1e6)
 echo "c0 = $&c0"
-save v(s1) v(s2) v(e1) v(e2) ve1#branch ve2#branch
+save v(s1) v(s2)
 tran 0.1n 150n 0 0.1n
-let ie1 = i(ve1)
-let ie2 = i(ve2)
 set wr_singlescale
 set wr_vecnames
-wrdata ramp.txt v(s1) v(s2) v(e1) v(e2) ie1 ie2
+wrdata ramp.txt v(s1) v(s2)
 .endc
 .end
