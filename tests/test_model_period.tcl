@@ -175,6 +175,15 @@ test model-wake "bias settling, a half period and four periods to the fifth risi
     expr {abs([dict get $result wake_us] - 1e6 * (4e-7 + 9.0 * $caseHalf + 2e-9)) < 2e-4}
 } -result 1
 
+test model-default-set "without +soko_params the model reads the tt set beside its source" -body {
+    global model sequencer root
+    set image [compile soko_model_tb [list $model $sequencer [file join $root model model_tb.sv]]]
+    set plain [simulate $image [list +vdd=1.8]]
+    set given [simulate $image [list +soko_params=[file join $root model params_tt.txt] +vdd=1.8]]
+    list [expr {[dict get $plain freq_mhz] == [dict get $given freq_mhz]}] \
+        [expr {[dict get $plain freq_mhz] != [dict get [modelFigures $caseFile] freq_mhz]}]
+} -result {1 1}
+
 test model-garbled "a value that is not a number stops the model" -body {
     modelError [file join $cases model_params_garbled.txt]
 } -match glob -result "*value '7e-9ns' of turn_time is not a number*"
