@@ -180,8 +180,8 @@ The report script fails the run when check_setup reports anything.
 Results
 ~~~~~~~
 
-``signoff sim signoff/soko.toml seq_flow --corner tt`` took 61.6 s of wall time (the flow alone
-62 s on one core):
+``signoff sim signoff/soko.toml seq_flow --corner tt`` took 62.7 s of wall time on one core, 62 s
+of it in the flow:
 
 =========================  =========
 Figure                     Value

@@ -92,7 +92,7 @@ proc run_flow {root} {
 
     set reports $work/reports/sky130hd/soko_seq/base
     return [list $work/logs/sky130hd/soko_seq/base/5_2_route.log $reports/5_route_drc.rpt \
-        $slackFile]
+        $reports/6_corner_slack.rpt]
 }
 
 proc print_figures {routeFile drcFile slackFile} {
