@@ -42,41 +42,44 @@ proc run_flow {root} {
     }
 
     # design configuration
-    # The die is far larger than the 30 cells need, so that the power straps of the platform grid
+    # The die is far larger than the sequencer needs, so that the power straps of the platform grid
     # land inside it.
+    set settings [list \
+        DESIGN_NAME soko_seq \
+        PLATFORM sky130hd \
+        VERILOG_FILES $root/rtl/soko_seq.sv \
+        SDC_FILE $root/flow/seq_flow.sdc \
+        SEQ_FLOW_SDC $root/flow/seq_flow.sdc \
+        CORNERS {slow fast} \
+        SLOW_LIB_FILES $slowLiberty \
+        FAST_LIB_FILES $fastLiberty \
+        DIE_AREA {0 0 60 60} \
+        CORE_AREA {5.52 5.44 54.28 54.4} \
+        PLACE_DENSITY 0.3 \
+        HOLD_SLACK_MARGIN 0.1 \
+        SETUP_SLACK_MARGIN 0.1 \
+        SKIP_CTS_REPAIR_TIMING 1 \
+        POST_CTS_TCL $work/post_cts.tcl \
+        POST_FINAL_REPORT_TCL $root/flow/seq_flow_report.tcl \
+        SKIP_REPORT_METRICS 1 \
+        BUFFER_PORTS_ARGS {-buffer_cell sky130_fd_sc_hd__buf_4}]
     set config [open $work/config.mk w]
-    puts $config "export DESIGN_NAME = soko_seq
-    export PLATFORM = sky130hd
-    export VERILOG_FILES = $root/rtl/soko_seq.sv
-    export SDC_FILE = $root/flow/seq_flow.sdc
-    export SEQ_FLOW_SDC = $root/flow/seq_flow.sdc
-
-    export CORNERS = slow fast
-    export SLOW_LIB_FILES = $slowLiberty
-    export FAST_LIB_FILES = $fastLiberty
-
-    export DIE_AREA = 0 0 60 60
-    export CORE_AREA = 5.52 5.44 54.28 54.4
-    export PLACE_DENSITY = 0.3
-
-    export HOLD_SLACK_MARGIN = 0.1
-    export SETUP_SLACK_MARGIN = 0.1
-    export SKIP_CTS_REPAIR_TIMING = 1
-    export POST_CTS_TCL = $work/post_cts.tcl
-    export POST_FINAL_REPORT_TCL = $root/flow/seq_flow_report.tcl
-    export SKIP_REPORT_METRICS = 1
-    export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4"
+    foreach {name value} $settings {
+        puts $config "export $name = $value"
+    }
     close $config
 
     # timing repair once the tree is built
     # The flow forgets SDC_FILE by this stage, so the constraints come in under a name of our own.
     set hook [open $work/post_cts.tcl w]
-    puts $hook {set ::clock_tree_built 1
-    source $::env(SEQ_FLOW_SDC)
-    estimate_parasitics -placement
-    repair_timing_helper
-    detailed_placement
-    check_placement -verbose}
+    puts $hook [join {
+        {set ::clock_tree_built 1}
+        {source $::env(SEQ_FLOW_SDC)}
+        {estimate_parasitics -placement}
+        {repair_timing_helper}
+        {detailed_placement}
+        {check_placement -verbose}
+    } \n]
     close $hook
 
     # flow

@@ -1,6 +1,4 @@
-// Self-checking testbench of the sequencer inside the real-number model of the macro.
-// +test=main runs the event cases and +test=reset the power-up cases; both end with a
-// failures line and an unknown_outputs line.
+// Self-checking testbench of the sequencer inside the real-number model of the macro
 `timescale 1ns / 1ps
 
 module seq_bench;
@@ -110,7 +108,6 @@ module seq_bench;
 
     // counts since EN last fell
     realtime en_fall_time = -1.0e9;
-    realtime en_rise_time = -1.0e9;
     int edges_since_en_fall = -1;
 
     always @* sound = RUN === 1'b1 && ALIVE === 1'b1 && BIAS_OK === 1'b1 && POR_N === 1'b1;
@@ -139,7 +136,6 @@ module seq_bench;
     end
 
     always @(posedge EN) begin
-        en_rise_time = $realtime;
         edges_since_en_fall = -1;
         shutdown_timed = 1'b0;
     end
@@ -168,7 +164,6 @@ module seq_bench;
     always @(negedge CLK_RAW) raw_fall_time = $realtime;
 
     // whole CLK pulses
-
     always @(posedge CLK) begin
         realtime now;
         realtime previous_fall;
@@ -235,7 +230,6 @@ module seq_bench;
     end
 
     // RUN
-    realtime run_rise_time = -1.0e9;
     realtime run_fall_time = -1.0e9;
     int run_falls = 0;
 
@@ -249,7 +243,6 @@ module seq_bench;
             violation("run_held_by_por", "RUN rose with POR_N low");
         if (now - run_fall_time < MINIMUM_RUN_LOW)
             violation("run_low_width", $sformatf("RUN low for %0.3f ns", now - run_fall_time));
-        run_rise_time = now;
         if (RUN_N !== 1'b0)
             violation("run_n", "RUN_N is not the complement of RUN");
     end
