@@ -123,9 +123,9 @@ Design runs of the same script, not part of sign-off:
   passed the main and reset tests with no failure and no unknown output, with the tt set.
 
 The planted fault tests/faults/seq_single_flop_sync.patch feeds EN straight into the second
-synchroniser flop. On a patched copy rebuilt with ``make seq``, the run with the model test set
-(tests/cases/model_params_case.txt) gave 342 failures, all of them shutdown_latency, on both the
-RTL and the mapped netlist.
+synchroniser flop. ``signoff run signoff/soko.toml --only faults`` planted it in a copy rebuilt
+with ``make seq`` and reported it caught by logic_bench with 362 failures (model tt set), 181 on the RTL
+and 181 on the mapped netlist, every one of them a shutdown_latency violation.
 
 Flow
 ----
@@ -181,7 +181,8 @@ Results
 ~~~~~~~
 
 ``signoff sim signoff/soko.toml seq_flow --corner tt`` took 62.7 s of wall time on one core, 62 s
-of it in the flow:
+of it in the flow, and 129 s in a later run of the same script on a machine loaded with other
+simulations:
 
 =========================  =========
 Figure                     Value
