@@ -175,7 +175,7 @@ synchroniser flops, and ALIVE, BIAS_OK and POR_N only clear. Each keeps a 100 ns
 (a quarter period) from the port in place of a false path, so that a long buffer chain can't go
 unseen, and has no hold check. The two crossings between the run latch and the CLK_RAW flops (the
 stop flop clears the latch, and RUN clears the flops) have the same 100 ns bound and no hold check.
-The report script fails the run when check_setup reports anything.
+The flow script fails the run when check_setup reports anything.
 
 Results
 ~~~~~~~
