@@ -305,9 +305,11 @@ proc model_params::sequence {data vdd} {
     dict set params comparator_polarity $polarity
 
     # abrupt loss of the reference
-    set nominal [at $times $reference $start]
+    # The pin capacitance is still charging when RUN rises, so the settled reference is read at
+    # the second turn of the swing nodes.
+    set nominal [at $times $reference $rise]
     if {$nominal <= 0} {
-        error "model_params: no reference current at the start"
+        error "model_params: no reference current before the loss"
     }
     set loss [firstCrossing $times $reference [expr {0.5 * $nominal}] fall $rise "the reference loss"]
     dict set params warning_delay [expr {[firstCrossing $times $warning $half fall $loss "BIAS_OK falling"] - $loss}]
