@@ -121,28 +121,31 @@ module soko_model (
     real warning_rise_time;
     real warning_delay;
     real alive_delay;
+    real sleep_delay;
+    real sleep_warning_delay;
     real warning_trip_current;
     real alive_trip_current;
     real por_release_voltage = 1.0e9;
     logic ready_to_run = 1'b0;
 
     // parameter names, in the order of the value array below
-    localparam int COUNT = 34;
+    localparam int COUNT = 36;
     string names [COUNT];
     real values [COUNT];
     bit seen [COUNT];
 
     initial begin : name_table
-        string fixed [18];
+        string fixed [20];
         fixed = '{"tail_current", "swing_resistance", "stage1_resistance", "timing_capacitance",
                   "node_capacitance", "slope_factor", "turn_time", "buffer_gain",
                   "buffer_common_mode", "comparator_delay", "comparator_polarity",
                   "bias_settle_time", "warning_rise_time", "warning_delay", "alive_delay",
-                  "warning_trip_current", "alive_trip_current", "por_release_voltage"};
+                  "warning_trip_current", "alive_trip_current", "por_release_voltage",
+                  "sleep_delay", "sleep_warning_delay"};
         foreach (fixed[index])
             names[index] = fixed[index];
         for (int code = 0; code < 16; code++)
-            names[18 + code] = $sformatf("sink_current_%0d", code);
+            names[20 + code] = $sformatf("sink_current_%0d", code);
     end
 
     function automatic int find(input string name);
@@ -212,8 +215,10 @@ module soko_model (
         warning_trip_current = values[15];
         alive_trip_current = values[16];
         por_release_voltage = values[17];
+        sleep_delay = values[18];
+        sleep_warning_delay = values[19];
         for (int code = 0; code < 16; code++)
-            sink_current[code] = values[18 + code];
+            sink_current[code] = values[20 + code];
         ready_to_run = 1'b1;
     end
 
@@ -234,25 +239,32 @@ module soko_model (
     always @* por_n = VDD >= por_release_voltage;
 
     // bias, ALIVE and the reference warning
-    logic bias_wanted;
-    logic warning_wanted;
-    wire alive_delayed;
-    wire warning_delayed;
-    real alive_rise_ns, alive_fall_ns, warning_rise_ns, warning_fall_ns;
+    // RUN and the reference act through separate delays: the bias collapses quickly when RUN
+    // falls, but the core runs on for about a microsecond once IREF is lost.
+    logic run_wanted;
+    logic reference_wanted;
+    logic reference_sound;
+    wire run_alive, run_warning, reference_alive, reference_warning;
+    real settle_ns, loss_ns, sleep_ns, warning_ns, warning_loss_ns, warning_sleep_ns;
 
     always @* begin
-        bias_wanted = ready_to_run && run === 1'b1 && por_n && IREF >= alive_trip_current;
-        warning_wanted = ready_to_run && run === 1'b1 && por_n && IREF >= warning_trip_current;
-        alive_rise_ns = 1e9 * bias_settle_time;
-        alive_fall_ns = 1e9 * alive_delay;
-        warning_rise_ns = 1e9 * warning_rise_time;
-        warning_fall_ns = 1e9 * warning_delay;
+        run_wanted = ready_to_run && run === 1'b1 && por_n;
+        reference_wanted = ready_to_run && IREF >= alive_trip_current;
+        reference_sound = ready_to_run && IREF >= warning_trip_current;
+        settle_ns = 1e9 * bias_settle_time;
+        loss_ns = 1e9 * alive_delay;
+        sleep_ns = 1e9 * sleep_delay;
+        warning_ns = 1e9 * warning_rise_time;
+        warning_loss_ns = 1e9 * warning_delay;
+        warning_sleep_ns = 1e9 * sleep_warning_delay;
     end
 
-    assign #(alive_rise_ns, alive_fall_ns) alive_delayed = bias_wanted;
-    assign #(warning_rise_ns, warning_fall_ns) warning_delayed = warning_wanted;
-    always @* alive = alive_delayed === 1'b1;
-    always @* bias_ok = warning_delayed === 1'b1;
+    assign #(settle_ns, sleep_ns) run_alive = run_wanted;
+    assign #(settle_ns, loss_ns) reference_alive = reference_wanted;
+    assign #(warning_ns, warning_sleep_ns) run_warning = run_wanted;
+    assign #(warning_ns, warning_loss_ns) reference_warning = reference_sound;
+    always @* alive = run_alive === 1'b1 && reference_alive === 1'b1;
+    always @* bias_ok = run_warning === 1'b1 && reference_warning === 1'b1;
 
     // core and comparator
     // The comparator output is gated by RUN and ALIVE as in the circuit, so CLK_RAW is low at

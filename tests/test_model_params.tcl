@@ -181,21 +181,23 @@ test params-turn-time-column "a run without the capacitor column fails" -body {
 } -returnCodes error -result "model_params: no column x"
 
 # bias and comparator timing
-# RUN passes half the supply at 20.5 ns, BIAS_OK 0.5 ns later and ALIVE at 400 ns. E1 - E2 falls at 1.0 us and rises at
-# 1.3 us, and CLK_RAW follows E1 2 ns later. The reference is lost at 1.6 us, BIAS_OK falls 20 ns and
-# ALIVE 1.1 us after its half-way point at 1.61 us, and both return. On the slow fall from 7.5 to
-# 10.5 us BIAS_OK trips at 5 uA and ALIVE 1.1 us after the reference has gone. The reference
-# itself rises over the first 100 ns, as the pin capacitance charges.
+# RUN passes half the supply at 20.5 ns, BIAS_OK 0.5 ns later and ALIVE at 400 ns. E1 - E2 falls at
+# 1.0 us and rises at 1.3 us, and CLK_RAW follows E1 2 ns later. The reference is lost at 1.6 us,
+# BIAS_OK falls 20 ns and ALIVE 1.1 us after its half-way point at 1.61 us, and both return. RUN
+# falls at 7.0005 us for a sleep, BIAS_OK falls 10 ns and ALIVE 150 ns later, and both return
+# after RUN. On the slow fall from 9 to 12 us BIAS_OK trips at 5 uA and ALIVE 1.1 us after the
+# reference has gone. The reference itself rises over the first 100 ns, as the pin capacitance
+# charges.
 proc sequenceData {{polarity 1}} {
     set high [expr {$polarity > 0 ? 1.8 : 0}]
     set low [expr {$polarity > 0 ? 0 : 1.8}]
     pwlData [list \
-        v(run) {0 0 20e-9 0 21e-9 1.8} \
-        v(bias_ok) {0 0 20.5e-9 0 21.5e-9 1.8 1.6295e-6 1.8 1.6305e-6 0 6.05e-6 0 6.051e-6 1.8 8.9995e-6 1.8 9.0005e-6 0} \
-        v(alive) {0 0 399.5e-9 0 400.5e-9 1.8 2.7095e-6 1.8 2.7105e-6 0 6.4e-6 0 6.401e-6 1.8 11.5995e-6 1.8 11.6005e-6 0} \
+        v(run) {0 0 20e-9 0 21e-9 1.8 7e-6 1.8 7.001e-6 0 8e-6 0 8.001e-6 1.8} \
+        v(bias_ok) {0 0 20.5e-9 0 21.5e-9 1.8 1.6295e-6 1.8 1.6305e-6 0 6.05e-6 0 6.051e-6 1.8 7.01e-6 1.8 7.011e-6 0 8.02e-6 0 8.021e-6 1.8 10.4995e-6 1.8 10.5005e-6 0} \
+        v(alive) {0 0 399.5e-9 0 400.5e-9 1.8 2.7095e-6 1.8 2.7105e-6 0 6.4e-6 0 6.401e-6 1.8 7.15e-6 1.8 7.151e-6 0 8.4e-6 0 8.401e-6 1.8 13.0995e-6 1.8 13.1005e-6 0} \
         ediff {0 0.36 0.999e-6 0.36 1.001e-6 -0.36 1.299e-6 -0.36 1.301e-6 0.36} \
         v(clk_raw) [list 0 $low 500e-9 $low 500.5e-9 $high 1.0015e-6 $high 1.0025e-6 $low 1.3015e-6 $low 1.3025e-6 $high] \
-        iref {0 0 100e-9 10e-6 1.6e-6 10e-6 1.62e-6 0 6e-6 0 6.02e-6 10e-6 7.5e-6 10e-6 10.5e-6 0 14e-6 0}]
+        iref {0 0 100e-9 10e-6 1.6e-6 10e-6 1.62e-6 0 6e-6 0 6.02e-6 10e-6 9e-6 10e-6 12e-6 0 15e-6 0}]
 }
 
 test params-sequence "settling, comparator delay and polarity, loss delays and trips" -body {
@@ -207,8 +209,10 @@ test params-sequence "settling, comparator delay and polarity, loss delays and t
         [near [dict get $params warning_delay] 20e-9 1e-12] \
         [near [dict get $params alive_delay] 1.1e-6 1e-12] \
         [near [dict get $params warning_trip_current] 5e-6 1e-11] \
-        [near [dict get $params alive_trip_current] 0 1e-11]
-} -result {1 1 1 1 1 1 1 1}
+        [near [dict get $params alive_trip_current] 0 1e-11] \
+        [near [dict get $params sleep_warning_delay] 10e-9 1e-12] \
+        [near [dict get $params sleep_delay] 150e-9 1e-12]
+} -result {1 1 1 1 1 1 1 1 1 1}
 
 test params-sequence-inverted "a comparator that is high while E1 is low" -body {
     dict get [model_params::sequence [sequenceData -1] 1.8] comparator_polarity

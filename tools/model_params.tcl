@@ -315,11 +315,19 @@ proc model_params::sequence {data vdd} {
     dict set params warning_delay [expr {[firstCrossing $times $warning $half fall $loss "BIAS_OK falling"] - $loss}]
     dict set params alive_delay [expr {[firstCrossing $times $alive $half fall $loss "ALIVE falling"] - $loss}]
 
-    # trip currents on the slow fall
+    # sleep, and the wake after it
     set back [firstCrossing $times $reference [expr {0.5 * $nominal}] rise $loss "the reference return"]
     set warningBack [firstCrossing $times $warning $half rise $back "BIAS_OK returning"]
     set aliveBack [firstCrossing $times $alive $half rise $back "ALIVE returning"]
-    set settled [expr {max($warningBack, $aliveBack)}]
+    set sleep [firstCrossing $times $run $half fall [expr {max($warningBack, $aliveBack)}] "RUN falling"]
+    dict set params sleep_warning_delay [expr {[firstCrossing $times $warning $half fall $sleep "BIAS_OK falling in sleep"] - $sleep}]
+    dict set params sleep_delay [expr {[firstCrossing $times $alive $half fall $sleep "ALIVE falling in sleep"] - $sleep}]
+    set wake [firstCrossing $times $run $half rise $sleep "RUN rising after sleep"]
+    set warningAgain [firstCrossing $times $warning $half rise $wake "BIAS_OK rising after sleep"]
+    set aliveAgain [firstCrossing $times $alive $half rise $wake "ALIVE rising after sleep"]
+
+    # trip currents on the slow fall
+    set settled [expr {max($warningAgain, $aliveAgain)}]
     set warningTrip [firstCrossing $times $warning $half fall $settled "BIAS_OK falling on the slow fall"]
     set aliveTrip [firstCrossing $times $alive $half fall $settled "ALIVE falling on the slow fall"]
     dict set params warning_trip_current [at $times $reference $warningTrip]

@@ -6,17 +6,17 @@
 vdd vdd 0 {vdd}
 
 * reference current from a PMOS mirror, with the pin's 2 pF
-* The set current is lost abruptly at 1.6 us, returns at 6 us, and falls slowly from 7.5 us to
-* 10.5 us, so the warning and ALIVE give both their delays and their trip currents. ALIVE takes
+* The set current is lost abruptly at 1.6 us, returns at 6 us, and falls slowly from 9 us to
+* 12 us, so the warning and ALIVE give both their delays and their trip currents. ALIVE takes
 * about 1.1 us to fall at tt and longer at slow, hence the long gaps.
-iset pref 0 pwl(0 10u 1.6u 10u 1.62u 0 6u 0 6.02u 10u 7.5u 10u 10.5u 0)
+iset pref 0 pwl(0 10u 1.6u 10u 1.62u 0 6u 0 6.02u 10u 9u 10u 12u 0)
 xrefdiode pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrefout irefout pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vref irefout iref 0
 cref iref 0 2p
 
-* run through kit cells, rising at 20 ns
-vrunset runset 0 pwl(0 0 20n 0 21n {vdd})
+* run through kit cells, rising at 20 ns, and a sleep from 7 to 8 us
+vrunset runset 0 pwl(0 0 20n 0 21n {vdd} 7u {vdd} 7.001u 0 8u 0 8.001u {vdd})
 xrunbuf runset 0 0 vdd vdd run sky130_fd_sc_hd__buf_4
 xrunbinv runset 0 0 vdd vdd run_n sky130_fd_sc_hd__inv_4
 
@@ -51,7 +51,7 @@ xbiasokload bias_ok 0 0 vdd vdd biasokload sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save v(run) v(e1) v(e2) v(clk_raw) v(alive) v(bias_ok) vref#branch
-tran 0.2n 14u 0 0.5n
+tran 0.2n 15u 0 0.5n
 let ediff = v(e1) - v(e2)
 let iref = i(vref)
 set wr_singlescale
