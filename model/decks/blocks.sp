@@ -77,7 +77,7 @@ ac lin 1 1meg 1meg
 let c0 = -imag(i(vcap)) / (2 * pi * 1e6)
 echo "c0 = $&c0"
 save v(s1) v(s2)
-tran 0.1n 150n 0 0.1n
+tran 0.1n 300n 0 0.1n
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.txt v(s1) v(s2)
