@@ -296,6 +296,8 @@ module soko_model (
             cached_half = half_period(current, timing_capacitance + node_capacitance, swing,
                                       slope_factor, gain, turn, turn_time);
             cached_turn = ramp_voltage(turn, swing, slope_factor, gain);
+            if (cached_half <= 0.0)
+                $fatal(1, "soko_model: half period at code %0d is not positive", TRIM);
             cached_code = TRIM;
             cached = 1'b1;
         end
@@ -313,7 +315,8 @@ module soko_model (
         comparator = 1'b0;
         while (running) begin
             core_timing(half, vturn);
-            ramp_ns = 1e9 * (half - turn_time);
+            // A negative turn time, where the core turns early, shortens the ramp instead.
+            ramp_ns = 1e9 * (turn_time > 0.0 ? half - turn_time : half);
             direction = e1_high ? 1.0 : -1.0;
 
             // ramp, then the turn
@@ -321,7 +324,7 @@ module soko_model (
                 capacitor = direction * vturn * (-1.0 + 2.0 * (step + 1) / 32.0);
                 #(ramp_ns / 32.0);
             end
-            if (running)
+            if (running && turn_time > 0.0)
                 #(1e9 * turn_time);
             if (running) begin
                 e1_high = !e1_high;

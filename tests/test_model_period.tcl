@@ -155,6 +155,17 @@ test model-frequency "model clock at code 8 from the half period" -body {
     expr {[relative [dict get $result freq_mhz] [expr {1e-6 / (2.0 * $caseHalf)}]] < 3e-4}
 } -result 1
 
+test model-early-turn "a negative turn time shortens the half period" -setup {
+    set early [file join $work model_params_early.txt]
+    set channel [open $early w]
+    puts $channel [string map {"turn_time 7e-09" "turn_time -5e-09"} [read [set input [open $caseFile]]]]
+    close $input
+    close $channel
+} -body {
+    set result [modelFigures $early]
+    expr {[relative [dict get $result freq_mhz] [expr {1e-6 / (2.0 * ($caseHalf - 12e-9))}]] < 3e-4}
+} -result 1
+
 test model-triangle "peak-to-peak 2 G V_turn, rising while CLK is high" -body {
     set result [modelFigures $caseFile]
     list [expr {abs([dict get $result vpp_mv] - 2e3 * 1.1 * $caseTurn) < 0.1}] [dict get $result phase_sign]

@@ -230,7 +230,8 @@ proc model_params::turn {params code} {
 }
 
 # Turn time of the running core: the time from the capacitor passing the turn voltage until the
-# falling ramp is back at its full slope, less the time that ramp would take from the turn voltage
+# falling ramp is back at its full slope, less the time that ramp would take from the turn voltage.
+# It is negative where the core turns below the computed turn voltage, at a low stage-1 gain.
 proc model_params::turnTime {data vturn} {
     variable turnLevels
     columns $data {time x}
@@ -262,9 +263,6 @@ proc model_params::turnTime {data vturn} {
     }
     if {$result eq ""} {
         error "model_params: the capacitor never passes the turn voltage [format %.4f $vturn] V and falls back"
-    }
-    if {$result < 0} {
-        error "model_params: turn time [format %.3g $result] s is negative"
     }
     return $result
 }
