@@ -15,7 +15,7 @@ namespace eval bench {
 
     # run lengths; the whole circuit's CLK_RAW period is taken from settleFrom to the end
     variable turnStop 2.5e-6
-    variable wholeStop 3.5e-6
+    variable wholeStop 4e-6
     variable settleFrom 1.4e-6
 }
 
