@@ -82,8 +82,9 @@ endpackage
 
 // Real-number model of the SOKO oscillator macro for chip simulation. The core runs as a
 // relaxation oscillator whose half period comes from the ramp arithmetic above, with parameters
-// read at time 0 from the file named by +soko_params=PATH. The bias, its reference warning and
-// the power-on reset act through ALIVE, BIAS_OK and POR_N, and the RTL sequencer gates the clock.
+// read at time 0 from the file named by +soko_params=PATH, or from the tt set beside this source.
+// The bias, its reference warning and the power-on reset act through ALIVE, BIAS_OK and POR_N,
+// and the RTL sequencer gates the clock.
 module soko_model (
     input  logic       EN,
     input  logic [3:0] TRIM,
