@@ -1,0 +1,143 @@
+Real-number model
+=================
+
+model/soko_model.sv is a SystemVerilog model of the whole macro for chip simulation. The analog
+blocks are written as their equations with real numbers, and the sequencer is the RTL itself
+(rtl/soko_seq.sv, instance ``seq``), so CLK, READY and the wake-up count behave exactly as the
+mapped logic does. The model runs in Icarus Verilog 13 (``iverilog -g2012``) and needs no kit.
+
+Using it
+--------
+
+Compile the model together with the sequencer and give it a parameter set:
+
+.. code-block:: sh
+
+   iverilog -g2012 -o chip.vvp /path/to/model/soko_model.sv /path/to/rtl/soko_seq.sv chip_tb.sv
+   vvp chip.vvp +soko_params=/path/to/model/params_slow.txt
+
+======== ===== ==================================================================================
+Port     Dir   In the model
+======== ===== ==================================================================================
+EN       in    logic, as on the macro
+TRIM     in    logic [3:0], read at every half period, so a change takes effect at the next one
+VDD      in    real, volts. Only the power-on reset and the asleep level of TRIP and TRIN use it
+IREF     in    real, amperes. Only its presence counts, against the two trip currents
+CLK      out   logic, gated by the sequencer
+READY    out   logic, from the sequencer
+TRIP     out   real, volts
+TRIN     out   real, volts
+======== ===== ==================================================================================
+
+Three parameter sets are committed, one for each sign-off corner: model/params_tt.txt,
+params_slow.txt and params_fast.txt. They are plain ``name value`` lines in SI units, and lines
+starting with ``#`` are comments. Without ``+soko_params`` the model reads params_tt.txt from the
+folder of its own source, as named on the compile line, so either compile it by an absolute path
+or run the simulation from the folder it was compiled in. A missing, unknown or garbled parameter
+stops the simulation with a message naming it.
+
+The sets are written by ``make model-params``, which runs the model bench (below) at each corner
+and copies its parameters. It needs the kit and takes about five minutes.
+
+How it works
+------------
+
+The core is a source-coupled multivibrator. While the off device of the timing pair carries a
+share u of its sink current I, the capacitor charges at I(1 − u), and its voltage is
+
+    x(u) = ΔV·tanh(G1·(1 − u)) − m·ln((2 − u)/u)
+
+with the swing ΔV = IL·R, the stage-1 gain G1 = R1·I/m, and m the timing pair's gate-voltage
+change per e-fold of current. The tanh is the steering of the swing pair by the stage-1 drains.
+The turn comes at the fold of x(u), where the loop gain reaches 1, and the turn voltage V_turn is
+x at that share. Each half period is
+
+    T/2 = (C/I)·∫ dx/(1 − u) from −V_turn to V_turn, plus the turn time
+
+with C = C0 plus the S-node capacitance. The slowed ramp before the turn adds about 2m·ln(1.5)
+to 2·V_turn, so the plain I/(4·C0·V_turn) would read about 7 % high. The model works the integral
+out over ln(u) with Simpson's rule once per trim code. CLK_RAW follows E1 after the comparator
+delay, and its first edge after a wake is a rising one, as the preset makes it.
+
+TRIP − TRIN is G·x around the buffer's common mode, a linear ramp of 32 steps a half period
+between −G·V_turn and +G·V_turn. It rises while CLK is high. Asleep, or with ALIVE low, both
+outputs sit at VDD.
+
+ALIVE rises a bias settling time after RUN and falls after its own delay when RUN falls (sleep)
+or, much later, when IREF drops below its trip current, because the core runs on for about a
+microsecond on the decaying bias. BIAS_OK follows RUN and IREF in the same way with its own
+delays and a higher trip current, so READY drops early on a reference loss as in the circuit. The
+wake-up time is therefore the bias settling time, the first half period and four whole periods.
+
+Not modelled: the supply and temperature dependence within a run (a parameter set belongs to
+its corner), the magnitude of IREF, mismatch and duty-cycle error, the triangle's curvature near
+the turns, the longer first half period after the preset, and the mirror-gate hold that keeps the
+bias up through a CLK pulse at a reference loss.
+
+Parameters and the model bench
+------------------------------
+
+No parameter is a frequency or a period of the whole circuit. Every one comes from block runs at
+the corner, made by model/model_bench.tcl through the sign-off netlists (the extracted core where
+it is drawn) and measured by tools/model_params.tcl.
+
+====================================== =========================================================
+Parameter                              Block run and measurement
+====================================== =========================================================
+sink_current_0 to sink_current_15      Rest run with both swing nodes held at balance: the
+                                       stage-1 drops over R1 at each trim code
+swing_resistance, stage1_resistance    The core's own res_high_po devices at 0.18 V
+timing_capacitance                     The core's C0 devices, AC at 1 MHz
+slope_factor (m)                       Two copies of M1 at I/2 and 3I/2 on copies of the sink
+tail_current (IL)                      Rest run: the swing resistors' current less what the held
+                                       swing nodes take
+node_capacitance                       Ramp run: S2 falls on its sink with M2 held off, C0 less
+buffer_gain, buffer_common_mode        Rest run: TRIP − TRIN for S1 − S2 of ±0.3 V
+turn_time                              Core block run (bias, core, buffer, comparator, no
+                                       sequencer): from the capacitor passing V_turn to the
+                                       falling ramp at full slope, less that ramp's own time
+comparator_delay, comparator_polarity  Bias and comparator run with the swing nodes stepped
+bias_settle_time, warning_rise_time    Same run: ALIVE and BIAS_OK after RUN
+alive_delay, warning_delay             Same run: after an abrupt loss of IREF
+sleep_delay, sleep_warning_delay       Same run: after RUN falls
+alive_trip_current,                    Same run: IREF where each falls on a slow fall
+warning_trip_current
+por_release_voltage                    soko_por on a 10 us supply ramp
+====================================== =========================================================
+
+The bench then runs the model in Icarus at TRIM = 8 and a short whole-circuit transistor run of
+its own (4 us, EN at 200 ns), whose CLK_RAW period is read from 1.4 us on. It prints
+``freq_error_pct`` (model against transistors), ``freq_mhz``, ``vpp_mv``, ``phase_sign`` and
+``wake_us`` of the model, and the transistor frequency and the main parameters beside them. Its
+decks run one after the other on one thread each. Run it with
+``signoff sim signoff/soko.toml model --corner tt``.
+
+Agreement
+---------
+
+The figures below come from the model bench runs made by ``make model-params`` at each corner.
+The transistor frequency is the bench's own whole-circuit run with the extracted core (soko_core
+as extracted by Magic), the bias, buffer, comparator and power-on reset from their schematics and
+the mapped sequencer. The model_agreement row allows 3 % at every corner, and model_frequency holds
+the model's own clock to 1.5 to 2.5 MHz at tt.
+
+====== ============= ================== ============ ========= ========= ========= ==========
+Corner Model (MHz)   Transistors (MHz)  Difference   V_turn    Turn time Vpp       Wake-up
+====== ============= ================== ============ ========= ========= ========= ==========
+tt     1.9421        1.9381             0.21 %       291 mV    6.8 ns    651 mV    2.67 us
+slow   1.6352        1.6338             0.08 %       246 mV    7.2 ns    548 mV    3.23 us
+fast   2.3622        2.3533             0.38 %       348 mV    5.9 ns    773 mV    2.18 us
+====== ============= ================== ============ ========= ========= ========= ==========
+
+Vpp and the wake-up time are the model's own. One bench run took 93 s (slow) and 111 s (fast)
+on its own, and 107 s (tt) beside another single-threaded run.
+
+The period code itself is tested against the closed-form integral without steering,
+m·ln(1/(1 − u)² − 1) between the two ends of the ramp, and against an independent sum in x with
+steering (tests/test_model_period.tcl). The parameter measurements are tested on signals with
+known answers (tests/test_model_params.tcl).
+
+A planted fault, tests/faults/bias_mirror_ratio.patch, halves the NBT mirror output. The block
+runs follow it, and the model's frequency leaves the 1.5 to 2.5 MHz band of the model_frequency
+row. On a copy with the patch applied the bench at tt gave 1.1276 MHz from the model against
+1.1227 MHz from the transistors (0.44 %), with a stage-1 gain of 1.77 and a turn time of −4.2 ns.
