@@ -67,12 +67,13 @@ ALIVE rises a bias settling time after RUN and falls after its own delay when RU
 or, much later, when IREF drops below its trip current, because the core runs on for about a
 microsecond on the decaying bias. BIAS_OK follows RUN and IREF in the same way with its own
 delays and a higher trip current, so READY drops early on a reference loss as in the circuit. The
-wake-up time is therefore the bias settling time, the first half period and four whole periods.
+wake-up time is therefore the bias settling time, the first half period, four whole periods and
+the comparator delay.
 
 Not modelled: the supply and temperature dependence within a run (a parameter set belongs to
 its corner), the magnitude of IREF, mismatch and duty-cycle error, the triangle's curvature near
-the turns, the longer first half period after the preset, and the mirror-gate hold that keeps the
-bias up through a CLK pulse at a reference loss.
+the turns, the first half period after the preset (the model takes it as a settled one), and the
+mirror-gate hold that keeps the bias up through a CLK pulse at a reference loss.
 
 Parameters and the model bench
 ------------------------------
@@ -92,7 +93,8 @@ slope_factor (m)                       Two copies of M1 at I/2 and 3I/2 on copie
 tail_current (IL)                      Rest run: the swing resistors' current less what the held
                                        swing nodes take
 node_capacitance                       Ramp run: S2 falls on its sink with M2 held off, C0 less
-buffer_gain, buffer_common_mode        Rest run: TRIP − TRIN for S1 − S2 of ±0.3 V
+buffer_gain, buffer_common_mode        Rest run: TRIP − TRIN against S1 − S2 with E2 moved
+                                       0.3 V either side of balance
 turn_time                              Core block run (bias, core, buffer, comparator, no
                                        sequencer): from the capacitor passing V_turn to the
                                        falling ramp at full slope, less that ramp's own time
