@@ -230,7 +230,8 @@ proc model_params::turn {params code} {
 }
 
 # Turn time of the running core: the time from the capacitor passing the turn voltage until the
-# falling ramp is back at its full slope, less the time that ramp would take from the turn voltage
+# falling ramp is back at its full slope, less the time that ramp would take from the turn voltage.
+# It is negative where the core turns below the computed turn voltage, at a low stage-1 gain.
 proc model_params::turnTime {data vturn} {
     variable turnLevels
     columns $data {time x}
@@ -262,9 +263,6 @@ proc model_params::turnTime {data vturn} {
     }
     if {$result eq ""} {
         error "model_params: the capacitor never passes the turn voltage [format %.4f $vturn] V and falls back"
-    }
-    if {$result < 0} {
-        error "model_params: turn time [format %.3g $result] s is negative"
     }
     return $result
 }
@@ -305,19 +303,29 @@ proc model_params::sequence {data vdd} {
     dict set params comparator_polarity $polarity
 
     # abrupt loss of the reference
-    set nominal [at $times $reference $start]
+    # The pin capacitance is still charging when RUN rises, so the settled reference is read at
+    # the second turn of the swing nodes.
+    set nominal [at $times $reference $rise]
     if {$nominal <= 0} {
-        error "model_params: no reference current at the start"
+        error "model_params: no reference current before the loss"
     }
     set loss [firstCrossing $times $reference [expr {0.5 * $nominal}] fall $rise "the reference loss"]
     dict set params warning_delay [expr {[firstCrossing $times $warning $half fall $loss "BIAS_OK falling"] - $loss}]
     dict set params alive_delay [expr {[firstCrossing $times $alive $half fall $loss "ALIVE falling"] - $loss}]
 
-    # trip currents on the slow fall
+    # sleep, and the wake after it
     set back [firstCrossing $times $reference [expr {0.5 * $nominal}] rise $loss "the reference return"]
     set warningBack [firstCrossing $times $warning $half rise $back "BIAS_OK returning"]
     set aliveBack [firstCrossing $times $alive $half rise $back "ALIVE returning"]
-    set settled [expr {max($warningBack, $aliveBack)}]
+    set sleep [firstCrossing $times $run $half fall [expr {max($warningBack, $aliveBack)}] "RUN falling"]
+    dict set params sleep_warning_delay [expr {[firstCrossing $times $warning $half fall $sleep "BIAS_OK falling in sleep"] - $sleep}]
+    dict set params sleep_delay [expr {[firstCrossing $times $alive $half fall $sleep "ALIVE falling in sleep"] - $sleep}]
+    set wake [firstCrossing $times $run $half rise $sleep "RUN rising after sleep"]
+    set warningAgain [firstCrossing $times $warning $half rise $wake "BIAS_OK rising after sleep"]
+    set aliveAgain [firstCrossing $times $alive $half rise $wake "ALIVE rising after sleep"]
+
+    # trip currents on the slow fall
+    set settled [expr {max($warningAgain, $aliveAgain)}]
     set warningTrip [firstCrossing $times $warning $half fall $settled "BIAS_OK falling on the slow fall"]
     set aliveTrip [firstCrossing $times $alive $half fall $settled "ALIVE falling on the slow fall"]
     dict set params warning_trip_current [at $times $reference $warningTrip]
