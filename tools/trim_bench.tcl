@@ -114,17 +114,24 @@ proc trim_bench::simulate {folder codes tag slowest} {
     set vdd [clock::supply {}]
     set result {}
     foreach code $codes {
-        set data [clock::load [file join $folder trim_$code.txt] {time v(clk_raw)}]
-        lassign [clock::edges [dict get $data time] [dict get $data v(clk_raw)] $vdd] rises
-        set settled [lrange $rises $startEdges end]
-        if {[llength $settled] < $settledPeriods + 1} {
-            error "code $code gives [llength $rises] full-swing CLK_RAW rising edges, fewer than\
-                [expr {$startEdges + $settledPeriods + 1}]"
-        }
-        set period [clock::period $settled [lindex $settled 0] [lindex $settled end]]
-        dict set result $code [expr {1e-6 / $period}]
+        dict set result $code [frequency [file join $folder trim_$code.txt] v(clk_raw) $vdd]
     }
     return $result
+}
+
+# Settled frequency in MHz of a clock column in a wrdata file
+proc trim_bench::frequency {path column vdd} {
+    variable startEdges
+    variable settledPeriods
+    set data [clock::load $path [list time $column]]
+    lassign [clock::edges [dict get $data time] [dict get $data $column] $vdd] rises
+    set settled [lrange $rises $startEdges end]
+    if {[llength $settled] < $settledPeriods + 1} {
+        error "[file tail $path] has [llength $rises] full-swing rising edges, fewer than\
+            [expr {$startEdges + $settledPeriods + 1}]"
+    }
+    set period [clock::period $settled [lindex $settled 0] [lindex $settled end]]
+    return [expr {1e-6 / $period}]
 }
 
 proc trim_bench::main {} {
@@ -168,7 +175,9 @@ proc trim_bench::main {} {
     puts [format "error_pct = %.3f" $error]
 }
 
-if {[catch {trim_bench::main} message]} {
-    puts stderr "trim_bench: $message"
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {trim_bench::main} message]} {
+        puts stderr "trim_bench: $message"
+        exit 1
+    }
 }
