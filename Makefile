@@ -7,7 +7,7 @@ CONFIG := signoff/soko.toml
 CORE_CONFIG := signoff/soko_core.toml
 SEQ_NETLIST := build/soko_seq.spice
 
-.PHONY: all seq layout layout-png unit-tests test signoff core-run op-table trim-law review-runs review-runs-por pwell-junction crossings clean
+.PHONY: all seq layout layout-png unit-tests test signoff core-run op-table trim-law review-runs review-runs-por pwell-junction crossings datasheet clean
 
 # whole macro at tt: frequency, wake-up, duty, currents
 all: seq layout
@@ -75,6 +75,11 @@ layout-png: layout
 # crossing corners outside CI, into doc/crossings.txt
 crossings: seq layout
 	tclsh scripts/crossings.tcl
+
+# datasheet runs at tt and their plots, outside CI
+datasheet: seq layout
+	command -v gnuplot > /dev/null || apt-get install -y gnuplot-nox
+	tclsh scripts/datasheet.tcl
 
 clean:
 	rm -rf build

@@ -43,4 +43,70 @@ test bench-environment "the bench fails outside signoff, naming the missing vari
     list $status $message
 } -result {1 {trim_bench: SIGNOFF_DIR is not set}}
 
+test deck-includes "the clock deck takes signoff's models and netlist, and keeps its fixture" -setup {
+    set saved [array get env SIGNOFF_*]
+    set env(SIGNOFF_HEADER) /run/header.spice
+    set env(SIGNOFF_NETLIST) /run/cells.spice
+} -body {
+    set text [trim_bench::deck [join {
+        "* title"
+        ".include $PDK_ROOT/cells.spice"
+        ".include ../spice/soko_core.spice"
+        ".include include/core_level.sp"
+        "vrunset runset 0 0"
+        ".control"
+        "tran 1n 1u"
+        ".endc"
+        ".end"} \n] {13 14} 4.5u /run/kit.spice]
+    set lines [split $text \n]
+    list [lrange $lines 0 4] [lsearch -all -inline $lines *soko_core.spice*] \
+        [lsearch -inline $lines "  tran *"] [lsearch -inline $lines "foreach *"] \
+        [lsearch -all -inline $lines "tran 1n 1u"] [lindex $lines end]
+} -cleanup {
+    unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
+    array set env $saved
+} -result [list [list "* title" ".include /run/header.spice" ".include /run/kit.spice" \
+    ".include /run/cells.spice" ".include [file join $root benches include core_level.sp]"] {} \
+    "  tran 0.5n 4.5u 0 2n" "foreach code 13 14" {} .end]
+
+test deck-no-fixture "a clock deck without the core-level fixture fails" -setup {
+    set saved [array get env SIGNOFF_*]
+    set env(SIGNOFF_HEADER) /run/header.spice
+    set env(SIGNOFF_NETLIST) /run/cells.spice
+} -body {
+    trim_bench::deck "* title\n.control\ntran 1n 1u\n.endc\n.end" 8 5u /run/kit.spice
+} -cleanup {
+    unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
+    array set env $saved
+} -returnCodes error -result "the clock deck includes 0 fixtures, expected the core-level one"
+
+test deck-no-control "a clock deck without a control section fails" -setup {
+    set saved [array get env SIGNOFF_*]
+    set env(SIGNOFF_HEADER) /run/header.spice
+    set env(SIGNOFF_NETLIST) /run/cells.spice
+} -body {
+    trim_bench::deck "* title\n.include include/core_level.sp\n.end" 8 5u /run/kit.spice
+} -cleanup {
+    unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
+    array set env $saved
+} -returnCodes error -result "the clock deck has no control section"
+
+test post-core-clock "the core clock post script reads 2.0 MHz from a v(clk_raw) column" -setup {
+    set path [file join [temporaryDirectory] core_clock.txt]
+    set channel [open [file join $cases trim_span_nominal_8.txt]]
+    set text [string map {v(xdut.clk_raw) v(clk_raw)} [read $channel]]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+} -body {
+    near [dict get [postFigures post_core_clock.tcl [list $path 1.8]] freq_mhz] 2.0 0.0005
+} -cleanup {
+    file delete $path
+} -result 1
+
+test post-core-clock-column "the core clock post script fails on a waveform without v(clk_raw)" -body {
+    postError post_core_clock.tcl [list [file join $cases trim_span_nominal_8.txt] 1.8]
+} -match glob -result "post_core_clock: clock: *has no column v(clk_raw)*"
+
 cleanupTests

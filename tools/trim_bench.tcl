@@ -9,7 +9,7 @@ source [file join $tools trim_search.tcl]
 
 namespace eval trim_bench {
     variable law [file join $::root tools trim_law_tt.txt]
-    variable template [file join $::root benches trim.sp]
+    variable template [file join $::root benches core_clock.sp]
     variable kitLibrary sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
     variable kitCells {sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__inv_1}
 
@@ -74,6 +74,48 @@ proc trim_bench::kit_cells {netlist path} {
     close $channel
 }
 
+# The core-level clock deck with signoff's models and netlist in place of its own includes, and a
+# control section that runs each code from RUN in turn
+proc trim_bench::deck {template codes stop kitCells} {
+    set lines [list]
+    set title 1
+    set control 0
+    set fixtures 0
+    foreach line [split $template \n] {
+        if {$title} {
+            lappend lines $line ".include [environment SIGNOFF_HEADER]" ".include $kitCells" \
+                ".include [environment SIGNOFF_NETLIST]"
+            set title 0
+        } elseif {[regexp {^\.include\s+(include/\S+)} $line -> fixture]} {
+            lappend lines ".include [file join $::root benches $fixture]"
+            incr fixtures
+        } elseif {[regexp {^\.include\s} $line]} {
+            continue
+        } elseif {[regexp {^\.control} $line]} {
+            set control 1
+            lappend lines .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+                "foreach code $codes" \
+                "  alterparam trim_code=\$code" \
+                "  reset" \
+                "  save v(clk_raw)" \
+                "  tran 0.5n $stop 0 2n" \
+                "  wrdata trim_{\$code}.txt v(clk_raw)" \
+                end .endc
+        } elseif {[regexp {^\.endc} $line]} {
+            set control 0
+        } elseif {!$control} {
+            lappend lines $line
+        }
+    }
+    if {$fixtures != 1} {
+        error "the clock deck includes $fixtures fixtures, expected the core-level one"
+    }
+    if {[lsearch -regexp $lines {^foreach code}] < 0} {
+        error "the clock deck has no control section"
+    }
+    return [join $lines \n]
+}
+
 # Runs the deck at the given codes in the run folder and returns a dict code -> CLK_RAW MHz. The
 # run is long enough for the edges needed at the slowest frequency given.
 proc trim_bench::simulate {folder codes tag slowest} {
@@ -84,15 +126,11 @@ proc trim_bench::simulate {folder codes tag slowest} {
 
     set stop [expr {$startUp + ($startEdges + $settledPeriods + 0.5) / ($slowest * 1e6)}]
 
-    set deck [string map [list \
-        @HEADER@ [environment SIGNOFF_HEADER] \
-        @KITCELLS@ [file join $folder kit_cells.spice] \
-        @NETLIST@ [environment SIGNOFF_NETLIST] \
-        @CODES@ [join $codes " "] \
-        @STOP@ [format %.3gu [expr {$stop * 1e6}]]] [read_text $template]]
+    set deck [deck [read_text $template] [join $codes " "] [format %.3gu [expr {$stop * 1e6}]] \
+        [file join $folder kit_cells.spice]]
     set path [file join $folder trim_$tag.sp]
     set channel [open $path w]
-    puts -nonewline $channel $deck
+    puts $channel $deck
     close $channel
     foreach code $codes {
         file delete [file join $folder trim_$code.txt]

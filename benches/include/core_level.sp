@@ -1,19 +1,14 @@
-* SOKO trim: CLK_RAW frequency of the core, bias, triangle buffer and comparator at the codes asked
-* The trim command fills in the includes and the code list, so the deck is not run by itself.
-.include @HEADER@
-.include @KITCELLS@
-.include @NETLIST@
-
-vdd vdd 0 {vdd}
+* SOKO core-level fixture: bias, core, triangle buffer and comparator with their macro neighbours
+* The bench drives node runset, which reaches RUN and RUN_N through kit cells.
 
 * reference current from a PMOS mirror, with the pin's 2 pF
-iset pref 0 10u
+.param iref_ua=10
+iset pref 0 {iref_ua*1u}
 xrefdiode pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrefout iref pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cref iref 0 2p
 
-* run and its complement through kit cells, rising at 0.2 us
-vrunset runset 0 pwl(0 0 200n 0 201n {vdd})
+* run and its complement
 xrunbuf runset 0 0 vdd vdd run sky130_fd_sc_hd__buf_4
 xrunbinv runset 0 0 vdd vdd run_n sky130_fd_sc_hd__inv_4
 
@@ -60,19 +55,3 @@ xpwmp vdd trip pwmtail 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.
 xpwmn vdd trin pwmtail 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 ctrip trip 0 0.2p
 ctrin trin 0 0.2p
-
-* Each code is a fresh start from RUN, and the run keeps one mismatch sample for all of them. The
-* trim command sets the stop time from the slowest frequency it expects.
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-foreach code @CODES@
-  alterparam trim_code=$code
-  reset
-  save v(clk_raw)
-  tran 0.5n @STOP@ 0 2n
-  wrdata trim_{$code}.txt v(clk_raw)
-end
-.endc
-.end
