@@ -109,4 +109,79 @@ test post-core-clock-column "the core clock post script fails on a waveform with
     postError post_core_clock.tcl [list [file join $cases trim_span_nominal_8.txt] 1.8]
 } -match glob -result "post_core_clock: clock: *has no column v(clk_raw)*"
 
+# production procedure, with the simulator replaced by a part of known frequencies
+proc fakePart {frequencies} {
+    set ::part $frequencies
+    set ::calls {}
+    proc ::trim_bench::kit_cells {netlist path} {}
+    proc ::trim_bench::simulate {folder codes tag slowest} {
+        lappend ::calls [list $tag $codes [format %.4f $slowest]]
+        set result {}
+        foreach code $codes {
+            dict set result $code [dict get $::part $code]
+        }
+        return $result
+    }
+}
+
+proc runBench {} {
+    global env
+    set saved [array get env SIGNOFF_*]
+    set env(SIGNOFF_DIR) [temporaryDirectory]
+    set env(SIGNOFF_NETLIST) /run/cells.spice
+    set status [catch {trim_bench::main} message]
+    unset env(SIGNOFF_DIR) env(SIGNOFF_NETLIST)
+    array set env $saved
+    file delete [file join [temporaryDirectory] .spiceinit]
+    if {$status} {
+        error $message
+    }
+    return $::calls
+}
+
+test procedure-neighbour "the law points at code 14 from 1.6 MHz, and the measured code 15 is kept" -setup {
+    fakePart {8 1.6 13 1.93 14 1.97 15 2.01}
+} -body {
+    runBench
+} -cleanup {
+    source [file join $root tools trim_bench.tcl]
+} -result {{untrimmed 8 1.4000} {trimmed {13 14 15} 1.7234}} -output [join {
+    "code 8: 1.6000 MHz" "code 13: 1.9300 MHz" "code 14: 1.9700 MHz" "code 15: 2.0100 MHz"
+    "f8_mhz = 1.6000" "law_code = 14" "f_mhz = 2.0100" "code = 15" "error_pct = 0.500" ""} \n]
+
+test procedure-law-code "the law's own code is kept when it is the nearest, below the target" -setup {
+    fakePart {8 1.6 13 1.90 14 1.99 15 2.03}
+} -body {
+    runBench
+} -cleanup {
+    source [file join $root tools trim_bench.tcl]
+} -match glob -result * -output "*law_code = 14\nf_mhz = 1.9900\ncode = 14\nerror_pct = 0.500\n"
+
+test procedure-code-8 "a part on target runs codes 7 and 9 beside the code 8 it has measured" -setup {
+    fakePart {7 1.93 8 2.0 9 2.07}
+} -body {
+    runBench
+} -cleanup {
+    source [file join $root tools trim_bench.tcl]
+} -result {{untrimmed 8 1.4000} {trimmed {7 9} 1.7383}} -match glob -output "*code = 8\nerror_pct = 0.000\n"
+
+test procedure-top "a slow part takes code 15 and its one neighbour" -setup {
+    fakePart {8 1.45 14 1.82 15 1.89}
+} -body {
+    runBench
+} -cleanup {
+    source [file join $root tools trim_bench.tcl]
+} -result {{untrimmed 8 1.4000} {trimmed {14 15} 1.6202}} -match glob -output "*code = 15\nerror_pct = 5.500\n"
+
+test procedure-failure "a failed simulation stops the bench with its message" -setup {
+    fakePart {}
+    proc ::trim_bench::simulate {folder codes tag slowest} {
+        error "ngspice failed on trim_$tag.sp"
+    }
+} -body {
+    runBench
+} -cleanup {
+    source [file join $root tools trim_bench.tcl]
+} -returnCodes error -result "ngspice failed on trim_untrimmed.sp"
+
 cleanupTests
