@@ -19,45 +19,84 @@ vhold2 hold2 0 0
 rhold1 s1 hold1 1e12 noisy=0
 rhold2 s2 hold2 1e12 noisy=0
 
+* noise output: E1 - E2, standing in for the turn threshold, over the turn voltage, plus the
+* ramping sink's current over its value
+* Both gains are set after the transient, and either can be zeroed to see one part alone.
+ethreshold share mid e1 e2 1
+hsink mid 0 vhold2 1
+
 .control
 set num_threads=1
 set sqrnoise
 save v(s1) v(s2) v(e1) v(e2)
 tran 0.5n 3u 0 1n
 
-* crossing slope of E1 - E2, and S1 and S2 halfway to the next crossing, while S2 ramps down
+* period, S1 and S2 halfway through a ramp of S2 down, and the capacitor voltage at the next turn
 let ediff = v(e1) - v(e2)
+let sdiff = v(s1) - v(s2)
 meas tran rise_at when ediff=0 rise=4
 meas tran next_rise when ediff=0 rise=5
 meas tran fall_at when ediff=0 fall=1 td=$&rise_at
-let before = rise_at - 1n
-let after = rise_at + 1n
 let mid = (rise_at + fall_at) / 2
-meas tran ediff_before find ediff at=$&before
-meas tran ediff_after find ediff at=$&after
 meas tran s1_mid find v(s1) at=$&mid
 meas tran s2_mid find v(s2) at=$&mid
+meas tran turn_v max sdiff from=$&mid to=$&next_rise
 let period_ns = (next_rise - rise_at) * 1e9
-let crossing_slope_mv_ns = (ediff_after - ediff_before) / 2n * 1e-6
-print period_ns crossing_slope_mv_ns
-set slope = "$&crossing_slope_mv_ns"
+let turn_mv = turn_v * 1e3
+print period_ns turn_mv
+set period = "$&period_ns"
+set turn = "$&turn_v"
 
-* The transient's save list would leave the noise run empty.
+* held operating point
+* The transient's save list would leave the noise runs empty.
 delete all
 alter vhold1 dc = $&s1_mid
 alter vhold2 dc = $&s2_mid
 alter rhold1 = 1m
 alter rhold2 = 1m
-noise v(e1,e2) vdd dec 20 100k 1g
+op
+let sink_ua = -i(vhold2) * 1e6
+print sink_ua
+let threshold_gain = 1 / $turn
+let sink_gain = -1 / i(vhold2)
+set threshold_gain = "$&threshold_gain"
+set sink_gain = "$&sink_gain"
 
-* Each rising crossing moves by the input noise over the slope, and a period lies between two.
-let input_noise_uv = sqrt(onoise_total) * 1e6
-let edge_jitter_ps = input_noise_uv / $slope
-let period_jitter_ps = sqrt(2) * edge_jitter_ps
-print input_noise_uv edge_jitter_ps period_jitter_ps
-setplot previous
+* threshold alone, sink alone, then both, so the cross term of their common bias noise is known
+alter ethreshold gain = $threshold_gain
+alter hsink gain = 0
+noise v(share) vdd dec 100 100k 1g
+alter ethreshold gain = 0
+alter hsink gain = $sink_gain
+noise v(share) vdd dec 100 100k 1g
+alter ethreshold gain = $threshold_gain
+noise v(share) vdd dec 100 100k 1g
+
+* period error as a share of the period
+* A period spans three turns, the middle one counted twice, so the threshold noise is seen through
+* cos^4(pi f T / 2). The sink current is averaged over the period, so it is seen through sinc^2(f T).
+* The cross term takes the product of the two. Noise below 100 kHz is left out as frequency wander.
+* Above ten times the frequency the grid no longer resolves the weights, so their averages are used.
+setplot noise5
+let angle = pi * frequency * $period * 1n
+let resolved = angle lt 10 * pi
+let sampled = resolved * cos(angle / 2)^4 + (1 - resolved) * 3 / 8
+let averaged = resolved * (sin(angle) / angle)^2 + (1 - resolved) / (2 * angle^2)
+let crossed = resolved * cos(angle / 2)^2 * sin(angle) / angle
+let threshold = noise1.onoise_spectrum
+let sink = noise3.onoise_spectrum
+let cross = onoise_spectrum - threshold - sink
+let threshold_sum = integ(threshold * sampled)
+let sink_sum = integ(sink * averaged)
+let total_sum = integ(threshold * sampled + sink * averaged + cross * crossed)
+let last = length(frequency) - 1
+let threshold_ppm = sqrt(threshold_sum[last]) * 1e6
+let sink_ppm = sqrt(sink_sum[last]) * 1e6
+let period_ppm = sqrt(total_sum[last]) * 1e6
+let period_jitter_ps = period_ppm * $period * 1e-3
+print threshold_ppm sink_ppm period_ppm period_jitter_ps
 set wr_singlescale
 set wr_vecnames
-wrdata noise.txt onoise_spectrum
+wrdata noise.txt threshold sink onoise_spectrum
 .endc
 .end

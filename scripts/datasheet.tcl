@@ -169,8 +169,8 @@ foreach code $codes {
     set previous $f
 }
 
-lappend lines "" "Period jitter estimate from .noise" ""
-foreach key {period_ns crossing_slope_mv_ns input_noise_uv edge_jitter_ps period_jitter_ps} {
+lappend lines "" "Period jitter estimate from .noise (core level, S1 and S2 held at mid-ramp, 100 kHz to 1 GHz)" ""
+foreach key {period_ns turn_mv sink_ua threshold_ppm sink_ppm period_ppm period_jitter_ps} {
     lappend lines [format "  %-22s %.4g" $key [figure noise $key]]
 }
 write [file join $root doc datasheet_runs.txt] $lines
@@ -256,6 +256,7 @@ set plot [list \
     "set y2tics" \
     "set y2range \[-0.2:5\]" \
     "set xrange \[4.6:5.8\]" \
+    "set yrange \[-450:600\]" \
     "plot '[file join $folder wave.dat]' using 1:7 with lines lw 2 title 'TRIP - TRIN', \
         '' using 1:5 axes x1y2 with lines title 'CLK'" \
     "" \
