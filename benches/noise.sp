@@ -57,6 +57,8 @@ alter rhold2 = 1m
 op
 let sink_ua = -i(vhold2) * 1e6
 print sink_ua
+let ediff_held = v(e1) - v(e2)
+let sink_held = i(vhold2)
 let threshold_gain = 1 / $turn
 let sink_gain = -1 / i(vhold2)
 set threshold_gain = "$&threshold_gain"
@@ -98,5 +100,13 @@ print threshold_ppm sink_ppm period_ppm period_jitter_ps
 set wr_singlescale
 set wr_vecnames
 wrdata noise.txt threshold sink onoise_spectrum
+
+* the same shares for a slow 1 % rise of IREF, to set beside the measured IREF term of the frequency
+let iref_up = 1.01 * @iset[dc]
+set iref_up = "$&iref_up"
+alter iset dc = $iref_up
+op
+let iref_term_pct = -100 * ((v(e1) - v(e2) - op1.ediff_held) / $turn - (i(vhold2) - op1.sink_held) / op1.sink_held)
+print iref_term_pct
 .endc
 .end

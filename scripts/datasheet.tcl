@@ -2,6 +2,45 @@
 # Datasheet runs at tt and their plots, into doc/datasheet_runs.txt and doc/datasheet_*.png
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+
+# Figures of one signoff sim run, from its "BENCH tt ...: name=value, ..." lines
+proc parse_figures {text bench} {
+    set figures {}
+    foreach line [split $text \n] {
+        if {![regexp "^$bench tt\[^:\]*: (.*)\$" $line -> list]} {
+            continue
+        }
+        foreach pair [split $list ,] {
+            if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> key value]} {
+                error "datasheet: cannot read '[string trim $pair]' in '$line'"
+            }
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                error "datasheet: $key = $value is not a number in '$line'"
+            }
+            dict set figures $key $value
+        }
+    }
+    return $figures
+}
+
+# Change from low to high over the span, as a share of the nominal value
+proc relative_slope {low high nominal span} {
+    foreach value [list $low $high $nominal $span] {
+        if {![string is double -strict $value]} {
+            error "datasheet: '$value' is not a number"
+        }
+    }
+    if {$nominal == 0 || $span == 0} {
+        error "datasheet: zero nominal value or span"
+    }
+    expr {($high - $low) / double($nominal) / $span}
+}
+
+# tests source the procs above alone
+if {[info exists ::datasheet_procs_only]} {
+    return
+}
+
 cd $root
 source [file join $root tools wave.tcl]
 
@@ -69,17 +108,10 @@ proc collect {pipe name bench} {
     }
     fconfigure $pipe -blocking 1
     set status [catch {close $pipe}]
-    set figures {}
-    foreach line [split [dict get $::texts $pipe] \n] {
-        if {[regexp "^$bench tt\[^:\]*: (.*)\$" $line -> list]} {
-            foreach pair [split $list ,] {
-                if {[regexp {^\s*(\w+)=(\S+)\s*$} $pair -> key value]} {
-                    dict set figures $key $value
-                }
-            }
-        }
-    }
-    if {$status || [dict size $figures] == 0} {
+    if {[catch {parse_figures [dict get $::texts $pipe] $bench} figures]} {
+        lappend failures "$name: $figures"
+        set figures {}
+    } elseif {$status || [dict size $figures] == 0} {
         lappend failures "$name: signoff sim status $status, [dict size $figures] figures"
     }
     dict set results $name $figures
@@ -138,7 +170,7 @@ foreach temperature $temperatures {
 }
 set cold [frequency temp_-40]
 set hot [frequency temp_125]
-lappend lines "" [format "  -40 to 125 C: %.0f ppm/K" [expr {1e6 * ($hot - $cold) / $nominal / 165.0}]]
+lappend lines "" [format "  -40 to 125 C: %.0f ppm/K" [expr {1e6 * [relative_slope $cold $hot $nominal 165]}]]
 
 lappend lines "" "Frequency against supply" ""
 foreach supply $supplies {
@@ -147,7 +179,7 @@ foreach supply $supplies {
 }
 set low [frequency vdd_1.62]
 set high [frequency vdd_1.98]
-lappend lines "" [format "  1.62 to 1.98 V: %+.2f %%/V" [expr {100.0 * ($high - $low) / $nominal / 0.36}]]
+lappend lines "" [format "  1.62 to 1.98 V: %+.2f %%/V" [expr {100.0 * [relative_slope $low $high $nominal 0.36]}]]
 
 lappend lines "" "Frequency against IREF" ""
 foreach reference $references {
@@ -156,7 +188,7 @@ foreach reference $references {
 }
 set low [frequency iref_9]
 set high [frequency iref_11]
-lappend lines "" [format "  9 to 11 uA: %+.3f %% per %% of IREF" [expr {($high - $low) / $nominal / 0.2}]]
+lappend lines "" [format "  9 to 11 uA: %+.3f %% per %% of IREF" [expr {100.0 * [relative_slope $low $high $nominal 20]}]]
 
 lappend lines "" "Frequency against trim code" "" "  code   MHz      f/f(8)   step"
 set previous {}
@@ -170,9 +202,11 @@ foreach code $codes {
 }
 
 lappend lines "" "Period jitter estimate from .noise (core level, S1 and S2 held at mid-ramp, 100 kHz to 1 GHz)" ""
-foreach key {period_ns turn_mv sink_ua threshold_ppm sink_ppm period_ppm period_jitter_ps} {
+foreach key {period_ns turn_mv sink_ua threshold_ppm sink_ppm period_ppm period_jitter_ps iref_term_pct} {
     lappend lines [format "  %-22s %.4g" $key [figure noise $key]]
 }
+lappend lines "" [format "  IREF term of the same shares %+.3f %% per %%, measured above %+.3f %% per %%" \
+    [figure noise iref_term_pct] [expr {100.0 * [relative_slope $low $high $nominal 20]}]]
 write [file join $root doc datasheet_runs.txt] $lines
 puts [join $lines \n]
 
