@@ -158,8 +158,8 @@ if {[llength $failures]} {
 
 # recorded figures
 set nominal [frequency nominal]
-set lines [list "SOKO datasheet runs" "" \
-    "Made by make datasheet (tclsh scripts/datasheet.tcl) from signoff sim runs of" \
+set lines [list "SOKO datasheet runs, made by make datasheet (tclsh scripts/datasheet.tcl)" "" \
+    "The runs are signoff sim runs of" \
     "datasheet/soko_datasheet.toml at tt, with the drawn core extracted and the other blocks as" \
     "schematic. The frequency is that of CLK_RAW in the core-level clock deck (bias, core, triangle" \
     "buffer and comparator), over three settled periods, at TRIM = 8, 1.8 V, 27 C and IREF = 10 uA" \
@@ -256,12 +256,12 @@ write [file join $folder wave.dat] $data
 # plots
 set source "make datasheet, tt"
 set plot [list \
-    "set terminal pngcairo size 640,400 font 'sans,9'" \
+    "set terminal pngcairo size 640,400 font 'sans,9' noenhanced" \
     "set grid" \
     "set key top right" \
     "" \
     "set output '[file join $root doc datasheet_freq_temp.png]'" \
-    "set title 'Frequency against temperature, tt, 1.8 V, TRIM = 8 ($source, core level, drawn core extracted)'" \
+    "set title 'Frequency against temperature, tt, 1.8 V, TRIM = 8 ($source, core level, drawn core extracted)' font 'sans,8'" \
     "set xlabel 'Temperature (C)'" \
     "set ylabel 'CLK_RAW frequency (MHz)'" \
     "plot '[file join $folder freq_temp.dat]' using 1:2 with linespoints pt 7 title 'tt'" \
@@ -282,7 +282,7 @@ set plot [list \
     "set xtics autofreq" \
     "set key top right" \
     "set output '[file join $root doc datasheet_triangle.png]'" \
-    "set title 'Triangle and clock, tt, TRIM = 8 ($source, whole circuit, drawn core extracted)'" \
+    "set title 'Triangle and clock, tt, TRIM = 8 ($source, whole circuit, drawn core extracted)' font 'sans,8'" \
     "set xlabel 'Time (us)'" \
     "set ylabel 'TRIP - TRIN (mV)'" \
     "set y2label 'CLK (V)'" \
@@ -299,12 +299,12 @@ set plot [list \
     "unset y2range" \
     "set ytics mirror" \
     "set output '[file join $root doc datasheet_wakeup.png]'" \
-    "set title 'Wake-up from EN, tt, TRIM = 8 ($source, whole circuit, drawn core extracted)'" \
+    "set title 'Wake-up from EN, tt, TRIM = 8 ($source, whole circuit, drawn core extracted)' font 'sans,8'" \
     "set xlabel 'Time (us)'" \
     "set ylabel 'Signals, offset by 2.2 V'" \
     "set xrange \[0:4\]" \
     "set yrange \[-0.3:10.9\]" \
-    "set ytics ('READY' 0, 'CLK' 2.2, 'CLK\\_RAW' 4.4, 'RUN' 6.6, 'EN' 8.8)" \
+    "set ytics ('READY' 0, 'CLK' 2.2, 'CLK_RAW' 4.4, 'RUN' 6.6, 'EN' 8.8)" \
     "plot '[file join $folder wave.dat]' using 1:(\$2 + 8.8) with lines notitle, \
         '' using 1:(\$3 + 6.6) with lines notitle, \
         '' using 1:(\$4 + 4.4) with lines notitle, \
