@@ -4,6 +4,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $root tools trim_search.tcl]
 
 proc search {arguments} {
     postFigures trim_search.tcl $arguments
@@ -178,5 +179,29 @@ test keep-range "codes -1 and 16 fail" -body {
 test keep-twice "a code measured twice fails" -body {
     searchError {keep 13=2.0 13=2.1}
 } -result "trim_search: code 13 measured twice"
+
+# the product law against the recorded trim law run
+
+test product-law-record "the product law is the tt column of the recorded trim law over its code 8" -body {
+    set channel [open [file join $root doc trim_law.txt]]
+    set text [read $channel]
+    close $channel
+    set recorded {}
+    foreach line [split $text \n] {
+        if {[regexp {^(\d+)\s+([\d.]+)\s+(\S+)\s+[\d.]+\s+\S+\s+[\d.]+\s+\S+\s+[\d.]+\s+\S+\s+[\d.]+\s+\S+\s*$} \
+                $line -> code tt]} {
+            dict set recorded $code $tt
+        }
+    }
+    set law [trim_search::read_law [file join $root tools trim_law_tt.txt]]
+    set misses {}
+    foreach code [dict keys $law] {
+        set ratio [expr {[dict get $recorded $code] / [dict get $recorded 8]}]
+        if {abs($ratio - [dict get $law $code]) > 0.00006} {
+            lappend misses $code
+        }
+    }
+    list [dict size $recorded] $misses
+} -result {16 {}}
 
 cleanupTests
