@@ -16,7 +16,7 @@ iset pref 0 10u
 venable enin 0 pwl(0 0 50n 0 51n {vdd})
 
 * CLK rising edges, counted as 1 V each on EDGES
-* The run stops on the fourth released rising edge, which leaves two whole periods after the
+* The run stops on the third released rising edge, which leaves one whole period after the
 * first one; the count rides on a buffered copy so CLK's load stays as it was.
 eclkcopy clkcopy 0 clk 0 1
 cclkcopy clkcopy clkslope 1p
@@ -25,10 +25,15 @@ bedges 0 edges i = max(i(vclkslope), 0) / {vdd}
 cedges edges 0 1p
 redges edges 0 1t
 
+* The stop reads the count 5 ns late, so the last edge has reached its full swing
+ecounted countin 0 edges 0 1
+rcounted countin counted 5k
+ccounted counted 0 1p
+
 .control
 set num_threads=1
-save v(clk) v(edges)
-stop when v(edges) > 3.9
+save v(clk) v(counted)
+stop when v(counted) > 2.9
 tran 1n 6u 0 2n
 set wr_singlescale
 set wr_vecnames

@@ -113,12 +113,14 @@ code 15.
 
 Design runs of the same script, not part of sign-off:
 
-- With ``--params model/params_fast.txt`` there were no failures.
-- With ``--params model/params_slow.txt`` there were 18 failures, 9 in each design. That set has
-  a BIAS_OK delay (``warning_delay``) of 7.6 us against an ALIVE delay of 1.96 us, so ALIVE stops
-  CLK_RAW before the warning closes the gate. CLK pulses of 32 to 185 ns appear, and READY is
-  still high 200 ns after the reference is lost. The whole circuit's loss runs give a warning
-  about 40 ns after the loss, so the slow set's extraction is suspect, and the logic is not.
+- With ``--params model/params_slow.txt`` and ``--params model/params_fast.txt`` (the committed
+  sets of ``make model-params``) there were no failures and no unknown outputs.
+- An earlier slow set, whose reference-loss delay was read against the pin current while it
+  still charged, had a BIAS_OK delay (``warning_delay``) of 7.6 us against an ALIVE delay of
+  1.96 us. With it ALIVE stopped CLK_RAW before the warning closed the gate, and the testbench
+  gave 18 failures (CLK pulses of 32 to 185 ns, READY still high 200 ns after the loss). The
+  model's extraction was mended (the slow set now reads 40 ns, as the whole circuit's loss runs
+  show), and the logic was left as it was.
 - The flow's final netlist (6_final.v of the seq_flow run below, on the kit's functional models)
   passed the main and reset tests with no failure and no unknown output, with the tt set.
 
