@@ -75,8 +75,8 @@ First reading
      - serious
      - EN passes two CLK_RAW flops, the gate closes only from the synchronised signal in a low
        phase, and RUN falls after the gate has closed.
-     - Icarus cases at -1, -0.2, 0 and +0.5 ns, wake_min_pulse
-     - The four cases pass on the RTL and on the mapped netlist. The logic test has no delays, so it
+     - seq_bench cases en_fall_-1.0ns to en_fall_0.5ns, wake_min_pulse
+     - The four cases pass on the RTL and on the mapped netlist around the model. The testbench has no delays, so it
        checks the structure, not setup or metastability. wake_min_pulse is 0.499.
    * - D7
      - With IREF lost CLK_RAW can park high, the latch stays opaque and EN low never drops RUN. At
@@ -104,13 +104,15 @@ First reading
      - minor
      - The law is now (39 - code), a span of 1.63, applied to the sink reference (see case 1 below).
      - trimmed_frequency
-     - Not built yet. The trim bench is on the pending list.
+     - The trim bench at 27 C and 1.8 V keeps codes 9, 15 and 2 at tt, slow and fast, 0.38 %,
+       0.19 % and 1.09 % from 2.00 MHz (core level, drawn core extracted).
    * - D11
      - High RC at 125 C and low RC at -40 C spread f by 1.85 against the band's 1.67.
      - minor
-     - None in the circuit. The datasheet will say that the trim covers the crossings.
+     - None in the circuit. The datasheet gives the untrimmed range, and the trim covers it.
      - crossing runs
-     - Not run yet. On the pending list.
+     - Run once outside CI (doc/crossings.txt). Untrimmed, 1.37 to 2.80 MHz, and the four
+       crossings where passives go against transistors stay on the pending list with their figures.
    * - D12
      - The duty budget left out the stage-2 offset, about 0.26 points for 2 mV.
      - minor
@@ -146,8 +148,8 @@ Second reading
      - serious
      - Normal shutdown goes only through the synchronised EN at a CLK_RAW edge. RUN follows EN
        directly only while ALIVE is low, which needs the bias to be gone.
-     - Icarus cases, bias_loss_shutdown
-     - The Icarus cases pass. The bias-loss run reaches sleep at all three corners.
+     - seq_bench sleep and IREF-loss cases, bias_loss_shutdown
+     - The seq_bench cases pass (logic_bench, no failure). The bias-loss run reaches sleep at all three corners.
    * - R3
      - The power-on clear had no source, and standard cells have no power-up state, so stale
        counter and synchroniser states could release early edges on a ramp with EN high.
@@ -175,7 +177,7 @@ Second reading
      - TRIP - TRIN rises while CLK is high. TRIP is the drain of the buffer device whose gate is
        S2.
      - triangle_phase
-     - +1 at all three corners. The model's own check comes with the model (pending).
+     - +1 at all three corners, and the model bench gives +1 at all three corners as well.
 
 Review of the first cut
 -----------------------
@@ -224,8 +226,10 @@ were already handled by the built design and are kept as tests.
      - serious
      - The model integrates the ramp at I(1 - u) through the turn and adds the S-node capacitance
        and a turn time.
-     - model_agreement
-     - Not built yet. The model is on the pending list.
+     - model_agreement, tests/test_model_period.tcl
+     - The model is within 0.21 %, 0.08 % and 0.38 % of the model bench's own whole-circuit run at
+       tt, slow and fast (drawn core extracted). The period code matches the closed-form integral
+       in its unit test.
    * - T4
      - Raising f(8) to reach the trimmed row presses the fast corner and the ff, 1.62 V, 125 C
        crossing.
@@ -240,8 +244,10 @@ were already handled by the built design and are kept as tests.
        a fall of the synchronised EN, which never rose.
      - checked
      - The stop flop acts on the synchronised level once three edges are counted.
-     - en_short rows at EN-high widths of 300 and 800 ns
-     - RUN falls 0.4 ns (300 ns) and 1.26 us (800 ns) after EN, no CLK pulse is released, and the
+     - en_short rows at EN-high widths of 300 and 800 ns, seq_bench cases en_high_100ns to
+       en_high_3000ns
+     - In seq_bench RUN falls again after every EN pulse of 0.1 to 3 us (logic_bench, no failure).
+       In the whole circuit RUN falls 0.4 ns (300 ns) and 1.26 us (800 ns) after EN, no CLK pulse is released, and the
        supply current returns to 1.39 and 2.55 nA at tt (signoff sim, drawn core extracted). Since
        the bias hold's filter slows the start by about 0.2 us, ALIVE is not yet high when EN falls
        after 300 ns and RUN follows EN at once. After 800 ns the first CLK_RAW edge has come, so
@@ -250,8 +256,9 @@ were already handled by the built design and are kept as tests.
      - IREF lost for 3 us with EN high, then back.
      - checked
      - The release count restarts once the warning clears, and ALIVE clears the rest.
-     - iref_return_release, iref_return_min_pulse
-     - CLK returns on the fifth CLK_RAW edge at tt, slow and fast. The shortest CLK pulse of the
+     - iref_return_release, iref_return_min_pulse, seq_bench cases iref_loss_running_0 to 3
+     - seq_bench counts the wake-up again after each return with READY low meanwhile (no
+       failure). In the whole circuit CLK returns on the fifth CLK_RAW edge at tt, slow and fast. The shortest CLK pulse of the
        run is 0.495 (tt), 0.499 (slow) and 0.498 (fast) of the period (signoff sim of the
        iref_return bench, drawn core extracted).
    * - T7
@@ -300,8 +307,8 @@ were already handled by the built design and are kept as tests.
        collapsed 70 to 140 ns after the loss and cut a pulse under way when the loss came early in
        a high phase, so soko_bias now holds its mirror gates (behind a 500 kohm filter) while
        BIAS_OK is low and CLK is high, and lets them go once the gate has closed.
-     - iref_return rows at every corner, bias_loss_shutdown, Icarus cases warning_loss,
-       warning_sag and warning_en_fall
+     - iref_return rows at every corner, bias_loss_shutdown, seq_bench cases iref_loss_running,
+       iref_sag and iref_loss_en_low
      - With the hold, shortest CLK pulse 0.497 (tt), 0.498 (slow) and 0.498 (fast) of the period,
        loss at 6.5 us, and READY falls 0.24 to 0.49 periods from the last CLK edge (signoff run in
        the clean-clone CI, drawn core extracted). Without it the fast corner gave 0.397. Plain runs at fast with the

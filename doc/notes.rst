@@ -432,3 +432,61 @@ Stop flop cleared by RUN
     RUN high. The macro never gives that input, so no test case can tell the two apart and none
     was added. The same miter finds the difference to a stop flop cleared only by POR_N, and its
     cover traces reach a stop and a later wake. The miter is not kept in the repository.
+
+Model
+-----
+
+The reference-loss delay read from a charging pin
+    The first slow parameter set gave a BIAS_OK delay of 7.6 us against an ALIVE delay of
+    1.96 us. The measurement took the loss against the IREF pin current, which was still charging
+    the pin's 2 pF at the start of the run, so the settled reference was never the baseline. With
+    that set the sequencer testbench failed 18 checks, because ALIVE stopped CLK_RAW before the
+    warning closed the gate. The delays are now read against the settled reference, and the slow
+    set gives 40 ns, as the whole circuit does. The outage in the timing deck was also made long
+    enough for ALIVE to fall at slow.
+
+S-node capacitance high at fast
+    The ramp run read the S-node capacitance about 3 % high at fast, because M2 turned on during
+    the ramp and its channel charge counted as node capacitance. The agreement at fast was then
+    2.68 % against 3 %. M2 is now held off in that run, and fast agrees within 0.38 % (model
+    bench).
+
+Icarus limits in the model
+    Icarus rejected the string-keyed associative array of the first parameter reader, and a
+    ``wait`` on a queue's size never woke. The reader now matches names in an if-chain, and the
+    testbench polls.
+
+Testbench
+---------
+
+Mutations the testbench can't see
+    Three changes to the sequencer leave seq_bench passing: dropping ``~gate_open`` from the stop
+    condition, using the raw EN in the stop condition, and setting READY from the gate enable. In
+    a simulation without delays each behaves exactly as the RTL, so no case tells them apart. The
+    exact shutdown check (three more pulses after EN falls with the clock running, RUN low on the
+    fourth edge) was added because other mutations passed before it.
+
+Benches
+-------
+
+A floating edge counter
+    The duty, top and triangle runs stop on a count of clock edges, integrated on a capacitor.
+    Without a resistor to ground that node has no DC path, and the transient's operating point
+    failed with a singular matrix. A 1 Tohm resistor gives it one.
+
+The run stopped inside its last edge
+    With the stop at 3.75 counted edges the duty run at fast ended while the last CLK edge was at
+    86 % of the supply, and the clock measurement, which wants 90 %, found one rising edge too few.
+    Small positive wiggles of CLK add to the count, so a threshold alone can't place the stop
+    after an edge. The stop now reads the count through a 5 ns filter, and the last edge has
+    reached the supply by then.
+
+Datasheet
+---------
+
+Jitter from the comparator edge
+    The first noise estimate divided the noise of E1 − E2 by the slope at the comparator's fast
+    crossing and gave 12 ps. That is the jitter of the comparator's edge, not of the period. The
+    estimate now takes the noise of E1 − E2 as a share of the turn voltage and the sink-current
+    noise as a share of the sink current, weighted over one period, which gives 1.79 ns at tt as
+    an upper estimate.
