@@ -44,7 +44,6 @@ meas tran turn_v max sdiff from=$&mid to=$&next_rise
 let period_ns = (next_rise - rise_at) * 1e9
 let turn_mv = turn_v * 1e3
 print period_ns turn_mv
-set period = "$&period_ns"
 set turn = "$&turn_v"
 
 * held operating point
@@ -74,32 +73,14 @@ noise v(share) vdd dec 100 100k 1g
 alter ethreshold gain = $threshold_gain
 noise v(share) vdd dec 100 100k 1g
 
-* period error as a share of the period
-* A period spans three turns, the middle one counted twice, so the threshold noise is seen through
-* cos^4(pi f T / 2). The sink current is averaged over the period, so it is seen through sinc^2(f T).
-* The cross term takes the product of the two. Noise below 100 kHz is left out as frequency wander.
-* Above ten times the frequency the grid no longer resolves the weights, so their averages are used.
+* spectra for the period error, weighted and integrated by tools/jitter.tcl
 setplot noise5
-let angle = pi * frequency * $period * 1n
-let resolved = angle lt 10 * pi
-let sampled = resolved * cos(angle / 2)^4 + (1 - resolved) * 3 / 8
-let averaged = resolved * (sin(angle) / angle)^2 + (1 - resolved) / (2 * angle^2)
-let crossed = resolved * cos(angle / 2)^2 * sin(angle) / angle
 let threshold = noise1.onoise_spectrum
 let sink = noise3.onoise_spectrum
-let cross = onoise_spectrum - threshold - sink
-let threshold_sum = integ(threshold * sampled)
-let sink_sum = integ(sink * averaged)
-let total_sum = integ(threshold * sampled + sink * averaged + cross * crossed)
-let last = length(frequency) - 1
-let threshold_ppm = sqrt(threshold_sum[last]) * 1e6
-let sink_ppm = sqrt(sink_sum[last]) * 1e6
-let period_ppm = sqrt(total_sum[last]) * 1e6
-let period_jitter_ps = period_ppm * $period * 1e-3
-print threshold_ppm sink_ppm period_ppm period_jitter_ps
+let both = onoise_spectrum
 set wr_singlescale
 set wr_vecnames
-wrdata noise.txt threshold sink onoise_spectrum
+wrdata noise.txt threshold sink both
 
 * the same shares for a slow 1 % rise of IREF, to set beside the measured IREF term of the frequency
 let iref_up = 1.01 * @iset[dc]

@@ -43,6 +43,7 @@ if {[info exists ::datasheet_procs_only]} {
 
 cd $root
 source [file join $root tools wave.tcl]
+source [file join $root tools jitter.tcl]
 
 set config datasheet/soko_datasheet.toml
 set folder [file join $root build datasheet]
@@ -151,6 +152,17 @@ proc write {path lines} {
 file mkdir $folder
 start
 vwait done
+
+# period jitter from the noise run's spectra
+set noiseRun [file join $folder noise spec noise tt]
+if {[catch {
+    set spectra [jitter::spectra [file join $noiseRun noise.txt]]
+    set period [jitter::logPeriod [file join $noiseRun run.log]]
+    dict set results noise [dict merge [dict get $results noise] [jitter::figures $spectra $period]]
+} message]} {
+    lappend failures "noise: $message"
+}
+
 if {[llength $failures]} {
     puts stderr "datasheet: runs failed:\n  [join $failures "\n  "]"
     exit 1
