@@ -316,7 +316,8 @@ E1 − E2 as a share of the capacitor's turning voltage (0.299 V) and that of th
 current as a share of its value (7.69 uA). It also computes their sum, because the bias noise
 moves both together and partly cancels. Each share is weighted by how it reaches one period: the
 threshold is sampled at the three turns that bound a period, and the current is averaged over it.
-Noise from 100 kHz to 1 GHz is counted, and slower noise is left out as frequency wander.
+Noise from 100 kHz to 1 GHz is counted, and slower noise is left out as frequency wander. The
+run writes the three spectra, and tools/jitter.tcl weights and integrates them.
 
 The estimate is 0.35 % of the period, 1.79 ns rms, at tt. The threshold alone would give 0.40 %
 and the sink current alone 0.15 %. Most of the threshold noise lies below a few MHz, where the
