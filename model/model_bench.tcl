@@ -56,40 +56,84 @@ proc bench::ngspice {name} {
 }
 
 # Kit passives of the core as the netlist gives them, moved onto the bench's test nodes
+# Continuation lines are joined and inline comments dropped first, so that every device is one
+# line. A kit resistor has three terminals (the third is its body) and a MiM capacitor two.
 proc bench::passives {netlist} {
+    if {![file readable $netlist]} {
+        error "cannot read $netlist"
+    }
     set channel [open $netlist]
     set text [read $channel]
     close $channel
-    set inside 0
-    set lines {}
-    set found {}
+
+    # logical lines
+    set statements {}
+    set number 0
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\.subckt\s+soko_core\s} $line]} {
-            set inside 1
+        incr number
+        set line [string trim [regsub {\s\$.*$} $line {}]]
+        if {$line eq "" || [string index $line 0] eq "*"} {
             continue
         }
+        if {[string index $line 0] eq "+" && [llength $statements] > 0} {
+            lset statements end 1 "[lindex $statements end 1] [string range $line 1 end]"
+        } else {
+            lappend statements [list $number $line]
+        }
+    }
+
+    # soko_core body
+    set body {}
+    set inside 0
+    set closed 0
+    foreach statement $statements {
+        lassign $statement number line
         if {!$inside} {
+            if {[regexp -nocase {^\.subckt\s+soko_core(\s|$)} $line]} {
+                set inside 1
+            }
             continue
         }
         if {[regexp -nocase {^\.ends} $line]} {
+            set closed 1
             break
         }
+        lappend body $statement
+    }
+    if {!$inside} {
+        error "no soko_core subcircuit in $netlist"
+    }
+    if {!$closed} {
+        error "soko_core of $netlist has no .ends"
+    }
+
+    # timing capacitor, swing resistor and stage-1 resistor
+    set lines {}
+    set found {}
+    foreach statement $body {
+        lassign $statement number line
         set tokens [regexp -all -inline {\S+} $line]
         set index [lsearch -regexp $tokens {(?i)res_high_po|cap_mim}]
-        if {$index < 2} {
+        if {$index < 0} {
             continue
         }
-        set nodes [lsort [string tolower [lrange $tokens 1 2]]]
         set model [lindex $tokens $index]
+        set terminals [expr {[string match -nocase *cap_mim* $model] ? 2 : 3}]
         set settings [lrange $tokens [expr {$index + 1}] end]
+        if {$index != $terminals + 1 || ![string match -nocase x* [lindex $tokens 0]]
+                || [lsearch -not -regexp $settings {^\w+=\S+$}] >= 0} {
+            error "line $number of $netlist is not a $model device: $line"
+        }
+        set nodes [lsort [string tolower [lrange $tokens 1 2]]]
         set instance [lindex $tokens 0]
-        if {[string match -nocase *cap_mim* $model] && $nodes eq {s1 s2}} {
+        set settings [join $settings]
+        if {$terminals == 2 && $nodes eq {s1 s2}} {
             lappend lines "${instance}_c0 pcap 0 $model $settings"
             lappend found c0
-        } elseif {[string match -nocase *res_high_po* $model] && $nodes eq {e1 vdd}} {
+        } elseif {$terminals == 3 && $nodes eq {e1 vdd}} {
             lappend lines "${instance}_r pswing 0 0 $model $settings"
             lappend found r
-        } elseif {[string match -nocase *res_high_po* $model] && $nodes eq {d1 vdd}} {
+        } elseif {$terminals == 3 && $nodes eq {d1 vdd}} {
             lappend lines "${instance}_r1 pstage1 0 0 $model $settings"
             lappend found r1
         }
@@ -233,7 +277,10 @@ proc bench::main {} {
     puts [format "turn_time_ns = %.2f" [expr {1e9 * [dict get $params turn_time]}]]
 }
 
-if {[catch {bench::main} message]} {
-    puts stderr "model: $message"
-    exit 1
+# The procs can be sourced by the tests without running the bench.
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {bench::main} message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
 }
