@@ -43,6 +43,10 @@ test bench-passives-garbled-setting "a setting that is not name=value fails" -bo
     passives model_passives_garbled_setting.spice
 } -returnCodes error -result "line 3 of [file join $cases model_passives_garbled_setting.spice] is not a sky130_fd_pr__cap_mim_m3_1 device: X1 S1 S2 sky130_fd_pr__cap_mim_m3_1 l=27.2 w 27.2"
 
+test bench-passives-garbled-instance "a kit resistor that is not a subcircuit instance fails" -body {
+    passives model_passives_garbled_instance.spice
+} -returnCodes error -result "line 4 of [file join $cases model_passives_garbled_instance.spice] is not a sky130_fd_pr__res_high_po_0p69 device: R3 E1 VDD VSS sky130_fd_pr__res_high_po_0p69 l=37"
+
 test bench-passives-none "a netlist that is not there fails" -body {
     passives model_passives_none.spice
 } -returnCodes error -result "cannot read [file join $cases model_passives_none.spice]"
