@@ -179,3 +179,17 @@ proc clock::wavefile {arguments name} {
     }
     return [file join $env(SIGNOFF_DIR) $name]
 }
+
+# Settled frequency in MHz of a clock column in a wrdata file, over the given number of periods
+# after skipping the first rising edges
+proc clock::settledFrequency {path column vdd skip periods} {
+    set data [clock::load $path [list time $column]]
+    lassign [clock::edges [dict get $data time] [dict get $data $column] $vdd] rises
+    set settled [lrange $rises $skip end]
+    if {[llength $settled] < $periods + 1} {
+        error "[file tail $path] has [llength $rises] full-swing rising edges, fewer than\
+            [expr {$skip + $periods + 1}]"
+    }
+    set period [clock::period $settled [lindex $settled 0] [lindex $settled end]]
+    return [expr {1e-6 / $period}]
+}

@@ -13,16 +13,7 @@ set settledPeriods 3
 # Settled CLK_RAW frequency in MHz from one code's waveform
 proc frequency {path vdd} {
     global startEdges settledPeriods
-    set data [clock::load $path {time v(xdut.clk_raw)}]
-    set times [dict get $data time]
-    lassign [clock::edges $times [dict get $data v(xdut.clk_raw)] $vdd] rises falls
-    set settled [lrange $rises $startEdges end]
-    if {[llength $settled] < $settledPeriods + 1} {
-        error "[file tail $path] has [llength $rises] full-swing rising edges, fewer than\
-            [expr {$startEdges + $settledPeriods + 1}]"
-    }
-    set period [clock::period $settled [lindex $settled 0] [lindex $settled end]]
-    return [expr {1e-6 / $period}]
+    return [clock::settledFrequency $path v(xdut.clk_raw) $vdd $startEdges $settledPeriods]
 }
 
 proc main {arguments} {

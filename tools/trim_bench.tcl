@@ -161,15 +161,7 @@ proc trim_bench::simulate {folder codes tag slowest} {
 proc trim_bench::frequency {path column vdd} {
     variable startEdges
     variable settledPeriods
-    set data [clock::load $path [list time $column]]
-    lassign [clock::edges [dict get $data time] [dict get $data $column] $vdd] rises
-    set settled [lrange $rises $startEdges end]
-    if {[llength $settled] < $settledPeriods + 1} {
-        error "[file tail $path] has [llength $rises] full-swing rising edges, fewer than\
-            [expr {$startEdges + $settledPeriods + 1}]"
-    }
-    set period [clock::period $settled [lindex $settled 0] [lindex $settled end]]
-    return [expr {1e-6 / $period}]
+    return [clock::settledFrequency $path $column $vdd $startEdges $settledPeriods]
 }
 
 proc trim_bench::main {} {
