@@ -40,7 +40,7 @@ Where the figures come from
 ---------------------------
 
 Every figure below names one of these runs. Each run says whether the core is the extracted
-layout or the schematic. No figure in this datasheet comes from the real-number model.
+layout or the schematic. Only the model section's agreement figures involve the real-number model.
 
 ================= ======================================================================================
 Run               What it simulates
@@ -57,7 +57,11 @@ trim law          ``make trim-law``. Core-level circuit with the core as schemat
                   conditions, recorded in doc/trim_law.txt
 crossings         ``make crossings``. Whole circuit, drawn core extracted, at six crossing corners,
                   recorded in doc/crossings.txt
-sequencer test    The sequencer's Icarus testbench in tests/seq, RTL and mapped netlist
+seq_bench         The sequencer's self-checking Icarus testbench (tests/seq_bench) around the
+                  real-number model, on the RTL and the mapped netlist
+model bench       ``signoff sim signoff/soko.toml model --corner tt|slow|fast``. Block runs for the
+                  model's parameters, the model in Icarus, and a whole-circuit run of its own with the
+                  drawn core extracted
 ================= ======================================================================================
 
 The process corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, −40 C, high R and C) and fast
@@ -291,7 +295,7 @@ no released pulse is shorter than 0.498 of a period (sign-off).
    at 0.2 us and the first CLK edge follows at 2.8 us.
 
 When EN falls, the gate closes in a low phase and RUN falls three to four CLK periods later
-(sequencer test). A short EN pulse of 300 or 800 ns still ends in sleep, with RUN low at most
+(seq_bench). A short EN pulse of 300 or 800 ns still ends in sleep, with RUN low at most
 1.28 us after EN falls and the sleep current back at 2.74 nA or less (sign-off). A supply ramp
 with EN held high releases CLK on the fifth CLK_RAW edge at every corner (sign-off).
 
@@ -351,6 +355,11 @@ ramp arithmetic, with its parameters read at time 0 from a name and value file p
        output real        TRIN
    );
 
-The corner is chosen at run time with ``+soko_params=model/params_<corner>.txt``. The model's own
-document, doc/model.rst, describes its parameters and limits. Its agreement with the transistors
-has not been measured yet, so no figure of this datasheet comes from it.
+The corner is chosen at run time with ``+soko_params=model/params_<corner>.txt``, and without it
+the model reads the tt set. Compile it with the sequencer (``iverilog -g2012 model/soko_model.sv
+rtl/soko_seq.sv`` and the chip's own files). The parameter sets come from block runs at each
+corner (``make model-params``), never from a frequency of the whole circuit. At TRIM = 8 the
+model's frequency is within 0.21 %, 0.08 % and 0.38 % of the model bench's own whole-circuit run
+at tt, slow and fast (drawn core extracted), against 3 % allowed. The model does not follow
+supply or temperature within a run, mismatch, or the triangle's curvature near the turns.
+doc/model.rst describes its parameters and limits.

@@ -9,7 +9,10 @@ frequency then follows the ratio of the sink current to the load current and the
 not the current itself. A degenerated differential pair turns the two source ramps into the
 triangle. The whole macro is built at transistor level. The core is drawn and extracted, the
 other blocks are schematic, and the sequencer is mapped onto sky130_fd_sc_hd cells inside every
-whole-circuit run.
+whole-circuit run. A real-number SystemVerilog model with the RTL sequencer inside stands for the
+macro in chip simulation, the sequencer passes a self-checking testbench around that model and
+goes through the stock OpenROAD flow, and a trim procedure brings each part to 2.00 MHz at test.
+The datasheet is doc/datasheet.rst.
 
 ## Block diagram
 
@@ -63,6 +66,36 @@ stand on signoff/pending.
 | Same: READY low after the last CLK edge (periods) | 1 max | 0.24 | 0.45 | 0.49 |
 | Same: first CLK after the return on CLK_RAW edge | 5 | 5 | 5 | 5 |
 | EN high for 300 and 800 ns: RUN low after EN falls (us), then sleep current (nA) | 3 max, 200 max | 1.28 at most, 2.74 at most | | |
+| Model against its own whole-circuit run at TRIM = 8 (%) | 3 max | 0.21 | 0.08 | 0.38 |
+| Model's own frequency (MHz) | 1.5 to 2.5 at tt | 1.942 | | |
+| After trim at 27 C and 1.8 V: distance from 2.00 MHz (%), code kept | 3 max, not gating | 0.38, 9 | 0.19, 15 | 1.09, 2 |
+
+The model rows come from the model bench, which compares the model with a whole-circuit
+transistor run of its own (drawn core extracted), and the trim row from the trim bench, which
+simulates the bias, the drawn core extracted, the triangle buffer and the comparator at 27 C and
+1.8 V at each process corner (slow with high R and C, fast with low R and C). The trimmed row is
+a stretch row of the specification, so it is printed and gates nothing.
+
+The sequencer has no process corner of its own:
+
+| Row | Limit | Figure |
+|---|---|---|
+| Testbench failures, RTL and mapped netlist around the model (seq_bench) | 0 | 0 |
+| Unknown RUN, RUN_N, CLK or READY from power-up (seq_bench) | 0 | 0 |
+| Routed sequencer: DRC and antenna violations (seq_flow) | 0 | 0 |
+| Setup and hold slack, slow Liberty, 5 % derate (ns) | 0 min | 98.09, 0.636 |
+| Setup and hold slack, fast Liberty, 5 % derate (ns) | 0 min | 99.46, 0.167 |
+
+The whole-circuit decks simulate the sequencer as mapped before the flow (build/soko_seq.spice
+from scripts/map_seq.tcl), not the flow's final netlist. That netlist would need its own
+conversion to SPICE and the one-minute flow inside `make seq`. In one design run the flow's
+final netlist passed the testbench's main and reset tests (doc/logic.rst).
+
+Four planted faults are run by `signoff run`, each a patch applied to a copy: the triangle
+buffer's inputs swapped (caught by triangle_phase), the drawn swing loads shortened
+(core_frequency of the drawn core's configuration), the bias mirror that feeds the sinks halved
+(model_frequency, because the model's parameters follow the block runs), and EN taken into the
+second synchroniser flop directly (logic_bench).
 
 The frequency keeps 8.9 % of margin at slow and 5.9 % at fast. The core frequency of the drawn
 core's own configuration (core bench, neighbours as schematic) is met at the three corners.
@@ -74,11 +107,11 @@ schematic): -23.8 % to +28.9 % at tt in steps of 3.4 to 3.8 % (3.1 to 3.9 % over
 conditions of the table), and the nearest code comes within
 1.41 % of 2.00 MHz at ss, tt and ff at 27 C and 1.8 V.
 
-Open items are in signoff/pending: the model, the logic bench, the flow and the trim search,
-which are not built yet, the stage-1 gain at TRIM = 0 (2.57 at fast against 4, out of reach
-without a change of topology, with three recorded attempts), and the listed crossings. The review of the plan and of the first cut, with the result for each case, is in
-doc/design_review.rst, the drawn core in doc/layout.rst, and each design failure in
-doc/notes.rst.
+Open items are in signoff/pending: the stage-1 gain at TRIM = 0 (2.57 at fast against 4, out of
+reach without a change of topology, with three recorded attempts) and the listed crossings. The
+review of the plan and of the first cut, with the result for each case, is in
+doc/design_review.rst. The drawn core is described in doc/layout.rst, the model in doc/model.rst,
+the sequencer's testbench and flow in doc/logic.rst, and each design failure in doc/notes.rst.
 
 ![Drawn core](doc/soko_core_layout.png)
 
@@ -103,7 +136,7 @@ EN rising with the bias absent raises RUN at once. The bias and the core start, 
 makes the first CLK_RAW edge a rising one. EN passes two CLK_RAW flops, and the latch-based gate
 releases CLK on CLK_RAW's fifth rising edge after RUN, in a low phase, so the first pulse is whole.
 When EN falls, the synchronised EN closes the gate in a low phase and RUN falls on a later edge,
-three to four periods in all in the sequencer's Icarus test. If the synchronised EN is high again at
+three to four periods in all in the sequencer testbench (seq_bench). If the synchronised EN is high again at
 that decision the macro keeps running and the gate reopens. After RUN has fallen a new EN is taken
 only once ALIVE shows that the bias has gone. If the reference is lost while running, the comparator's
 warning (BIAS_OK, a mirror of the IREF diode against a resistor) falls about 40 ns after an abrupt loss begins (plain loss-phase runs, drawn core extracted), while
@@ -128,7 +161,11 @@ switches the detector off, and a collapse of VDD to 0 V clears the latch for the
 | `make test` | CI's check: draws the core, runs `signoff run` on signoff/soko_core.toml and signoff/soko.toml, then the project's own tests, ending with a line `N passed, N failed` |
 | `make layout` | Draws the core with Magic into build/layout (the .mag files and GDS that both configurations read) |
 | `make layout-png` | Renders the drawn core into doc/soko_core_layout.png with KLayout's Python module ($PYTHON_EXE) |
-| `make unit-tests` | The project's own tests alone: measurement scripts (tcltest) and the sequencer's Icarus test |
+| `make unit-tests` | The project's own tests alone (tcltest): measurement scripts, the model's period and parameter measurements, the trim search, and the testbench and flow readers |
+| `make logic` | The sequencer testbench around the model (seq_bench), through `signoff sim` |
+| `make flow` | The sequencer through the OpenROAD flow at the slow and fast corners (seq_flow), through `signoff sim` |
+| `make model-params` | The model bench at tt, slow and fast, writing the model's parameter sets into model/ |
+| `make datasheet` | The datasheet runs at tt and their plots (doc/datasheet_runs.txt, doc/datasheet_*.png), outside CI |
 | `make core-run` | Core-only frequency run at the three corners, into doc/core_run.txt |
 | `make op-table` | Operating-point table of every block at slow and fast, at TRIM = 8, 0 and 15, into doc/op_table.txt |
 | `make trim-law` | Core run at all 16 trim codes at tt, slow, fast and at 27 C, 1.8 V for ss and ff, into doc/trim_law.txt |
@@ -154,19 +191,24 @@ circuits took 32 min 25 s, so the 30 minutes aimed for are met without margin.
 - Magic 8.3 and Netgen for the layout, DRC, extraction and LVS, and KLayout for its DRC deck and
   the layout picture.
 - Yosys (maps rtl/soko_seq.sv onto sky130_fd_sc_hd, read with its own `read_verilog -sv`), Icarus
-  Verilog 13, tclsh with tcllib, GNU make.
+  Verilog 13 (the model and the sequencer testbench), tclsh with tcllib, GNU make.
+- The OpenROAD flow scripts under $FLOW_HOME (platform sky130hd) for seq_flow.
+- gnuplot (Debian's gnuplot-nox) for the datasheet plots, installed by `make datasheet`.
 
 ## Layout of the repository
 
 | Path | Content |
 |---|---|
 | layout/ | The Magic script that draws soko_core, and the picture generator |
+| model/ | The real-number model, its bench and block decks, and the generated parameter sets |
+| flow/ | The flow script, its constraints and its report hook |
+| datasheet/ | Configuration of the datasheet runs, run by `make datasheet` and not by CI |
 | spice/ | One block a file: soko_bias, soko_core, soko_tri, soko_comp, soko_por, and the top level soko |
 | rtl/ | soko_seq.sv, the sequencer |
-| scripts/ | Sequencer mapping, corner header, core run, operating-point table, review runs |
+| scripts/ | Sequencer mapping, corner header, and the review and datasheet runs behind the make targets |
 | benches/ | ngspice decks named as the figures they print, and the shared fixture |
-| tools/ | Measurement scripts run after the benches |
-| tests/ | tcltest files, the sequencer testbench (tests/seq), and test inputs in tests/cases |
+| tools/ | Measurement scripts run after the benches, the trim bench and its search |
+| tests/ | tcltest files, the sequencer testbench (tests/seq_bench), planted faults (tests/faults) and test inputs in tests/cases |
 | signoff/ | Sign-off configuration, the copied lock and the pending list |
 | crossings/ | Configuration of the crossing corners, run by `make crossings` and not by CI |
 | doc/ | Design review, design notes and the recorded runs |
