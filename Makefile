@@ -31,8 +31,9 @@ logic: seq
 flow:
 	signoff sim $(CONFIG) seq_flow --corner tt
 
-# CI's check: both sign-off configurations, then the project's own tests, whose line closes the
-# output. The drawn core's run is short and goes beside the whole circuit's, its output kept apart.
+# CI's check: both sign-off configurations, the open items, then the project's own tests, whose
+# line closes the output. The drawn core's run is short and goes beside the whole circuit's, its
+# output kept apart.
 test: seq layout
 	@status=0; mkdir -p build; \
 	start=$$(date +%s); \
@@ -43,6 +44,7 @@ test: seq layout
 	echo "signoff run $(CONFIG) took $$(( $$(date +%s) - start )) s"; \
 	wait $$core; cat build/core_signoff.out; \
 	test "$$(cat build/core_signoff.status)" = 0 || status=1; \
+	echo "Open items (signoff/pending):"; cat signoff/pending || status=1; \
 	tclsh tests/run_tests.tcl || status=1; \
 	exit $$status
 

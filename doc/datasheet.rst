@@ -109,11 +109,11 @@ TRIM = 8 unless a code is named, and n.m. marks a corner not yet measured.
 ================================================= ========== ========== ========== ================
 Parameter                                         Minimum    Typical    Maximum    Run
 ================================================= ========== ========== ========== ================
-Frequency, untrimmed (MHz)                        1.634      1.938      2.353      sign-off
+Frequency, untrimmed (MHz)                        1.634      1.938      2.354      sign-off
 Frequency at 27 C and 1.8 V after trim (MHz)      2.0038     2.0077     2.0218     trim bench
-Duty cycle, 30 mismatch samples a corner (%)      49.25                 50.79      sign-off
+Duty cycle, 30 mismatch samples a corner (%)      49.26                 50.79      sign-off
 Triangle, differential peak-to-peak (mV)          557        662        780        sign-off
-Triangle nonlinearity, central 80 % (%)           0.65       0.98       1.05       sign-off
+Triangle nonlinearity, central 80 % (%)           0.66       0.98       1.05       sign-off
 Triangle at TRIM = 0 (mV)                         524        618        717        sign-off
 Triangle at TRIM = 15 (mV)                        574        683        811        sign-off
 Triangle nonlinearity at TRIM = 0 (%)             0.50       0.66       0.76       sign-off
@@ -122,13 +122,14 @@ EN to first released CLK edge (us)                2.09       2.60       3.26    
 First period over settled period                  1.000      1.000      1.000      sign-off
 Shortest released pulse over period               0.498      0.498      0.498      sign-off
 Core start-up from the worst initial state (us)   0.54       0.54       0.81       sign-off
-Active current, IREF included (uA)                n.m.       111.3      n.m.       sign-off
+Active current, IREF included (uA)                88.9       111.3      145.2      sign-off
 Sleep current, IREF included (nA)                 n.m.       1.14       458        sign-off
 Period jitter, rms, estimate (ns)                 n.m.       1.79       n.m.       datasheet runs
 ================================================= ========== ========== ========== ================
 
 The duty-cycle row gives the lowest and highest of the 90 samples. The sleep current's maximum is
-the fast corner, and slow has not been run for either current.
+the fast corner, and the sleep current has not been run at slow. The active current's
+maximum is the fast corner.
 
 Frequency
 ---------
@@ -136,7 +137,7 @@ Frequency
 Untrimmed range
 ~~~~~~~~~~~~~~~
 
-At TRIM = 8 the frequency is 1.938 MHz at tt, 1.634 MHz at slow and 2.353 MHz at fast (sign-off).
+At TRIM = 8 the frequency is 1.938 MHz at tt, 1.634 MHz at slow and 2.354 MHz at fast (sign-off).
 The kit lets the resistor and capacitor spread go against the transistors and temperature, and
 the crossings show what that does to an untrimmed part. In the table, R and C are nominal unless
 named.
@@ -270,7 +271,7 @@ trimmed part at the other process corners and temperatures has not been simulate
 Clock and triangle
 ------------------
 
-The clock's duty cycle stays between 49.25 % and 50.79 % over 30 fixed-seed mismatch samples at
+The clock's duty cycle stays between 49.26 % and 50.79 % over 30 fixed-seed mismatch samples at
 each of the three corners (sign-off, untrimmed). The triangle's differential peak-to-peak is 557 to
 780 mV at TRIM = 8 and no less than 524 mV at any code end, and its nonlinearity over the central
 80 % of each slope is at most 1.73 %, at fast with TRIM = 15 (sign-off). TRIP − TRIN rises while
@@ -306,7 +307,8 @@ edge. When IREF returns, CLK comes back on the fifth CLK_RAW edge (sign-off).
 Current
 -------
 
-The macro draws 111.3 uA at tt with IREF included (sign-off), against 150 uA allowed. At the
+The macro draws 111.3 uA at tt with IREF included (sign-off), against 150 uA allowed at tt, and
+88.9 uA at slow and 145.2 uA at fast (sign-off). At the
 crossings the active current ranges from 96.6 to 136.3 uA (crossings run). Asleep it draws
 1.14 nA at tt and 458 nA at fast (sign-off), against 200 nA and 2 uA.
 

@@ -7,9 +7,12 @@ below is kept in our own words with the case that breaks the plan, how serious i
 changed, and the bench, row or run that now covers it. A second reading of the revised plan added
 five more cases, listed after the first table.
 
-Results come from the schematic. Rows are from the run of ``signoff run signoff/soko.toml`` inside
-``.ci/run`` on a clean clone (worst over the corners of the specification unless a corner is named). ``make core-run``, ``make op-table`` and
-``make review-runs`` write doc/core_run.txt, doc/op_table.txt and doc/review_runs.txt.
+Each result names its run and whether the core in it was the schematic or the extracted layout.
+Rows are from the run of ``signoff run signoff/soko.toml`` inside ``.ci/run`` on a clean clone,
+whose whole-circuit benches simulate the extracted core (worst over the corners of the
+specification unless a corner is named). ``make core-run``, ``make op-table`` and ``make
+review-runs`` write doc/core_run.txt, doc/op_table.txt and doc/review_runs.txt, with the core as
+schematic.
 
 First reading
 -------------

@@ -35,28 +35,28 @@ The datasheet is doc/datasheet.rst.
 
 The core (soko_core) is drawn, DRC- and LVS-clean, and every whole-circuit bench simulates its
 extracted netlist, with the other blocks as schematic and the sequencer mapped onto kit cells.
-Every figure below comes from the run of `make test` inside `.ci/run` on a clean clone (the
-same figures in both clean-clone runs named under How to run): `signoff
-run signoff/soko_core.toml` (SIGNOFF PASS) and `signoff run signoff/soko.toml`, at TRIM = 8
-unless a code is named, at the corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V,
--40 C, high R and C) and fast (ff, 1.98 V, 125 C, low R and C). The whole-circuit run ends SIGNOFF
-OPEN. Every row of it that is built is met with the extracted core, and the rows not built yet
-stand on signoff/pending.
+Every figure below comes from the run of `make test` inside `.ci/run` on a clean clone:
+`signoff run signoff/soko_core.toml` and `signoff run signoff/soko.toml`, at TRIM = 8 unless a
+code is named, at the corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C,
+high R and C) and fast (ff, 1.98 V, 125 C, low R and C). Both runs end SIGNOFF PASS. Every row is
+met with the extracted core, and the four planted faults are caught. The whole-circuit
+configuration has the lock's kind models, so sign-off words its rows as "met on the schematic"
+although the core in them is the extracted one.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | Core frequency, drawn core extracted, neighbours as schematic (MHz) | 1.5 to 2.5 | 1.938 | 1.634 | 2.353 |
-| Frequency, whole circuit (MHz) | 1.8 to 2.2 at tt, 1.5 to 2.5 | 1.938 | 1.634 | 2.353 |
-| Duty cycle, 30 mismatch samples (%) | 48 to 52 | 49.32 to 50.61 | 49.25 to 50.79 | 49.42 to 50.45 |
+| Frequency, whole circuit (MHz) | 1.8 to 2.2 at tt, 1.5 to 2.5 | 1.938 | 1.634 | 2.354 |
+| Duty cycle, 30 mismatch samples (%) | 48 to 52 | 49.32 to 50.61 | 49.26 to 50.79 | 49.42 to 50.45 |
 | Triangle, differential peak-to-peak (mV) | 400 min | 662 | 557 | 780 |
-| Triangle nonlinearity, central 80 % (%) | 2 max | 0.98 | 1.05 | 0.65 |
+| Triangle nonlinearity, central 80 % (%) | 2 max | 0.98 | 1.05 | 0.66 |
 | Triangle at TRIM 0 and 15 (mV) | 400 min | 618, 683 | 524, 574 | 717, 811 |
 | Triangle nonlinearity at TRIM 0 and 15 (%) | 2 max | 0.66, 1.33 | 0.76, 1.34 | 0.50, 1.73 |
 | Trim span, f(0)/f(8) and f(15)/f(8) (%) | -30 to -18, +25.5 to +36 | -23.7, +28.5 | -22.6, +27.0 | -23.9, +26.8 |
 | EN to first released edge (us) | 5 max | 2.60 | 3.26 | 2.09 |
 | First period over settled period | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
 | Shortest released pulse over period | 0.40 min | 0.498 | 0.498 | 0.498 |
-| Active current, IREF included (uA) | 150 max at tt | 111.3 | | |
+| Active current, IREF included (uA) | 150 max at tt | 111.3 | 88.9 | 145.2 |
 | Sleep current, IREF included (nA) | 200 max at tt, 2000 at fast | 1.14 | | 458 |
 | Core start-up, worst initial state (us) | 1.5 max | 0.54 | 0.81 | 0.60 |
 | Released CLK edges in 8 us | 8 min | 16 | 14 | 19 |
@@ -68,7 +68,7 @@ stand on signoff/pending.
 | EN high for 300 and 800 ns: RUN low after EN falls (us), then sleep current (nA) | 3 max, 200 max | 1.28 at most, 2.74 at most | | |
 | Model against its own whole-circuit run at TRIM = 8 (%) | 3 max | 0.21 | 0.08 | 0.38 |
 | Model's own frequency (MHz) | 1.5 to 2.5 at tt | 1.942 | | |
-| After trim at 27 C and 1.8 V: distance from 2.00 MHz (%), code kept | 3 max, not gating | 0.38, 9 | 0.19, 15 | 1.09, 2 |
+| After trim at 27 C and 1.8 V: distance from 2.00 MHz (%), code kept | 3 max, not gating | 0.39, 9 | 0.19, 15 | 1.09, 2 |
 
 The model rows come from the model bench, which compares the model with a whole-circuit
 transistor run of its own (drawn core extracted), and the trim row from the trim bench, which
@@ -158,7 +158,7 @@ switches the detector off, and a collapse of VDD to 0 V clears the latch for the
 | Command | What it does |
 |---|---|
 | `make` | Maps the sequencer, then simulates the whole macro at tt: frequency, wake-up, pulses and active current (top), duty cycle without mismatch, sleep current |
-| `make test` | CI's check: draws the core, runs `signoff run` on signoff/soko_core.toml and signoff/soko.toml, then the project's own tests, ending with a line `N passed, N failed` |
+| `make test` | CI's check: draws the core, runs `signoff run` on signoff/soko_core.toml and signoff/soko.toml, prints the open items of signoff/pending, then runs the project's own tests, ending with a line `N passed, N failed` |
 | `make layout` | Draws the core with Magic into build/layout (the .mag files and GDS that both configurations read) |
 | `make layout-png` | Renders the drawn core into doc/soko_core_layout.png with KLayout's Python module ($PYTHON_EXE) |
 | `make unit-tests` | The project's own tests alone (tcltest): measurement scripts, the model's period and parameter measurements, the trim search, and the testbench and flow readers |
@@ -176,9 +176,11 @@ switches the detector off, and a collapse of VDD to 0 V clears the latch for the
 | `make crossings` | Each block's shortest bench at the crossing corners of crossings/soko_crossings.toml, outside CI, into doc/crossings.txt |
 
 `.ci/run` installs what is missing, checks for the tools below and runs `make test`. On a clean
-clone on this 8-core machine `.ci/run` took 29 min 41 s. The whole-circuit configuration took
-1777 s of it, and the drawn core's 81 s ran beside it. An earlier clean-clone run of the same
-circuits took 32 min 25 s, so the 30 minutes aimed for are met without margin.
+clone on this 8-core machine `.ci/run` took 17 min 19 s, against the 30 minutes aimed for. The
+whole-circuit configuration took 1035 s of it, and the drawn core's 70 s ran beside it. The duty,
+top and triangle runs stop as soon as the edges they measure are in (the third released CLK
+edge, 8.2 us after release, and CLK_RAW's seventh rising edge), and the whole-circuit runs use
+ngspice's KLU solver, which gives the same figures as its default one about 11 % faster.
 
 ## Tools
 
