@@ -7,7 +7,7 @@
 * PTAT bias and is largest when fast, where the body effect also raises the pair's VGS. Half of
 * 0.5 V of drop sits in the shared resistor, so the pair keeps over 300 mV above VDSAT through the
 * crossing when fast, and the gain stage's tail keeps room when slow. Fully steered, the conducting device only
-* passes the tail current, so its brief dip into triode at that edge when fast is harmless.
+* passes the tail current, so its short dip into triode at that edge when fast is harmless.
 xshift1 L1 E1 T1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate load on E1, steers fully on 0.35 V
 xshift2 L2 E2 T1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the E1 side
 xload1 TOP L1 VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm, 0.25 V of swing at 5 uA

@@ -354,7 +354,7 @@ module seq_bench;
     endfunction
 
     // EN falling at an offset from a CLK_RAW rising edge, in ns
-    task automatic fall_near_edge(input realtime offset, output realtime lead);
+    task automatic fall_near_edge(input realtime offset, output realtime advance);
         realtime fall;
         realtime edge_time;
         @(posedge CLK_RAW);
@@ -370,7 +370,7 @@ module seq_bench;
             EN = 1'b0;
             fall = $realtime;
         end
-        lead = fall - edge_time;
+        advance = fall - edge_time;
     endtask
 
     // cases
@@ -382,14 +382,14 @@ module seq_bench;
 
     task automatic edge_cases();
         real offsets [4] = '{-1.0, -0.2, 0.0, 0.5};
-        realtime lead;
+        realtime advance;
         string label;
         foreach (offsets[index]) begin
             label = $sformatf("en_fall_%0.1fns", offsets[index]);
-            fall_near_edge(offsets[index], lead);
-            $display("INFO %s: EN fell %0.3f ns from the CLK_RAW rising edge", label, lead);
-            check({label, "_placed"}, lead > offsets[index] - 0.01 && lead < offsets[index] + 0.01,
-                  $sformatf("EN fell %0.3f ns from the edge", lead));
+            fall_near_edge(offsets[index], advance);
+            $display("INFO %s: EN fell %0.3f ns from the CLK_RAW rising edge", label, advance);
+            check({label, "_placed"}, advance > offsets[index] - 0.01 && advance < offsets[index] + 0.01,
+                  $sformatf("EN fell %0.3f ns from the edge", advance));
             sleep(label);
             wake(label);
         end
