@@ -89,10 +89,26 @@ test both-cancel "the cross term lowers the total below the root sum of the part
 } -result 1
 
 # run folder
+# A run folder is made for each test from the committed spectra and a log written here, as a
+# bench run would leave them.
+set runFolders [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] soko_jitter_[pid]]
+
+proc runFolder {name spectra lines} {
+    global cases
+    global runFolders
+    set folder [file join $runFolders $name]
+    file mkdir $folder
+    file copy -force [file join $cases $spectra noise.txt] [file join $folder noise.txt]
+    set channel [open [file join $folder run.log] w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $folder
+}
 
 test run-folder "SIGNOFF_DIR alone: spectra and the 1 ms period of run.log give 1936.4 ppm and 1.9364 us" -setup {
     set saved [array get env SIGNOFF_DIR]
-    set env(SIGNOFF_DIR) [file join $cases jitter_run]
+    set env(SIGNOFF_DIR) [runFolder jitter_run jitter_run \
+        {"period_ns = 1.0000000000e+06" "turn_mv = 2.9906510000e+02" "sink_ua = 7.6850951700e+00"}]
 } -body {
     set result [postFigures jitter.tcl {}]
     list [near [dict get $result period_ppm] [expr {1e6 * sqrt(0.375 * $white * (1e9 - 1e5))}] 0.01] \
@@ -105,13 +121,15 @@ test run-folder "SIGNOFF_DIR alone: spectra and the 1 ms period of run.log give 
 
 test run-no-period "a run log without period_ns fails" -setup {
     set saved [array get env SIGNOFF_DIR]
-    set env(SIGNOFF_DIR) [file join $cases jitter_no_period]
+    set env(SIGNOFF_DIR) [runFolder jitter_no_period jitter_no_period {"turn_mv = 2.9906510000e+02"}]
 } -body {
     jitterError {}
 } -cleanup {
     unset env(SIGNOFF_DIR)
     array set env $saved
 } -match glob -result "jitter: */jitter_no_period/run.log has no period_ns line"
+
+file delete -force $runFolders
 
 test run-no-folder "no arguments and no SIGNOFF_DIR fails" -setup {
     set saved [array get env SIGNOFF_DIR]

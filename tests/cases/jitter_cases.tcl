@@ -49,32 +49,19 @@ proc spectra {name threshold sink cross {frequencies {}}} {
     writeSpectra $name " frequency  threshold  sink  both" $frequencies $rows
 }
 
-proc writeLog {name lines} {
-    global here
-    set channel [open [file join $here $name] w]
-    puts $channel "# jitter case $name, written by jitter_cases.tcl"
-    puts $channel [join $lines \n]
-    close $channel
-}
-
 # parts alone and together
 spectra jitter_threshold.txt {$white} 0.0 0.0
 spectra jitter_sink.txt 0.0 {$rising * $frequency ** 2} 0.0
 spectra jitter_both.txt {$white} {$rising * $frequency ** 2} {$falling * $frequency}
 
-# A run folder with a 1 ms period puts every frequency above ten times 1/T, where the threshold
-# weight is 3/8 everywhere, so three samples give the exact integral.
+# Spectra of two run folders, whose logs tests/test_jitter.tcl writes. A 1 ms period puts every
+# frequency above ten times 1/T, where the threshold weight is 3/8 everywhere, so three samples
+# give the exact integral.
 set coarse {1e5 1e6 1e9}
 file mkdir [file join $here jitter_run]
 spectra [file join jitter_run noise.txt] {$white} 0.0 0.0 $coarse
-writeLog [file join jitter_run run.log] {
-    "period_ns = 1.0000000000e+06"
-    "turn_mv = 2.9906510000e+02"
-    "sink_ua = 7.6850951700e+00"
-}
 file mkdir [file join $here jitter_no_period]
 spectra [file join jitter_no_period noise.txt] {$white} 0.0 0.0 $coarse
-writeLog [file join jitter_no_period run.log] {"turn_mv = 2.9906510000e+02"}
 
 # faults
 set channel [open [file join $here jitter_no_sink.txt] w]
