@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Duty cycle of the released clock over its last whole periods
+# Duty cycle of the released clock over its whole periods after the first one
 #   tclsh tools/post_duty.tcl ?WAVEFILE VDD?   (default: $SIGNOFF_DIR/duty.txt, $SIGNOFF_VDD)
 
 source [file join [file dirname [info script]] clock.tcl]
@@ -11,7 +11,7 @@ proc main {arguments} {
     set times [dict get $data time]
     lassign [clock::edges $times [dict get $data v(clk)] $vdd] rises falls
 
-    # The first released period is left out; the run stops after a few more
+    # The first released period is left out, and the duty run stops one period later
     if {[llength $rises] < 3} {
         error "duty: fewer than three CLK rising edges"
     }
