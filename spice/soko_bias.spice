@@ -1,4 +1,4 @@
-* SOKO bias: PTAT cell from IREF, cascoded mirror bank and the NBT trim
+* SOKO bias: PTAT cell from IREF, cascoded mirror bank, temperature bleed and the NBT trim
 
 .subckt soko_bias VDD VSS IREF RUN RUNB TRIM0 TRIM1 TRIM2 TRIM3 CLK BIAS_OK NBT NBF NCAS
 
@@ -12,7 +12,12 @@ xmptat PG NREF SPTAT VSS sky130_fd_pr__nfet_01v8 w=160 l=1 ad=46.4 as=46.4 pd=32
 xrptat SPTAT VSS VSS sky130_fd_pr__res_high_po w=0.69 l=31.5 $ sets I_P to 5 uA at tt, same width as the core loads
 
 * PMOS mirror
-xmpd PG PG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ short enough for 1.62 V, long enough to match
+* Every mirror device has a short cascode on the same gate. The short device's threshold is 0.2 to
+* 0.4 V lower (reverse short-channel effect), so the mirror keeps 0.2 V or more of VSD at 1.62 V
+* and -40 C when slow and every output sees the diode's VSD whatever the supply. A stacked cascode
+* would need about 2.0 V there.
+xmpd PA PG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ short enough for 1.62 V, long enough to match
+xmpdc PG PG PA VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ minimum length for the lowest VSG, weak inversion at 5 uA
 xoffpg PG RUN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up only
 
 * mirror gate hold
@@ -28,10 +33,14 @@ xholdinv HOLD VSS VSS VDD VDD HOLDB sky130_fd_sc_hd__inv_1
 xholdfilter PG PGF VSS sky130_fd_pr__res_high_po w=0.35 l=500 $ about 500 kohm
 xholdn PGF HOLDB PGM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum channel charge, carries no DC current
 xholdp PGF HOLD PGM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ conducts near VDD - VSG at slow
-xmpf NBF PGM VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 uA into the NBF diode
-xmpc NCAS PGM VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5 uA into the NCAS diode
-xmpt NBT PGM VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ I_T = 10 uA into the NBT diode, two fingers of the mirror diode's width
-xmpr NTR PGM VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 uA into the steering reference
+xmpf AF PGM VDD VDD sky130_fd_pr__pfet_01v8 w=19.9 l=0.5 ad=5.77 as=5.77 pd=40.38 ps=40.38 $ IL 0.5 % short of I_P, so f(8) sits midway between the slow and fast corners
+xmpfc NBF PGM AF VDD sky130_fd_pr__pfet_01v8 w=19.9 l=0.15 ad=5.77 as=5.77 pd=40.38 ps=40.38 $ cascode density of the diode's
+xmpc AC PGM VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5 uA into the NCAS diode
+xmpcc NCAS PGM AC VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode density of the diode's
+xmpt AT PGM VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ I_T = 10 uA into the NBT diode, two fingers of the mirror diode's width
+xmptc NBT PGM AT VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode density of the diode's
+xmpr AR PGM VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 uA into the steering reference
+xmprc NTR PGM AR VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode density of the diode's
 
 * NBF diode
 xcasf NBF NCAS XF VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ two cascode units
@@ -53,7 +62,7 @@ xdtr XR NTR VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=2 nf=24 ad=6.96 as=6.96 pd=48
 
 * NBT diode, 39 fixed units, binary legs and binary steering legs
 * While its bit is low, a diode leg adds a unit weight to the diode and a steering leg takes the same
-* weight of NTR units out of I_T, so I follows (33 + code)/(54 - code) with steps near 4.8 %. The
+* weight of NTR units out of I_T, so I follows (33 + code)/(49 - code) with steps near 5 %. The
 * steering sits on the NMOS side because PMOS legs narrower than the 20 um mirror fingers carry
 * up to three times their share, by an amount that moves with the corner. Every leg drain is on XT
 * below the shared cascode, near 0.2 V as in the core sinks, and no sink is ever switched.
@@ -62,7 +71,7 @@ xdtr XR NTR VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=2 nf=24 ad=6.96 as=6.96 pd=48
 * one unit at ss and ff, 15 mV for a unit inside an nf=39 device), so a fixed diode written as one
 * device made the drawn sinks carry 9 % less at slow and 7 % more at fast.
 xcast NBT NCAS XT VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ NCAS unit density at 10 uA
-xdtf_01 XT NBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 39 units, f(8) near the centre of the slow and fast corners
+xdtf_01 XT NBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 34 units, five fewer than without the bleed, for f(8) near the centre of the slow and fast corners
 xdtf_02 XT NBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdtf_03 XT NBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdtf_04 XT NBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -96,11 +105,6 @@ xdtf_31 XT NBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 p
 xdtf_32 XT NBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdtf_33 XT NBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdtf_34 XT NBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdtf_35 XT NBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdtf_36 XT NBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdtf_37 XT NBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdtf_38 XT NBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdtf_39 XT NBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xswt0 XT TRIMB0 DT0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ width follows the leg, drop under 3 mV
 xdt0 DT0 NBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 unit
 xswt1 XT TRIMB1 DT1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ width follows the leg, drop under 3 mV
@@ -139,6 +143,19 @@ xds3e DS3 NTR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 xds3f DS3 NTR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xds3g DS3 NTR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xds3h DS3 NTR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* temperature bleed
+* A gate-source voltage over res_high_po falls by about 1600 ppm/K, so taking about 13 % of each
+* reference out through it gives I/IL the positive coefficient that cancels most of the loads'
+* +514 ppm/K. NTR loses the same share as NBT, so the steering legs keep their weight and every
+* trim code gets the same correction. Both nodes are pulled to VSS asleep, so the bleed draws
+* nothing then. The strips are equal units, the NTR bleed exactly twice the NBT bleed.
+xbleedt1 NBT BT1 VSS sky130_fd_pr__res_high_po w=0.35 l=225 $ 1.3 uA of I_T at tt, sets the drift f(-40)/f(125) near +1.5 %
+xbleedt2 BT1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=225
+xbleedr1 NTR BR1 VSS sky130_fd_pr__res_high_po w=0.35 l=225 $ the same share of the 5 uA steering reference
+xbleedr2 BR1 BR2 VSS sky130_fd_pr__res_high_po w=0.35 l=225
+xbleedr3 BR2 BR3 VSS sky130_fd_pr__res_high_po w=0.35 l=225
+xbleedr4 BR3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=225
 
 * sleep pull-downs
 xoffbt NBT RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down only
