@@ -6,12 +6,13 @@ namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root tools trim_search.tcl]
 
-proc search {arguments} {
-    postFigures trim_search.tcl $arguments
+# Most cases aim at 2.00 MHz itself, so the selection is seen apart from the centring.
+proc search {arguments {aim 2.0}} {
+    postFigures trim_search.tcl [list -aim $aim {*}$arguments]
 }
 
 proc searchError {arguments} {
-    postError trim_search.tcl $arguments
+    postError trim_search.tcl [list -aim 2.0 {*}$arguments]
 }
 
 proc lawCase {name} {
@@ -22,7 +23,7 @@ proc lawCase {name} {
 # The neighbours line is a list, so it is read apart from the figures.
 proc neighbours {law f8} {
     global root
-    set output [exec tclsh [file join $root tools trim_search.tcl] predict $law $f8]
+    set output [exec tclsh [file join $root tools trim_search.tcl] -aim 2.0 predict $law $f8]
     regexp -line {^measure = (.*)$} $output -> codes
     return $codes
 }
@@ -106,6 +107,38 @@ test keep-single "one measured code is kept with its error" -body {
     list [dict get $result code] [near [dict get $result error_pct] 25.0 0.0005]
 } -result {8 1}
 
+# aim above the target
+
+test keep-aim "aimed at 2.1 MHz, 2.09 MHz is kept before 2.12 MHz and reads 4.5 % from 2.00 MHz" -body {
+    set first [search {keep 3=2.09 4=2.12} 2.1]
+    set second [search {keep 4=2.12 3=2.09} 2.1]
+    list [dict get $first code] [near [dict get $first error_pct] 4.5 0.0005] \
+        [dict get $second code] [near [dict get $second error_pct] 4.5 0.0005]
+} -result {3 1 3 1}
+
+test keep-aim-below "aimed at 2.1 MHz, 2.11 MHz is kept before 2.0 MHz on target" -body {
+    list [dict get [search {keep 3=2.0 4=2.11} 2.1] code] [dict get [search {keep 4=2.11 3=2.0} 2.1] code]
+} -result {4 4}
+
+test predict-aim "aimed 5 % high, the linear law takes 1.6 MHz from code 13 to code 14" -body {
+    list [dict get [search [list predict [lawCase linear] 1.6]] code] \
+        [dict get [search [list predict [lawCase linear] 1.6] 2.1] code]
+} -result {13 14}
+
+test default-aim "without -aim, the centred aim keeps 2.026 MHz before 1.999 MHz" -body {
+    set result [postFigures trim_search.tcl {keep 3=1.999 4=2.026}]
+    list [dict get $result code] [near [dict get $result error_pct] 1.3 0.0005] \
+        [expr {$trim_search::centring > 1.0065 && $trim_search::centring < 1.0125}]
+} -result {4 1 1}
+
+test aim-garbled "a garbled aim fails" -body {
+    postError trim_search.tcl {-aim 2.O keep 3=2.0}
+} -result "trim_search: aim '2.O' is not a positive frequency in MHz"
+
+test aim-missing "-aim without a value fails" -body {
+    postError trim_search.tcl {-aim}
+} -result "trim_search: usage: trim_search.tcl ?-aim MHZ? predict LAWFILE F8_MHZ | ?-aim MHZ? keep CODE=F_MHZ ..."
+
 # missing and garbled input
 
 test law-missing-file "a missing law file fails" -body {
@@ -150,7 +183,7 @@ test predict-zero "a zero f(8) fails" -body {
 
 test predict-missing "a missing f(8) fails" -body {
     searchError [list predict [lawCase geometric]]
-} -result "trim_search: usage: trim_search.tcl predict LAWFILE F8_MHZ | keep CODE=F_MHZ ..."
+} -result "trim_search: usage: trim_search.tcl ?-aim MHZ? predict LAWFILE F8_MHZ | ?-aim MHZ? keep CODE=F_MHZ ..."
 
 test keep-none "no measured code fails" -body {
     searchError keep
@@ -197,7 +230,9 @@ test product-law-record "the product law is the tt column of the recorded trim l
     set misses {}
     foreach code [dict keys $law] {
         set ratio [expr {[dict get $recorded $code] / [dict get $recorded 8]}]
-        if {abs($ratio - [dict get $law $code]) > 0.00006} {
+        # The law's ratio is rounded to 4 decimals and the recorded frequencies to 0.1 kHz, so
+        # the two can differ by 1e-4 near 2 MHz.
+        if {abs($ratio - [dict get $law $code]) > 0.00011} {
             lappend misses $code
         }
     }

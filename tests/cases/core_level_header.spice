@@ -1,0 +1,6 @@
+* tt
+.param corner_factor=1
+.include /pdk/models.spice
+.option seed=1 reltol=1e-4
+.temp 27
+.param vdd=1.8
