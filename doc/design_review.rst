@@ -8,11 +8,14 @@ changed, and the bench, row or run that now covers it. A second reading of the r
 five more cases, listed after the first table.
 
 Each result names its run and whether the core in it was the schematic or the extracted layout.
-Rows are from the run of ``signoff run signoff/soko.toml`` inside ``.ci/run`` on a clean clone,
-whose whole-circuit benches simulate the extracted core (worst over the corners of the
-specification unless a corner is named). ``make core-run``, ``make op-table`` and ``make
-review-runs`` write doc/core_run.txt, doc/op_table.txt and doc/review_runs.txt, with the core as
-schematic.
+A figure given without a run comes from the latest run of ``signoff run signoff/soko.toml`` inside
+``.ci/run`` on a clean clone, whose whole-circuit benches simulate the extracted core (worst over
+the corners of the specification unless a corner is named). That run predates the cascoded
+mirror and the temperature bleed in soko_bias. A figure marked as the first cut's comes from the
+first cut's own run with the core as schematic and was not repeated on the current design. The
+design runs named in the tables are core-level runs at TRIM = 8 (bias, drawn core extracted,
+triangle buffer and comparator). ``make core-run``, ``make op-table`` and ``make review-runs``
+write doc/core_run.txt, doc/op_table.txt and doc/review_runs.txt, with the core as schematic.
 
 First reading
 -------------
@@ -34,10 +37,12 @@ First reading
      - The swing follows m through a mostly PTAT bias and ignores the resistor corner. Swing over m
        of 7 or more, stage-1 gain near 4, f0 taken from a core-only run.
      - core run, freq_corners
-     - Swing over m is 7.34, 7.55 and 6.89 at tt, slow and fast, so fast sits just under 7. The turn
-       is at 0.81, 0.81 and 0.78 of the swing. Stage-1 gain is 3.0 to 3.3, short of 4. freq_corners
-       is met, 1.551 to 2.368 MHz. Still open for the corner work: the fast swing ratio and the
-       stage-1 gain.
+     - Swing over m is 7.72 at slow and 6.96 at fast, so fast sits just under 7, and the stage-1
+       gain is 3.84 and 3.57, short of 4 (``make op-table`` core runs at code 8, schematic). The
+       first cut put the turn at 0.81, 0.81 and 0.78 of the swing at tt, slow and fast (its own
+       core run, schematic). The frequency is 1.5476 MHz at the slow corner and 2.4150 MHz at
+       the fast corner (design runs). Still open for the corner work: the fast swing ratio and the stage-1
+       gain.
    * - D2
      - The slowed ramp end reaches into the central 80 %, and the buffer gain sags when hot, giving
        about 0.36 V at fast.
@@ -53,17 +58,18 @@ First reading
      - M1 and M2 in isolated p-wells with the body at the source, buffer inputs sized for 0.1 V of
        tail headroom, S-node parasitics counted against C0, low-voltage cascodes for the sinks.
      - op table at slow and fast, triangle rows
-     - At slow the buffer tail keeps 0.108 V and 0.058 V of saturation margin, and S2 carries
-       146 fF, 4.9 % of C0. The comparator's gain-stage tail has only 0.044 V of margin at slow.
-       At fast M1 and M2 run in triode while they carry the sink current (VDS 0.043 V), and
-       the comparator's level-shift pair does the same. Both blocks still work, and both are open
-       for the corner work.
+     - At slow and code 8 the buffer tail keeps 0.125 V of headroom and 0.075 V of saturation
+       margin, and S2 carries 135 fF, 4.5 % of C0. The comparator's gain pair keeps 0.064 V at
+       slow. At fast M1 and M2 run in triode while they carry the sink current (VDS 0.040 V), and
+       the comparator's level-shift pair does the same. Both blocks still work (see Corners and
+       margin). ``make op-table``, schematic.
    * - D4
      - The sizing table gave 2.08 MHz for its own values, not 1.93 MHz.
      - serious
      - I is derived from C0, the turn voltage and f0, and f0 comes from the core run.
      - freq_typical, freq_corners, core run
-     - 1.895 MHz at tt against the 1.93 MHz aim. The core run agrees (1.895 MHz).
+     - 1.9127 MHz at tt and 27 C against the 1.93 MHz aim (design run). The first cut gave
+       1.895 MHz in its own top bench and core run (schematic).
    * - D5
      - The balanced state is stable when the loop gain at balance is under about 1.15, which the
        plan gave at fast.
@@ -71,7 +77,9 @@ First reading
      - Loop gain at balance of 4 or more at fast, and start-up from the balanced state as well as
        from the preset.
      - core_startup
-     - Loop gain at balance 10.4 at fast. Worst start 0.477 us at slow against 1.5 us.
+     - Loop gain at balance 12.4 at fast and code 8 (``make op-table`` core run, schematic).
+       Start 0.92, 1.00 and 0.68 us at tt, slow and fast against 1.5 us (``signoff sim`` of the
+       startup bench, schematic).
    * - D6
      - EN falling 0.2 ns before a CLK_RAW edge breaks the gate latch's setup at slow and can give a
        pulse of a few nanoseconds.
@@ -95,27 +103,32 @@ First reading
      - serious
      - The preset holds S1 at VDD and draws nothing. Start-up covers that state.
      - sleep_current, core_startup
-     - 0.97 nA at tt.
+     - 0.97 nA at tt, the first cut's figure from its own run (schematic), not repeated with the
+       bleed.
    * - D9
      - The wake-up budget left out the first-edge latency, 4.83 us in all.
      - minor
      - The preset makes the first CLK_RAW edge a rising one, and the fifth rising edge is released.
      - wake_time, wake_first_period
-     - 3.06 us at slow. First period 1.000 of the settled one at every corner.
+     - 3.06 us at slow and a first period of 1.000 of the settled one at every corner, the first
+       cut's figures from its own run (schematic).
    * - D10
      - IL = Iu(43 - code) spans only 1.54, short of the RC spread at 27 C.
      - minor
-     - The law is now (39 - code), a span of 1.63, applied to the sink reference (see case 1 below).
+     - The first cut's law was (39 - code), a span of 1.63, applied to the sink reference (R1).
+       The trim as built now follows (33 + code)/(49 - code) (T1).
      - trimmed_frequency
      - The trim bench at 27 C and 1.8 V keeps codes 9, 15 and 2 at tt, slow and fast, 0.38 %,
-       0.19 % and 1.09 % from 2.00 MHz (core level, drawn core extracted).
+       0.19 % and 1.09 % from 2.00 MHz (core level, drawn core extracted, before the bias
+       change).
    * - D11
      - High RC at 125 C and low RC at -40 C spread f by 1.85 against the band's 1.67.
      - minor
      - None in the circuit. The datasheet gives the untrimmed range, and the trim covers it.
      - crossing runs
-     - Run once outside CI (doc/crossings.txt). Untrimmed, 1.37 to 2.80 MHz, and the four
-       crossings where passives go against transistors stay on the pending list with their figures.
+     - ``make crossings`` outside CI (doc/crossings.txt, drawn core extracted). Untrimmed at code
+       8, 1.417 to 2.620 MHz, and the four crossings where passives go against transistors stay on
+       the pending list with their figures.
    * - D12
      - The duty budget left out the stage-2 offset, about 0.26 points for 2 mV.
      - minor
@@ -144,7 +157,8 @@ Second reading
        1, 2, 4 and 8 that leave the diode as their bit rises, so I follows 1/(39 - code) and the law
        31/(39 - code) holds.
      - triangle_amplitude_trim_ends, triangle_linearity_trim_ends
-     - Least 487 mV (slow, code 0), worst linearity 1.05 % (tt, code 15).
+     - Least 487 mV (slow, code 0), worst linearity 1.05 % (tt, code 15), the first cut's figures
+       from its own run (schematic). The trim has since been rebuilt (T1).
    * - R2
      - A stopped-clock clear driven by raw EN also acts in a normal low phase, so EN falling about
        100 ps before CLK_RAW rises can cut a CLK pulse.
@@ -206,13 +220,14 @@ were already handled by the built design and are kept as tests.
      - serious
      - The sink reference gained a second, 24-unit reference (NTR) that drives binary steering
        legs. While a bit is low a diode leg adds units to the NBT diode and a steering leg takes
-       the same weight out of the NBT mirror, so I follows (33 + code)/(54 - code) with IL fixed.
-       Every leg unit is a single-finger device, because a lone finger carries about 10 % less
-       than one inside a multi-finger device when slow.
+       the same weight out of the NBT mirror, so I followed (33 + code)/(54 - code) with IL fixed.
+       With the temperature bleed (U3) the NBT diode has 34 fixed units, and the law is
+       (33 + code)/(49 - code). Every leg unit is a single-finger device, because a lone finger
+       carries about 10 % less than one inside a multi-finger device when slow.
      - trim_span rows, ``make trim-law``
      - -23.9 % to +28.9 % at tt, monotonic, worst step 3.98 % (ff at 27 C, code 15).
        The nearest code reaches 2.00 MHz within -1.67 % (ss at 27 C, code 15) and +0.59 % (ff at
-       27 C, code 2). Core run on the schematic, doc/trim_law.txt.
+       27 C, code 2). Core run on the schematic, doc/trim_law.txt, before the bias change.
    * - T2
      - Four error tests of the triangle measurement called it with one argument too few, so Tcl's
        own argument error satisfied ``catch`` whatever the script did.
@@ -230,8 +245,8 @@ were already handled by the built design and are kept as tests.
      - The model integrates the ramp at I(1 - u) through the turn and adds the S-node capacitance
        and a turn time.
      - model_agreement, tests/test_model_period.tcl
-     - The model is within 0.21 %, 0.08 % and 0.38 % of the model bench's own whole-circuit run at
-       tt, slow and fast (drawn core extracted). The period code matches the closed-form integral
+     - The model is within 0.124 %, 0.055 % and 0.300 % of the model bench's own whole-circuit
+       run at tt, slow and fast (``make model-params``, drawn core extracted). The period code matches the closed-form integral
        in its unit test.
    * - T4
      - Raising f(8) to reach the trimmed row presses the fast corner and the ff, 1.62 V, 125 C
@@ -297,9 +312,11 @@ were already handled by the built design and are kept as tests.
      - checked
      - None in the circuit. The crossings are listed and the README gives the untrimmed range.
      - ``make crossings``
-     - Untrimmed at code 8, with the drawn core extracted, 2.685 MHz at ss, 1.62 V, -40 C with
-       low R and C, 1.447 MHz at ff, 1.98 V, 125 C with high R and C, and 2.526 MHz at ff, 1.62 V,
-       125 C with low R and C. Listed. Every other crossing row is met (doc/crossings.txt).
+     - Untrimmed at code 8, with the drawn core extracted, freq_corners reads 2.620 MHz at ss,
+       1.62 V, −40 C and 2.578 MHz at ss, 1.62 V, 125 C with low R and C, and 1.439 MHz at ff,
+       1.98 V, −40 C and 1.417 MHz at ff, 1.98 V, 125 C with high R and C. Listed. Every other
+       crossing row is met, including ff, 1.62 V, 125 C with low R and C at 2.436 MHz
+       (doc/crossings.txt, with the bias change).
    * - T10
      - IREF removed in 20 ns with EN high cut a CLK pulse to 0.10 of the period, and READY stayed
        high for 1.1 to 2.6 us after the oscillation stopped.
@@ -330,29 +347,107 @@ were already handled by the built design and are kept as tests.
        would let the next high phase through after the bias has decayed unheld in the low phase
        before it.
 
+Review of the plan beyond the specification
+-------------------------------------------
+
+The built design was then run where the sign-off does not reach (tt at −40, 27 and 125 C, at
+1.62 and 1.98 V and at IREF 8 and 12 uA, the process corners at 27 C, and the crossings), and the
+plan for the temperature coefficient, the stiffer bias and the spread-spectrum input was read
+once more for ordinary operation, limits and mode changes, and the budgets. Unless a row says
+otherwise, the results are core-level design runs at TRIM = 8 (bias, drawn core extracted,
+triangle buffer and comparator, CLK_RAW frequency), with the cascoded mirror and the temperature
+bleed in place.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 14 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - U1
+     - IREF at 8 and 12 uA moved f at tt by +1.97 % and −1.33 %, where the plan expected a
+       cascoded mirror to hold ±0.5 %. The PTAT cell reads IREF through a logarithm, so I_P moves
+       by about a third of the IREF change whatever the mirror's output resistance.
+     - serious
+     - No circuit change. The IREF term is reported and is not a target. A reference of ±3 %
+       gives about ±0.3 %. A self-biased cell with IREF only as its enable would remove it if it
+       is ever needed.
+     - tempco bench (prints the term), datasheet
+     - +1.30 % at 8 uA and −0.82 % at 12 uA against 10 uA at tt.
+   * - U2
+     - A fixed spread-spectrum current can't hold a deviation of ±2 points over the corners. I at
+       code 8 is 6.3 uA at slow and 10.3 uA at fast, so a current that gives +8 % at fast gives
+       about ±12 % at slow, and the code ends widen the ratio to 2.3.
+     - fatal
+     - The injected current must be proportional to the sink reference (NBT and NTR alike) and cut
+       by RUN and BIAS_OK.
+     - none yet
+     - Not built, listed as open.
+   * - U3
+     - The planned temperature correction assumed f ∝ I, but f follows I^0.75. At tt f(−40 C)/
+       f(125 C) − 1 was +8.5 %, and the planned +350 ppm/K of I/IL would have left +4.0 %.
+     - serious
+     - A bleed of res_high_po strips from NBT and from NTR to VSS takes about 13 % of each
+       reference as a gate-source voltage over a resistor, so I/IL gains a positive coefficient.
+       The NTR bleed is exactly twice the NBT bleed.
+     - tempco_drift_typical, tempco_drift_corners
+     - Drift +1.50 % at tt, +2.04 % at ss with high R and C and +0.86 % at ff with low R and C
+       (1.8 V). At tt, against 27 C: −0.42 % at −40 C, +0.04 % at 0 C, −0.74 % at 85 C and
+       −1.89 % at 125 C.
+   * - U4
+     - The drift window and a part trimmed to ±3 % don't fit with steps of 3.4 to 3.8 %. A tt part
+       trimmed half a step low with +2.5 % of drift sits near −3.9 % at 125 C, because the drift
+       bows. A share fixed at NBT would also shrink as 1/I_T at the high codes.
+     - serious
+     - The drift window is +1.2 to +2.0 % at tt. The bleed share is proportional to the reference
+       at every code, because NTR loses the same share as NBT. The production trim aims at the
+       middle of the drift band, 2.00 MHz times a centring factor of about 1.007.
+     - trim_drift
+     - Drift +1.50 % at tt, inside the window. At tt the middle of the band lies 0.9 % below the
+       27 C figure (from the U3 row). The trim_drift row is on the pending list, open at slow, where
+       the trimmed part needs the top code.
+   * - U5
+     - The flow was constrained with a 400 ns clock, but CLK_RAW reaches about 3.0 MHz at the fast
+       corner at code 15 and about 3.6 MHz at the ss, 1.62 V, −40 C crossing with low R and C,
+       and a 12 % spread-spectrum deviation would add to that.
+     - minor
+     - CLK_RAW and the run latch are constrained at 240 ns, and the asynchronous bounds at a
+       quarter period (60 ns).
+     - flow_violations, flow_setup_slow and _fast, flow_hold_slow and _fast
+     - No violations. Setup slack 58.09 ns (slow) and 59.46 ns (fast), hold slack 0.636 ns and
+       0.167 ns (``signoff sim`` of seq_flow at 240 ns).
+
 Corners and margin
 ------------------
 
-The operating-point table (doc/op_table.txt, schematic, codes 0, 8 and 15 at slow and fast) keeps
-every device that must stay saturated at 50 mV of margin or more. The triangle buffer's tails keep
-62 mV at slow and TRIM = 15 with inputs of 120 um, and the comparator's gain pair 54 mV with
-W = 1.5 um. Two groups leave saturation. M1 and M2 reach triode while each holds its source, at
-fast at every code (down to -0.168 V at TRIM = 15) and at slow at TRIM = 15 (-0.034 V). As the
-held device's current falls before the turn its source then follows its drain, which bends the
-end of each slope. The triangle rows show how far: the worst is 1.72 % at fast and TRIM = 15 with
-the extracted core. The comparator's level-shift pair is in triode at fast only while it is fully
-steered and passes the whole tail, and duty_mismatch (48.89 to 50.69 % at slow over 30 samples)
-shows the delays still matched.
+The operating-point table (``make op-table``, doc/op_table.txt, schematic, codes 0, 8 and 15 at
+slow and fast) keeps every device that must stay saturated at 50 mV of margin or more. The
+triangle buffer's tails keep 62 mV at slow and TRIM = 15 with inputs of 120 um, and the
+comparator's gain pair 56 mV there with W = 1.5 um. The bias mirror devices keep at least
+133 mV (the NCAS mirror output at slow) and their short cascodes at least 339 mV (the diode's
+cascode at fast). Two groups leave saturation. M1 and M2 reach triode while each holds its
+source, at fast at every code (down to −0.157 V at TRIM = 15) and at slow at TRIM = 15
+(−0.031 V), and at slow and code 8 they keep only 6 mV. As the held device's current falls
+before the turn its source then follows its drain, which bends the end of each slope. The
+triangle rows show how far: the worst was 1.72 % at fast and TRIM = 15 with the extracted core.
+The comparator's level-shift pair is in triode at fast only while it is fully steered and passes
+the whole tail, and duty_mismatch (48.89 to 50.69 % at slow over 30 samples) showed the delays
+still matched. Both row figures come from the clean-clone run before the bias change.
 
-The frequency rows keep 8.9 % of margin at slow (1.634 MHz) and 5.9 % at fast (2.354 MHz), and
-f(8) is 1.938 MHz at tt, near the geometric centre of 1.961 MHz (top bench, whole circuit with the
-extracted core). Changed one at a time from tt, the passives alone spread the frequency by 1.715,
-more than the band's 1.667, and the transistors, temperature and supply pull it back to 1.44 at
-the specified corners. The earlier ratio of 1.600 came from the extracted sinks, whose threshold
-shift at ss and ff the kit scales with the width of each drawn finger; the schematic's NBT diode
-now has the same single-finger units. The stage-1 gain at code 0 (2.57 at fast, 2.95 at slow,
-against 4) is out of reach without a change of topology and stays on the pending list with three
-attempts.
+With the bias change the frequency keeps 3.2 % of margin at the slow corner (1.5476 MHz) and
+3.4 % at the fast corner (2.4150 MHz), and f(8) is 1.9127 MHz at tt, 1.1 % below the geometric
+centre of 1.9333 MHz (design runs). The model bench's own whole-circuit runs agree within 0.1 %
+(1.5477, 1.9123 and 2.4135 MHz, ``make model-params``). Changed one at a time from tt, the
+passives alone spread the frequency by 1.715, more than the band's 1.667, and the transistors,
+temperature and supply pull it back to 1.56 at the specified corners. That spread was 1.44
+before the bias change, because the bleed gives I/IL a positive temperature coefficient, so
+the cold slow corner and the hot fast corner no longer pull towards the centre as far. The
+stage-1 gain at code 0 (2.44 at fast, 2.76 at slow, against 4, ``make op-table``) is out of
+reach without a change of topology and stays on the pending list with three attempts.
 
 Changes to the plan
 -------------------

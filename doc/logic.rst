@@ -166,40 +166,47 @@ NUM_CORES                    1
 Constraints
 ~~~~~~~~~~~
 
-flow/seq_flow.sdc has a 400 ns clock on CLK_RAW and a second 400 ns clock on the enable pin of
+flow/seq_flow.sdc has a 240 ns clock on CLK_RAW and a second 240 ns clock on the enable pin of
 the run latch, which is transparent while ALIVE is low. The clock is made on the latch pin rather
 than on the ALIVE port, so it stays out of the clear logic that ALIVE also drives. The gate latch
 is timed by CLK_RAW (transparent in the low phase). A 5 % derate is applied (0.95 early, 1.05
 late), with 0.2 ns of setup and 0.05 ns of hold uncertainty.
 
 EN, ALIVE, BIAS_OK and POR_N are asynchronous. EN reaches the gate only through the two
-synchroniser flops, and ALIVE, BIAS_OK and POR_N only clear. Each keeps a 100 ns bound
+synchroniser flops, and ALIVE, BIAS_OK and POR_N only clear. Each keeps a 60 ns bound
 (a quarter period) from the port in place of a false path, so that a long buffer chain can't go
 unseen, and has no hold check. The two crossings between the run latch and the CLK_RAW flops (the
-stop flop clears the latch, and RUN clears the flops) have the same 100 ns bound and no hold check.
+stop flop clears the latch, and RUN clears the flops) have the same 60 ns bound and no hold check.
 The flow script fails the run when check_setup reports anything.
+
+The period is well below the nominal 500 ns because CLK_RAW runs faster than 2 MHz at the
+corners. It reaches about 3.0 MHz at the fast corner at code 15 and about 3.6 MHz at the ss,
+1.62 V, −40 C crossing with low R and C, and the planned spread-spectrum input adds up to 12 %
+on top, which is about 4.1 MHz or 245 ns.
 
 Results
 ~~~~~~~
 
-``signoff sim signoff/soko.toml seq_flow --corner tt`` took 62.7 s of wall time on one core, 62 s
-of it in the flow, and 129 s in a later run of the same script on a machine loaded with other
-simulations:
+``signoff sim signoff/soko.toml seq_flow --corner tt`` with the 240 ns constraint (run folder
+build/records/flow) took about a minute on a machine shared with other simulations:
 
 =========================  =========
 Figure                     Value
 =========================  =========
 violations                 0
-setup_slack_slow_ns        98.089
+setup_slack_slow_ns        58.089
 hold_slack_slow_ns         0.6363
-setup_slack_fast_ns        99.4641
+setup_slack_fast_ns        59.464
 hold_slack_fast_ns         0.1669
 =========================  =========
 
-The worst setup path at both corners is the 100 ns bound from an asynchronous input to a flop's
-clear (READY and the release counter), and the worst hold path is enable_meta to enable_sync. The
-final netlist has 49 cells, among them 12 clock-tree buffers and 8 port buffers. A one-off timing run of the same
-routed design with the ff_n40C_1v95 Liberty gave 0.1548 ns of hold slack.
+The worst setup path at both corners is the 60 ns bound from an asynchronous input to a flop's
+clear (READY and the release counter). The CLK_RAW group's own worst setup slack is 117.3 ns at
+slow and 119.0 ns at fast, and the run latch group's is 59.7 and 59.9 ns. The worst hold path is
+enable_meta to enable_sync, and its slack is the same as with the earlier 400 ns clock. The final
+netlist has 49 cells, among them 12 clock-tree buffers and 8 port buffers. A one-off timing run
+of the routed design of the 400 ns constraint with the ff_n40C_1v95 Liberty gave 0.1548 ns of
+hold slack, and it was not repeated with 240 ns.
 
 The whole-circuit decks keep the pre-flow mapping (build/soko_seq.spice from scripts/map_seq.tcl).
 The flow's netlist would need its own SPICE conversion and the minute of the flow in ``make seq``,

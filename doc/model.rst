@@ -37,7 +37,7 @@ or run the simulation from the folder it was compiled in. A missing, unknown or 
 stops the simulation with a message naming it.
 
 The sets are written by ``make model-params``, which runs the model bench (below) at each corner
-and copies its parameters. It needs the kit and takes about five minutes.
+and copies its parameters. It needs the kit and takes about six minutes.
 
 How it works
 ------------
@@ -117,7 +117,8 @@ decks run one after the other on one thread each. Run it with
 Agreement
 ---------
 
-The figures below come from the model bench runs made by ``make model-params`` at each corner.
+The figures below come from the model bench runs made by ``make model-params`` at each corner,
+with the cascoded mirror and the temperature bleed in soko_bias.
 The transistor frequency is the bench's own whole-circuit run with the extracted core (soko_core
 as extracted by Magic), the bias, buffer, comparator and power-on reset from their schematics and
 the mapped sequencer. The model_agreement row allows 3 % at every corner, and model_frequency holds
@@ -126,13 +127,14 @@ the model's own clock to 1.5 to 2.5 MHz at tt.
 ====== ============= ================== ============ ========= ========= ========= ==========
 Corner Model (MHz)   Transistors (MHz)  Difference   V_turn    Turn time Vpp       Wake-up
 ====== ============= ================== ============ ========= ========= ========= ==========
-tt     1.9421        1.9381             0.21 %       291 mV    6.8 ns    651 mV    2.67 us
-slow   1.6352        1.6338             0.08 %       246 mV    7.2 ns    548 mV    3.23 us
-fast   2.3622        2.3533             0.38 %       348 mV    5.9 ns    773 mV    2.18 us
+tt     1.9147        1.9123             0.124 %      281 mV    7.5 ns    624 mV    2.80 us
+slow   1.5486        1.5477             0.055 %      247 mV    7.3 ns    551 mV    3.49 us
+fast   2.4208        2.4135             0.300 %      324 mV    7.0 ns    715 mV    2.21 us
 ====== ============= ================== ============ ========= ========= ========= ==========
 
-Vpp and the wake-up time are the model's own. One bench run took 93 s (slow) and 111 s (fast)
-on its own, and 107 s (tt) beside another single-threaded run.
+Vpp and the wake-up time are the model's own. A bench run took 93 s (tt), 107 s (slow) and
+121 s (fast) beside other single-threaded runs. Every set passes model_frequency, the slow one
+with the least room (1.5486 MHz against 1.5 MHz).
 
 The period code itself is tested against the closed-form integral without steering,
 m·ln(1/(1 − u)² − 1) between the two ends of the ramp, and against an independent sum in x with
@@ -141,5 +143,7 @@ known answers (tests/test_model_params.tcl).
 
 A planted fault, tests/faults/bias_mirror_ratio.patch, halves the NBT mirror output. The block
 runs follow it, and the model's frequency leaves the 1.5 to 2.5 MHz band of the model_frequency
-row. On a copy with the patch applied the bench at tt gave 1.1276 MHz from the model against
-1.1227 MHz from the transistors (0.44 %), with a stage-1 gain of 1.77 and a turn time of −4.2 ns.
+row. On a copy with the patch applied, before the mirror cascodes, the bench at tt gave
+1.1276 MHz from the model against 1.1227 MHz from the transistors (0.44 %), with a stage-1 gain
+of 1.77 and a turn time of −4.2 ns. The patch was written against the bias without the
+cascodes and no longer applies to soko_bias, so this run has not been repeated.

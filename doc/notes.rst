@@ -490,3 +490,32 @@ Jitter from the comparator edge
     estimate now takes the noise of E1 − E2 as a share of the turn voltage and the sink-current
     noise as a share of the sink current, weighted over one period, which gives 1.79 ns at tt as
     an upper estimate.
+
+Supply term of the frequency
+----------------------------
+
+The specification's supply target (|f(1.98 V) − f(1.62 V)| at most 0.4 % of f at tt) is not met.
+With the cascoded mirror and the temperature bleed the core-level design run at TRIM = 8 (bias,
+drawn core extracted, triangle buffer and comparator) gives −0.65 %, and the target stays open.
+The attempts below are core-level design runs of the same kind.
+
+A cascode on the PTAT device
+    A cascode on the PTAT device, its gate biased from a 20 kohm resistor in series with the IREF
+    diode, moved the supply term from −0.68 % to −0.47 % at tt. The resistor raised the IREF pin
+    by 0.2 V, though, and the bench's PMOS reference source then ran out of compliance at ss,
+    1.62 V, −40 C. IREF fell by about a third, the PTAT device's VDS fell to 0.1 V, and f rose by
+    2.9 % against 1.8 V. The cascode was taken out.
+
+Where the remaining term comes from
+    At tt the term splits into three parts. The PTAT device's drain follows VDD through the
+    mirror diode, and its drain-induced barrier lowering gives about −0.24 %. The swing pair gives
+    about as much by body effect in the drawn core: M3 and M4 sit on the substrate with their
+    common source near VDD − VGS, so their threshold moves with the supply. With their body tied
+    to the source in a design run, together with the PTAT cascode above, the whole term was
+    −0.26 %. The mirror's residual is about −0.1 %. Without the PTAT cascode, a body tie for the
+    swing pair alone would still leave about −0.4 % by this split (not run), so the target is left
+    open.
+
+A longer PTAT pair
+    The PTAT pair at L = 2 and 4 um with the same W/L gave −0.73 % and −0.62 %. The barrier
+    lowering term barely moves with length here, so the pair stays at L = 1 um.

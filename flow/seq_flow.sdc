@@ -5,8 +5,8 @@ current_design soko_seq
 # The run latch is transparent while ALIVE is low, so its enable pin gets a clock of its own. It
 # is made on the pin rather than the port, so that it stays out of the clear logic that ALIVE also
 # drives. ALIVE has no phase relation to CLK_RAW, which the comparator holds low while ALIVE is low.
-create_clock -name clk_raw -period 400 [get_ports CLK_RAW]
-create_clock -name alive -period 400 [get_pins run_state*/GATE_N]
+create_clock -name clk_raw -period 240 [get_ports CLK_RAW]
+create_clock -name alive -period 240 [get_pins run_state*/GATE_N]
 
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [all_clocks]
@@ -28,13 +28,13 @@ set_output_delay 0 -clock clk_raw [all_outputs]
 # clear. Each keeps a bound of a quarter period in place of a false path, so that a long buffer
 # chain on them cannot pass unseen.
 set asynchronous [get_ports {EN ALIVE BIAS_OK POR_N}]
-set_max_delay -ignore_clock_latency 100 -from $asynchronous
+set_max_delay -ignore_clock_latency 60 -from $asynchronous
 set_false_path -hold -from $asynchronous
 
 # run latch against CLK_RAW
 # The stop flop clears the run latch at a CLK_RAW edge, and RUN clears the CLK_RAW flops. Both
 # crossings keep the same bound, and RUN and RUN_N only drive analog switches.
-set_max_delay -ignore_clock_latency 100 -from [get_clocks clk_raw] -to [get_clocks alive]
-set_max_delay -ignore_clock_latency 100 -from [get_clocks alive] -to [get_clocks clk_raw]
+set_max_delay -ignore_clock_latency 60 -from [get_clocks clk_raw] -to [get_clocks alive]
+set_max_delay -ignore_clock_latency 60 -from [get_clocks alive] -to [get_clocks clk_raw]
 set_false_path -hold -from [get_clocks clk_raw] -to [get_clocks alive]
 set_false_path -hold -from [get_clocks alive] -to [get_clocks clk_raw]

@@ -34,13 +34,20 @@ set devices {
     xcomp.xsink2   n "gain-stage tail"
     xcomp.xmirror1 p "gain-stage mirror"
     xbias.xmptat   n "PTAT device"
+    xbias.xmpd     p "mirror diode"
+    xbias.xmpdc    p "mirror diode cascode"
     xbias.xmpf     p "NBF mirror output"
+    xbias.xmpfc    p "NBF mirror cascode"
+    xbias.xmpc     p "NCAS mirror output"
+    xbias.xmpcc    p "NCAS mirror cascode"
     xbias.xmpt     p "NBT mirror output"
+    xbias.xmptc    p "NBT mirror cascode"
     xbias.xcasf    n "NBF cascode"
     xbias.xsinkf   n "NBF diode"
     xbias.xmpr     p "NTR mirror output"
+    xbias.xmprc    p "NTR mirror cascode"
     xbias.xcast    n "NBT cascode"
-    xbias.xdtf_01  n "NBT fixed diode, one of 39"
+    xbias.xdtf_01  n "NBT fixed diode, one of 34"
     xbias.xcasr    n "NTR cascode"
     xbias.xdtr     n "NTR diode"
 }
@@ -202,7 +209,12 @@ if {[catch {
         "25 to 75 % of its peak, which a switching device does only while it turns; a dash marks a" \
         "device whose current never falls there. A negative margin is a device out of saturation." \
         "The core figures come from a core run (core, bias, triangle buffer and comparator) at the" \
-        "same corner and code." ""]
+        "same corner and code." "" \
+        "Every device that must stay saturated should keep 50 mV of margin. Two groups may fall" \
+        "below it, and both are harmless. M1 and M2 leave saturation while each holds its source," \
+        "which bends the end of each slope, and the triangle_linearity rows bound that bend. The" \
+        "comparator's level-shift pair does so at fast only while it is fully steered and passes" \
+        "the whole tail, and the duty and duty_mismatch rows show its delays still matched." ""]
     foreach corner $corners {
         foreach code $codes {
             set folder [file join $work $corner c$code]
