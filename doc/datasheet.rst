@@ -48,11 +48,12 @@ Run               What it simulates
 sign-off          ``signoff run signoff/soko.toml`` inside ``make test`` on a clean clone, the run behind
                   the README's results. Whole circuit with the drawn core extracted, the other blocks
                   as schematic and the sequencer as mapped kit cells, at TRIM = 8
-trim bench        ``signoff sim signoff/soko.toml trim --corner tt|slow|fast``, at 27 C and 1.8 V. Bias,
-                  core, triangle buffer and comparator with the drawn core extracted
-datasheet runs    ``make datasheet`` at tt. The same core-level circuit, drawn core extracted, swept in
-                  temperature, supply, IREF and code, plus one whole-circuit wake-up run and the noise
-                  run. The figures are recorded in doc/datasheet_runs.txt
+datasheet runs    ``make datasheet``. The tempco, trim_drift, triangle and sleep benches of
+                  signoff/soko.toml at tt, slow and fast, and at tt the core-level clock deck swept in
+                  code, one whole-circuit wake-up run and the noise run. The tempco, trim_drift, code
+                  and noise runs are core level (bias, core, triangle buffer and comparator), the
+                  others whole circuit, all with the drawn core extracted and the other blocks as
+                  schematic. The figures are recorded in doc/datasheet_runs.txt
 trim law          ``make trim-law``. Core-level circuit with the core as schematic, all 16 codes at five
                   conditions, recorded in doc/trim_law.txt
 crossings         ``make crossings``. Whole circuit, drawn core extracted, at six crossing corners,
@@ -65,7 +66,14 @@ model bench       ``signoff sim signoff/soko.toml model --corner tt|slow|fast``.
 ================= ======================================================================================
 
 The process corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, −40 C, high R and C) and fast
-(ff, 1.98 V, 125 C, low R and C).
+(ff, 1.98 V, 125 C, low R and C). The tempco and trim_drift benches keep each corner's process, R
+and C and set their own temperature and supply, so their slow column is ss with high R and C and
+their fast column ff with low R and C.
+
+The sign-off, crossings and model bench figures were made before the bias gained its
+temperature bleed and its mirror cascodes (see Frequency over temperature and supply), and their
+frequency figures will move by a few percent when those runs are repeated. The datasheet runs and
+the trim law are of the present bias.
 
 Pins
 ----
@@ -104,32 +112,41 @@ Electrical characteristics
 --------------------------
 
 Minimum and maximum are taken over the three process corners and typical is tt. All rows are at
-TRIM = 8 unless a code is named, and n.m. marks a corner not yet measured.
+TRIM = 8 unless a code is named, and n.m. marks a corner not yet measured. The rows at 27 C and
+1.8 V, and the rows over temperature and supply, hold each corner's process, R and C.
 
 ================================================= ========== ========== ========== ================
 Parameter                                         Minimum    Typical    Maximum    Run
 ================================================= ========== ========== ========== ================
 Frequency, untrimmed (MHz)                        1.634      1.938      2.354      sign-off
-Frequency at 27 C and 1.8 V after trim (MHz)      2.0038     2.0077     2.0218     trim bench
+Frequency at 27 C and 1.8 V, untrimmed (MHz)      1.5453     1.9127     2.4626     datasheet runs
+Frequency at 27 C and 1.8 V after trim (MHz)      1.9830     1.9830     1.9979     datasheet runs
+Trimmed, largest distance from 2.00 MHz (%)       1.41       2.73       4.02       datasheet runs
+Drift f(−40 C)/f(125 C) − 1 (%)                   +0.86      +1.50      +2.04      datasheet runs
+Change from 1.62 to 1.98 V at 27 C (%)            −0.70      −0.65      −0.59      datasheet runs
 Duty cycle, 30 mismatch samples a corner (%)      49.26                 50.79      sign-off
-Triangle, differential peak-to-peak (mV)          557        662        780        sign-off
-Triangle nonlinearity, central 80 % (%)           0.66       0.98       1.05       sign-off
-Triangle at TRIM = 0 (mV)                         524        618        717        sign-off
-Triangle at TRIM = 15 (mV)                        574        683        811        sign-off
-Triangle nonlinearity at TRIM = 0 (%)             0.50       0.66       0.76       sign-off
-Triangle nonlinearity at TRIM = 15 (%)            1.33       1.33       1.73       sign-off
+Triangle, differential peak-to-peak (mV)          558        638        724        datasheet runs
+Triangle nonlinearity, central 80 % (%)           0.79       0.99       0.99       datasheet runs
+Triangle at TRIM = 0 (mV)                         520        589        657        datasheet runs
+Triangle at TRIM = 15 (mV)                        578        661        755        datasheet runs
+Triangle nonlinearity at TRIM = 0 (%)             0.42       0.66       0.69       datasheet runs
+Triangle nonlinearity at TRIM = 15 (%)            1.26       1.37       1.79       datasheet runs
+Triangle linear range, within 2 % (%)             93.6       93.6       94.3       datasheet runs
+Triangle linear range at TRIM = 15 (%)            90.4       91.8       92.1       datasheet runs
 EN to first released CLK edge (us)                2.09       2.60       3.26       sign-off
 First period over settled period                  1.000      1.000      1.000      sign-off
 Shortest released pulse over period               0.498      0.498      0.498      sign-off
 Core start-up from the worst initial state (us)   0.54       0.54       0.81       sign-off
 Active current, IREF included (uA)                88.9       111.3      145.2      sign-off
-Sleep current, IREF included (nA)                 n.m.       1.14       458        sign-off
-Period jitter, rms, estimate (ns)                 n.m.       1.79       n.m.       datasheet runs
+Sleep current, IREF included (nA)                 0.49       1.14       460        datasheet runs
+Period jitter, rms, estimate (ns)                 n.m.       1.78       n.m.       datasheet runs
 ================================================= ========== ========== ========== ================
 
-The duty-cycle row gives the lowest and highest of the 90 samples. The sleep current's maximum is
-the fast corner, and the sleep current has not been run at slow. The active current's
-maximum is the fast corner.
+The duty-cycle row gives the lowest and highest of the 90 samples. The sleep current's minimum is
+the slow corner and its maximum the fast corner, as for the active current. The nonlinearity at
+TRIM = 8 is largest at tt (0.99 %) and smallest at fast. The trimmed row gives the largest distance
+over −40 to 125 C at 1.8 V and 1.62 to 1.98 V at 27 C, and at ss with high R and C it is beyond
+the specification's 3 % (see Trimmed part over temperature and supply).
 
 Frequency
 ---------
@@ -137,7 +154,9 @@ Frequency
 Untrimmed range
 ~~~~~~~~~~~~~~~
 
-At TRIM = 8 the frequency is 1.938 MHz at tt, 1.634 MHz at slow and 2.354 MHz at fast (sign-off).
+At TRIM = 8 the frequency is 1.938 MHz at tt, 1.634 MHz at slow and 2.354 MHz at fast (sign-off,
+made before the temperature bleed). With the present bias it is 1.9127 MHz at tt, 27 C and 1.8 V
+(datasheet runs, tempco).
 The kit lets the resistor and capacitor spread go against the transistors and temperature, and
 the crossings show what that does to an untrimmed part. In the table, R and C are nominal unless
 named.
@@ -157,35 +176,62 @@ An untrimmed part therefore runs anywhere from 1.37 to 2.80 MHz. The passives al
 frequency by more than the 1.5 to 2.5 MHz band allows, so no choice of the untrimmed centre
 meets the band at every crossing, and every part is trimmed at test.
 
-Temperature, supply and IREF
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Frequency over temperature and supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At tt and TRIM = 8 (datasheet runs, core level, drawn core extracted):
+The frequency follows the ratio of the sink current I to the load current IL and the product
+R·C0. The load resistors are res_high_po, whose value rises by about 500 ppm/K, so with a flat
+I/IL the frequency would fall by about as much. The bias therefore gives I/IL a small positive
+coefficient of its own. A string of res_high_po strips from NBT to VSS draws off a little over a
+tenth of the sink reference at tt. The current in the strips is the reference device's
+gate-source voltage over their resistance, which falls by about 1600 ppm/K, so the sinks keep a
+growing share of their reference as the part warms up. The steering reference NTR loses the same
+share through a string exactly twice as long, so the trim legs keep their weight and every code
+gets the same correction. Both nodes are pulled to VSS while asleep, and the strips then draw
+nothing.
 
-==================== ============ ============
-Point                f (MHz)      Change
-==================== ============ ============
-−40 C                1.9938       +2.86 %
-0 C                  1.9627       +1.26 %
-27 C                 1.9383       0
-85 C                 1.8828       −2.86 %
-125 C                1.8379       −5.18 %
-1.62 V               1.9553       +0.88 %
-1.98 V               1.9241       −0.73 %
-IREF 9 uA            1.9554       +0.88 %
-IREF 11 uA           1.9244       −0.72 %
-==================== ============ ============
+The PMOS mirror has a cascode on every device. Each mirror device (L = 0.5 um) has a short device
+(L = 0.15 um) on the same gate in series with it, the mirror diode included. The short device's
+threshold is lower, so the pair stays in saturation with about 0.2 V across the mirror device at
+1.62 V and −40 C at the slow corner, where a stacked cascode would need about 2.0 V.
 
-That is −487 ppm/K from −40 to 125 C, close to the temperature coefficient of res_high_po, −4.5 %/V
-over the supply range and −0.08 % per % of IREF. The supply and IREF terms have one cause. A higher
-IREF, or a higher supply on the PMOS mirror, which has no cascode, raises the sink and load
-currents together. Their ratio holds, but the capacitor's turning voltage moves with the stage-1
-gain, so the frequency falls slightly as the bias rises.
+At TRIM = 8 the runs give the following (datasheet runs, tempco, core level, drawn core extracted,
+the neighbours as schematic). The change is from the same corner's frequency at 27 C, 1.8 V and
+10 uA.
+
+================== ========== ======== ================= ======== ================= ========
+Point              tt (MHz)   Change   ss, high R and C  Change   ff, low R and C   Change
+                                       (MHz)                      (MHz)
+================== ========== ======== ================= ======== ================= ========
+−40 C              1.9046     −0.42 %  1.5417            −0.23 %  2.4446            −0.73 %
+0 C                1.9134     +0.04 %  1.5459            +0.04 %  2.4600            −0.11 %
+27 C               1.9127     0        1.5453            0        2.4626            0
+85 C               1.8986     −0.74 %  1.5294            −1.03 %  2.4489            −0.56 %
+125 C              1.8765     −1.89 %  1.5109            −2.23 %  2.4237            −1.58 %
+1.62 V, 27 C       1.9194     +0.35 %  1.5504            +0.33 %  2.4721            +0.39 %
+1.98 V, 27 C       1.9070     −0.30 %  1.5414            −0.25 %  2.4547            −0.32 %
+IREF 8 uA, 27 C    1.9376     +1.30 %  1.5618            +1.07 %  2.5020            +1.60 %
+IREF 12 uA, 27 C   1.8971     −0.82 %  1.5346            −0.69 %  2.4378            −1.01 %
+================== ========== ======== ================= ======== ================= ========
+
+The drift f(−40 C)/f(125 C) − 1 is +1.50 % at tt, +2.04 % at ss with high R and C and +0.86 % at
+ff with low R and C. The frequency is flattest between 0 and 27 C and falls faster on the hot
+side, so most of the drift lies above 85 C.
+
+From 1.62 to 1.98 V the frequency falls by 0.65 % of f at tt (0.59 % at ss, 0.70 % at ff). The
+specification's supply target is 0.4 % at tt, so it is not met, and it is listed as open. The
+design notes (section Supply term of the frequency) trace the remaining term to the PTAT device
+and the swing pair in the core.
+
+A higher IREF lowers the frequency. From 8 to 12 uA the frequency falls by 2.12 % of f at tt
+(1.76 % at ss, 2.61 % at ff), about −0.05 % per % of IREF, so a reference that is 3 % off moves the
+frequency by about 0.16 % (0.2 % at ff). This figure is printed for the system designer and is
+not a target.
 
 .. figure:: datasheet_freq_temp.png
 
-   Frequency against temperature at tt, 1.8 V, TRIM = 8 (datasheet runs, core level, drawn core
-   extracted).
+   Frequency against temperature at 1.8 V, TRIM = 8, at the three process corners (datasheet
+   runs, tempco, core level, drawn core extracted).
 
 Trim
 ----
@@ -204,34 +250,36 @@ Code   f/f(8), law   tt, schematic  tt, extracted ss, 27 C, 1.8 V  ff, 27 C, 1.8
                      (MHz)          (MHz)         high R and C     low R and C
                                                   (MHz)            (MHz)
 ====== ============= ============== ============= ================ ================
-0      0.7616        1.5051         1.4786        1.2268           1.9259
-1      0.7872        1.5557         1.5280        1.2668           1.9911
-2      0.8137        1.6082         1.5795        1.3084           2.0599
-3      0.8417        1.6634         1.6331        1.3519           2.1315
-4      0.8708        1.7209         1.6895        1.3971           2.2064
-5      0.9011        1.7808         1.7476        1.4443           2.2850
-6      0.9326        1.8431         1.8083        1.4935           2.3674
-7      0.9657        1.9086         1.8720        1.5447           2.4535
-8      1.0000        1.9763         1.9383        1.5980           2.5438
-9      1.0357        2.0469         2.0077        1.6536           2.6378
-10     1.0732        2.1210         2.0807        1.7120           2.7361
-11     1.1128        2.1992         2.1568        1.7728           2.8388
-12     1.1538        2.2802         2.2354        1.8358           2.9463
-13     1.1968        2.3652         2.3173        1.9019           3.0572
-14     1.2415        2.4536         2.4021        1.9719           3.1732
-15     1.2885        2.5465         2.4921        2.0446           3.2959
+0      0.7598        1.4818         1.4561        1.2033           1.9041
+1      0.7849        1.5308         1.5043        1.2423           1.9665
+2      0.8114        1.5823         1.5541        1.2833           2.0325
+3      0.8391        1.6364         1.6069        1.3261           2.1027
+4      0.8683        1.6934         1.6626        1.3711           2.1765
+5      0.8989        1.7530         1.7208        1.4182           2.2539
+6      0.9309        1.8155         1.7814        1.4675           2.3354
+7      0.9644        1.8809         1.8453        1.5191           2.4216
+8      1.0000        1.9502         1.9125        1.5731           2.5125
+9      1.0369        2.0221         1.9830        1.6300           2.6075
+10     1.0756        2.0976         2.0571        1.6895           2.7085
+11     1.1166        2.1775         2.1353        1.7523           2.8136
+12     1.1597        2.2617         2.2185        1.8185           2.9240
+13     1.2054        2.3507         2.3035        1.8874           3.0403
+14     1.2531        2.4438         2.3937        1.9607           3.1628
+15     1.3034        2.5420         2.4882        2.0374           3.2907
 ====== ============= ============== ============= ================ ================
 
 The law, the tt schematic column and the two 27 C columns come from the trim law run (core as
-schematic), and the tt extracted column from the datasheet runs. The span is −23.8 % to +28.9 %
-at tt, and each step is 3.4 % to 3.8 % (3.1 % to 3.9 % over all five conditions of the trim law
-run). The whole circuit at the three corners gives −23.7 % to +28.5 % at tt, −22.6 % to +27.0 % at
-slow and −23.9 % to +26.8 % at fast (sign-off, trim_span row).
+schematic), and the tt extracted column from the datasheet runs. The span is −24.0 % to +30.3 %
+at tt, and each step is 3.3 % to 4.0 % (3.2 % to 4.0 % over all five conditions of the trim law
+run). With the drawn core extracted the span at tt is −23.9 % to +30.1 %. The whole circuit at the
+three corners gave −23.7 % to +28.5 % at tt, −22.6 % to +27.0 % at slow and −23.9 % to +26.8 % at
+fast (sign-off, trim_span row, made before the temperature bleed).
 
-Because no step is wider than 3.9 %, the nearest code always lies within about 2 % of 2.00 MHz,
+Because no step is wider than 4.0 %, the nearest code always lies within about 2 % of the aim,
 provided the part can reach it. By the tt law, a part reaches 2.00 MHz ±3 % if its f(8) lies
-between 1.94/1.2885 = 1.506 MHz and 2.06/0.7616 = 2.705 MHz. The ss corner at 27 C and 1.8 V with
-high R and C sits at 1.570 MHz with the core extracted, so it needs code 15, the last one.
+between 1.94/1.3034 = 1.488 MHz and 2.06/0.7598 = 2.711 MHz. The ss corner at 27 C and 1.8 V with
+high R and C sits at 1.5453 MHz with the core extracted (datasheet runs, tempco), so it needs
+code 15, the last one.
 
 .. figure:: datasheet_freq_code.png
 
@@ -242,40 +290,81 @@ high R and C sits at 1.570 MHz with the core extracted, so it needs code 15, the
 Trim procedure
 ~~~~~~~~~~~~~~
 
-A production test trims each part at 27 C and 1.8 V as follows:
+A trimmed part drifts mostly downward from its 27 C frequency (see the table above), so the trim
+aims a little above 2.00 MHz, near the middle of the band that −40 and 125 C and 1.62 and 1.98 V
+span. At TRIM = 8 the middle of that band lies 0.77 % below the 27 C frequency at tt, 0.95 % at
+ss with high R and C and 0.60 % at ff with low R and C (datasheet runs, tempco). The production
+test aims at 2.00 MHz times 1.009, that is 2.018 MHz. It trims each part at 27 C and 1.8 V as
+follows:
 
 1. Hold EN low, set TRIM = 8, raise EN and measure f(8) on CLK once READY is high.
-2. Multiply f(8) by each ratio of the law and take the code whose product lies nearest 2.00 MHz.
+2. Multiply f(8) by each ratio of the law and take the code whose product lies nearest 2.018 MHz.
    On a tie the lower code wins.
 3. Measure the frequency at that code and at its neighbours (one neighbour at codes 0 and 15),
    changing TRIM only while EN is low.
-4. Keep the measured code nearest 2.00 MHz and store it for the application.
+4. Keep the measured code nearest 2.018 MHz and store it for the application.
 
 Step 3 covers a part whose own law differs slightly from the table, since the neighbours are
-measured rather than predicted. The trim bench runs exactly this procedure on the core-level
-circuit. It measures CLK_RAW, which carries the same period as CLK once it is released.
+measured rather than predicted. The trim_drift bench runs exactly this procedure on the core-level
+circuit, then keeps the code and moves the temperature and supply. It measures CLK_RAW, which
+carries the same period as CLK once it is released.
 
-=========== ============ ========== ============ ========== ============
-Corner      f(8) (MHz)   Law code   Measured     Kept code  f (MHz), error
-=========== ============ ========== ============ ========== ============
-tt          1.9383       9          8, 9, 10     9          2.0077, +0.38 %
-ss, high RC 1.5696       15         8, 14, 15    15         2.0038, +0.19 %
-ff, low RC  2.4926       2          8, 1, 2, 3   2          2.0218, +1.09 %
-=========== ============ ========== ============ ========== ============
+Trimmed part over temperature and supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-All three corners meet the specification's ±3 % after trim (trim bench, drawn core extracted).
-The trim holds at 27 C and 1.8 V only. Away from that point a trimmed part moves as the tt sweeps
-above show, by about +2.9 % at −40 C, −5.2 % at 125 C and under 1 % over the supply range. A
-trimmed part at the other process corners and temperatures has not been simulated yet.
+The table gives the change from 2.00 MHz of a part trimmed at 27 C and 1.8 V (datasheet runs,
+trim_drift, core level, drawn core extracted). The temperature points are at 1.8 V and the supply
+points at 27 C.
+
+================= ====== ============ ======== ======== ======== ======== ========
+Corner            Code   27 C, 1.8 V  −40 C    125 C    1.62 V   1.98 V   Largest
+                         (MHz)
+================= ====== ============ ======== ======== ======== ======== ========
+tt                9      1.9830       −1.27 %  −2.73 %  −0.51 %  −1.12 %  2.73 %
+ss, high R and C  15     1.9979       −0.52 %  −4.02 %  +0.10 %  −0.29 %  4.02 %
+ff, low R and C   2      1.9953       −1.00 %  −1.41 %  +0.53 %  −0.85 %  1.41 %
+================= ====== ============ ======== ======== ======== ======== ========
+
+At 27 C and 1.8 V every corner lies within 0.85 % of 2.00 MHz. Over temperature and supply the
+trimmed part stays within the specification's ±3 % at tt and ff, but not at ss with high R and C,
+where it falls 4.02 % below 2.00 MHz at 125 C. This is listed as open. Two things add up at that
+corner. Its f(8) is the lowest, so it needs code 15, the last code, and reaches only 1.998 MHz
+instead of the aim. The drift also grows with the code. At ss, f(−40 C)/f(125 C) − 1 is +2.04 % at
+code 8 and +3.65 % at code 15, and at ff it is +0.86 % at code 8 and +0.42 % at code 2.
+
+.. figure:: datasheet_trim_drift.png
+
+   Change from 2.00 MHz of a part trimmed at 27 C and 1.8 V, over temperature at 1.8 V and over
+   the supply at 27 C, at the three process corners (datasheet runs, trim_drift, core level,
+   drawn core extracted). The dashed lines are ±3 %.
 
 Clock and triangle
 ------------------
 
 The clock's duty cycle stays between 49.26 % and 50.79 % over 30 fixed-seed mismatch samples at
-each of the three corners (sign-off, untrimmed). The triangle's differential peak-to-peak is 557 to
-780 mV at TRIM = 8 and no less than 524 mV at any code end, and its nonlinearity over the central
-80 % of each slope is at most 1.73 %, at fast with TRIM = 15 (sign-off). TRIP − TRIN rises while
+each of the three corners (sign-off, untrimmed). At TRIM = 8 the triangle's differential
+peak-to-peak is 558 mV at slow, 638 mV at tt and 724 mV at fast, and no less than 520 mV at any
+code end. Its nonlinearity over the central 80 % of each slope is at most 1.79 %, at fast with
+TRIM = 15 (datasheet runs, triangle, whole circuit, drawn core extracted). TRIP − TRIN rises while
 CLK is high, so the PWM comparator sees a rising ramp in the high phase at every corner.
+
+Each slope slows down as it nears its turn, so the modulator's gain holds over most of the
+triangle but not all of it. The linear range below is the share of the peak-to-peak, taken
+around the middle of a slope, over which TRIP − TRIN stays within 2 % of the peak-to-peak of the
+straight line fitted over the central 80 % of that slope. The table gives the narrowest slope of
+each run (datasheet runs, triangle, whole circuit, drawn core extracted). At tt and TRIM = 8, for
+example, the 638 mV triangle follows its line within about 13 mV over some 597 mV, and a
+comparator threshold inside that span sees a constant gain.
+
+=========== ============ ============ ============
+Code        slow (%)     tt (%)       fast (%)
+=========== ============ ============ ============
+TRIM = 0    96.0         96.2         97.3
+TRIM = 8    93.7         93.6         94.3
+TRIM = 15   92.1         91.8         90.4
+=========== ============ ============ ============
+
+The range is printed by the triangle measurement and has no limit of its own.
 
 .. figure:: datasheet_triangle.png
 
@@ -310,7 +399,9 @@ Current
 The macro draws 111.3 uA at tt with IREF included (sign-off), against 150 uA allowed at tt, and
 88.9 uA at slow and 145.2 uA at fast (sign-off). At the
 crossings the active current ranges from 96.6 to 136.3 uA (crossings run). Asleep it draws
-1.14 nA at tt and 458 nA at fast (sign-off), against 200 nA and 2 uA.
+0.49 nA at slow, 1.14 nA at tt and 460 nA at fast (datasheet runs, sleep, whole circuit, drawn
+core extracted), against 200 nA at tt and 2 uA at fast. The sleep current is leakage, so it
+follows the temperature and the process and is highest at fast.
 
 Period jitter
 -------------
@@ -318,24 +409,24 @@ Period jitter
 ngspice has no periodic noise analysis, and its devices are silent in a transient, so the jitter
 is an estimate from .noise (noise run of the datasheet runs, core level, drawn core extracted, tt).
 The run holds S1 and S2 at their mid-ramp voltages and computes two noise spectra, that of
-E1 − E2 as a share of the capacitor's turning voltage (0.299 V) and that of the ramping sink's
-current as a share of its value (7.69 uA). It also computes their sum, because the bias noise
+E1 − E2 as a share of the capacitor's turning voltage (0.289 V) and that of the ramping sink's
+current as a share of its value (7.31 uA). It also computes their sum, because the bias noise
 moves both together and partly cancels. Each share is weighted by how it reaches one period: the
 threshold is sampled at the three turns that bound a period, and the current is averaged over it.
 Noise from 100 kHz to 1 GHz is counted, and slower noise is left out as frequency wander. The
 run writes the three spectra, and tools/jitter.tcl weights and integrates them.
 
-The estimate is 0.35 % of the period, 1.79 ns rms, at tt. The threshold alone would give 0.40 %
-and the sink current alone 0.15 %. Most of the threshold noise lies below a few MHz, where the
+The estimate is 0.34 % of the period, 1.78 ns rms, at tt. The threshold alone would give 0.39 %
+and the sink current alone 0.16 %. Most of the threshold noise lies below a few MHz, where the
 threshold and sink spectra are strongly correlated, so it comes from the bias that sets both
 currents.
 
 Note that E1 − E2 at mid-ramp only stands in for the turning threshold, and it follows the bias
 more closely than the threshold does. The noise run checks this on a slow change. The same shares
-predict −0.23 % of frequency per % of IREF, while the IREF sweep above measures −0.08 %, so the
-bias part of the estimate is probably about three times too large. We therefore read 1.79 ns as
-an upper estimate, good to its order of magnitude, and not as a specified figure. It has not been compared
-with a transient run with injected noise.
+predict −0.19 % of frequency per % of IREF, while the tempco run measures −0.05 % (8 to 12 uA at
+tt), so the bias part of the estimate is probably three to four times too large. We therefore read
+1.78 ns as an upper estimate, good to its order of magnitude, and not as a specified figure. It
+has not been compared with a transient run with injected noise.
 
 Model for chip simulation
 -------------------------

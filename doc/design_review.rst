@@ -373,9 +373,9 @@ bleed in place.
        cascoded mirror to hold ±0.5 %. The PTAT cell reads IREF through a logarithm, so I_P moves
        by about a third of the IREF change whatever the mirror's output resistance.
      - serious
-     - No circuit change. The IREF term is reported and is not a target. A reference of ±3 %
-       gives about ±0.3 %. A self-biased cell with IREF only as its enable would remove it if it
-       is ever needed.
+     - No circuit change. The IREF term is reported and is not a target. The tempco bench
+       measures −0.053 % of f per % of IREF at tt, so a reference of ±3 % gives about ∓0.16 %.
+       A self-biased cell with IREF only as its enable would remove it if it is ever needed.
      - tempco bench (prints the term), datasheet
      - +1.30 % at 8 uA and −0.82 % at 12 uA against 10 uA at tt.
    * - U2

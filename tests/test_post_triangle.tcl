@@ -48,6 +48,26 @@ test triangle-small-late "the smallest span is found late in the run" -body {
     near [dict get [triangleFigures [file join $cases triangle_small_late.txt]] vpp_mv] 450 0.5
 } -result 1
 
+test triangle-straight "straight slopes are linear over the whole peak-to-peak" -body {
+    set result [triangleFigures [file join $cases triangle_straight.txt]]
+    list [near [dict get $result linear_range_pct] 100 0.01] [near [dict get $result nonlin_pct] 0 0.01]
+} -result {1 1}
+
+test triangle-bowed-range "a 2 % bow stays within 2 % of the central line to the turns" -body {
+    near [dict get [triangleFigures [file join $cases triangle_nominal.txt]] linear_range_pct] 100 0.01
+} -result 1
+
+# The bend cases slow the last 10 % of the span of one direction's slopes fivefold, and the last
+# 5 % of the other's. Such a slope leaves the line by 4 % of the span for every 1 % it climbs past
+# the knee, so its range ends at 90.5 %, against 95.5 % for the other direction.
+test triangle-bend-rising "the narrowest linear range is found on rising slopes" -body {
+    near [dict get [triangleFigures [file join $cases triangle_bend_rising.txt]] linear_range_pct] 90.5 0.1
+} -result 1
+
+test triangle-bend-falling "the narrowest linear range is found on falling slopes" -body {
+    near [dict get [triangleFigures [file join $cases triangle_bend_falling.txt]] linear_range_pct] 90.5 0.1
+} -result 1
+
 test triangle-mixed "a direction that changes against the clock fails" -body {
     postError post_triangle.tcl [list [file join $cases triangle_mixed.txt]]
 } -match glob -result "post_triangle: triangle direction against CLK_RAW changes between slopes*"

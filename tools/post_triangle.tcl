@@ -5,6 +5,7 @@ source [file join [file dirname [info script]] wave.tcl]
 
 namespace eval triangle {
     variable skippedEdges 4
+    variable linearTolerance 0.02
 }
 
 # Column of a wrdata file by node name, written as NAME or v(NAME), inside an instance or not
@@ -47,9 +48,9 @@ proc triangle::clockEdges {times clock} {
     return $edges
 }
 
-# Largest distance of the samples from their least-squares line. Each sample is weighted by the
-# time it stands for, because the simulator's time steps are not uniform.
-proc triangle::lineDeviation {times values} {
+# Least-squares line through the samples, as {timeMean valueMean gradient}. Each sample is
+# weighted by the time it stands for, because the simulator's time steps are not uniform.
+proc triangle::lineFit {times values} {
     set count [llength $times]
     set weights {}
     for {set i 0} {$i < $count} {incr i} {
@@ -79,14 +80,71 @@ proc triangle::lineDeviation {times values} {
         set covariance [expr {$covariance + $weight * $dt * ($value - $valueMean)}]
         set variance [expr {$variance + $weight * $dt * $dt}]
     }
-    set gradient [expr {$covariance / $variance}]
+    return [list $timeMean $valueMean [expr {$covariance / $variance}]]
+}
 
+# Largest distance of the samples from a line
+proc triangle::lineDeviation {times values line} {
+    lassign $line timeMean valueMean gradient
     set worst 0.0
     foreach time $times value $values {
         set fitted [expr {$valueMean + $gradient * ($time - $timeMean)}]
         set worst [expr {max($worst, abs($value - $fitted))}]
     }
     return $worst
+}
+
+# Linear range of one slope: the span of the difference, as a share of the slope's own span,
+# over which it stays within tolerance of the line. The range grows from the sample nearest the
+# slope's middle value in both directions and stops at the first sample beyond the tolerance,
+# so it is contiguous. Each end is interpolated to where the distance reaches the tolerance.
+proc triangle::linearRange {times values line tolerance} {
+    lassign $line timeMean valueMean gradient
+    set deviations {}
+    foreach time $times value $values {
+        lappend deviations [expr {abs($value - $valueMean - $gradient * ($time - $timeMean))}]
+    }
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    set span [expr {$high - $low}]
+    set middle [expr {0.5 * ($low + $high)}]
+
+    set centre 0
+    set index 0
+    foreach value $values {
+        if {abs($value - $middle) < abs([lindex $values $centre] - $middle)} {
+            set centre $index
+        }
+        incr index
+    }
+    if {[lindex $deviations $centre] > $tolerance} {
+        return 0.0
+    }
+
+    set ends {}
+    foreach direction {-1 1} {
+        set index $centre
+        set end [lindex $values $index]
+        while {1} {
+            set next [expr {$index + $direction}]
+            if {$next < 0 || $next >= [llength $values]} {
+                break
+            }
+            set inside [lindex $deviations $index]
+            set outside [lindex $deviations $next]
+            if {$outside > $tolerance} {
+                set fraction [expr {($tolerance - $inside) / ($outside - $inside)}]
+                set from [lindex $values $index]
+                set end [expr {$from + $fraction * ([lindex $values $next] - $from)}]
+                break
+            }
+            set index $next
+            set end [lindex $values $index]
+        }
+        lappend ends $end
+    }
+    lassign $ends first last
+    return [expr {100.0 * abs($last - $first) / $span}]
 }
 
 # One slope of the triangle for each whole clock phase in the file. The turning points are the
@@ -133,6 +191,7 @@ proc triangle::slopes {times difference edges} {
 
 # Figures from the columns time, TRIP, TRIN and CLK_RAW
 proc triangle::measure {data} {
+    variable linearTolerance
     set times [dict get $data [lindex [dict keys $data] 0]]
     set difference {}
     foreach positive [column $data trip] negative [column $data trin] {
@@ -150,6 +209,7 @@ proc triangle::measure {data} {
 
     set smallest {}
     set worst 0.0
+    set narrowest {}
     set signs {}
     foreach slope $slopes {
         dict with slope {}
@@ -174,8 +234,17 @@ proc triangle::measure {data} {
         if {[llength $windowTimes] < 5} {
             error "slope at $at s has fewer than five samples in its window"
         }
-        set deviation [expr {100.0 * [lineDeviation $windowTimes $windowValues] / $span}]
+        set line [lineFit $windowTimes $windowValues]
+        set deviation [expr {100.0 * [lineDeviation $windowTimes $windowValues $line] / $span}]
         set worst [expr {max($worst, $deviation)}]
+
+        # Linear range, where the modulator's gain holds. Over each slope it is the span of
+        # TRIP - TRIN, in % of the slope's peak-to-peak, that lies contiguously around the middle
+        # within 2 % of that peak-to-peak of the line fitted over the central 80 %. The worst
+        # slope's range is printed and gates nothing.
+        set range [linearRange [lrange $times $start $end] [lrange $difference $start $end] \
+                $line [expr {$linearTolerance * $span}]]
+        set narrowest [expr {$narrowest eq "" ? $range : min($narrowest, $range)}]
     }
 
     if {[lsearch -exact -not $signs 1] < 0} {
@@ -185,7 +254,8 @@ proc triangle::measure {data} {
     } else {
         error "triangle direction against CLK_RAW changes between slopes ($signs)"
     }
-    return [dict create vpp_mv [expr {1000.0 * $smallest}] nonlin_pct $worst phase_sign $phase]
+    return [dict create vpp_mv [expr {1000.0 * $smallest}] nonlin_pct $worst \
+            linear_range_pct $narrowest phase_sign $phase]
 }
 
 proc triangle::main {arguments} {
@@ -203,6 +273,7 @@ proc triangle::main {arguments} {
     set figures [measure [wave::read $path]]
     puts [format "vpp_mv = %.2f" [dict get $figures vpp_mv]]
     puts [format "nonlin_pct = %.4f" [dict get $figures nonlin_pct]]
+    puts [format "linear_range_pct = %.2f" [dict get $figures linear_range_pct]]
     puts [format "phase_sign = %d" [dict get $figures phase_sign]]
 }
 

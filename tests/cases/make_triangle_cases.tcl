@@ -10,6 +10,8 @@ set edge 1e-9
 set step 2e-9
 set slopeCount 14
 set flipIndex 1000
+set bends {}
+set slowdown 5.0
 
 # Turning points of the difference, alternating low and high, each slope bowed by a fraction of its span.
 # A bow of b is b*span*4s(1-s) at the fraction s of the slope, so it vanishes at the turning points.
@@ -18,11 +20,26 @@ proc difference {turns bows time} {
     set index [expr {int(floor(($time - $lag) / $halfPeriod))}]
     set index [expr {max(0, min($index, [llength $bows] - 1))}]
     set fraction [expr {($time - $lag) / $halfPeriod - $index}]
-    set fraction [expr {max(0.0, min($fraction, 1.0))}]
+    set fraction [bend $index [expr {max(0.0, min($fraction, 1.0))}]]
     set from [lindex $turns $index]
     set to [lindex $turns $index+1]
     set span [expr {abs($to - $from)}]
     return [expr {$from + ($to - $from) * $fraction + [lindex $bows $index] * $span * 4 * $fraction * (1 - $fraction)}]
+}
+
+# Share of the slope's span reached at a share of its time. The last bend share of the span of
+# each slope listed in bends is covered slowdown times slower than the rest, with a sharp knee.
+proc bend {index fraction} {
+    global bends slowdown
+    set share [expr {$index < [llength $bends] ? [lindex $bends $index] : 0.0}]
+    if {$share <= 0} {
+        return $fraction
+    }
+    set knee [expr {(1 - $share) / (1 - $share + $share * $slowdown)}]
+    if {$fraction <= $knee} {
+        return [expr {$fraction / $knee * (1 - $share)}]
+    }
+    return [expr {1 - $share + $share * ($fraction - $knee) / (1 - $knee)}]
 }
 
 # Clock high during even slopes, with 1 ns edges at the slope boundaries. From the slope
@@ -102,6 +119,15 @@ writeCase triangle_bow_falling.txt {*}[withStart [turns 0.25] [bows 0.01 0.02]]
 # one high turning point at 0.20 V, early and late, so two slopes span 450 mV
 writeCase triangle_small_early.txt {*}[withStart [lreplace [turns 0.25] 5 5 0.2] [bows 0.02 0.02]]
 writeCase triangle_small_late.txt {*}[withStart [lreplace [turns 0.25] 11 11 0.2] [bows 0.02 0.02]]
+
+# Straight slopes, then slopes whose last 10 % of span is covered five times slower, so they
+# leave the central line by 2 % of the span at 90.5 %. The other direction bends by 5 %.
+writeCase triangle_straight.txt {*}[withStart [turns 0.25] [bows 0 0]]
+set bends [bows 0.1 0.05]
+writeCase triangle_bend_rising.txt {*}[withStart [turns 0.25] [bows 0 0]]
+set bends [bows 0.05 0.1]
+writeCase triangle_bend_falling.txt {*}[withStart [turns 0.25] [bows 0 0]]
+set bends {}
 
 # clock inverted from the eighth slope on, so the direction against it reverses
 set flipIndex 7
