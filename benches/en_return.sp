@@ -10,8 +10,9 @@
 .include include/fixture.sp
 
 .param en_low={en_low_ns}
-.param en_fall=4.5u
-.param en_rise={4.5u + en_low * 1n}
+* EN falls once four CLK pulses are out at tt, where the first comes near 2.8 us
+.param en_fall=5.5u
+.param en_rise={5.5u + en_low * 1n}
 
 vbench vbench 0 {vdd}
 iset pref 0 10u
@@ -21,7 +22,7 @@ venable enin 0 pwl(0 0 200n 0 201n {vdd} {en_fall} {vdd} {en_fall + 1n} 0 {en_ri
 .control
 set num_threads=1
 save v(en) v(clk) v(xdut.run)
-tran 1n 10.5u 0 1n
+tran 1n 11.5u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata en_return.txt v(en) v(clk) v(xdut.run)

@@ -16,19 +16,20 @@ iset pref 0 10u
 venable enin 0 pwl(0 0 200n 0 201n {vdd})
 
 * Each code is a fresh start from EN, and the run keeps one mismatch sample for all three. The
-* stop times leave six full CLK_RAW periods at the slow corner, where code 0 runs near 1.2 MHz.
+* stop times leave six full CLK_RAW periods at the slow corner, where code 0 runs near 1.2 MHz
+* and the first edge comes near 1.3 us.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 foreach code 0 8 15
   if $code eq 0
-    set stop = 5.6u
+    set stop = 6.6u
   else
     if $code eq 8
-      set stop = 4.4u
+      set stop = 5.4u
     else
-      set stop = 3.6u
+      set stop = 4.4u
     end
   end
   alterparam trim_code=$code
