@@ -40,14 +40,14 @@ Where the figures come from
 ---------------------------
 
 Every figure below names one of these runs. Each run says whether the core is the extracted
-layout or the schematic. Only the model section's agreement figures involve the real-number model.
+layout or the schematic. Only the figures of the model section involve the real-number model.
 
 ================= ======================================================================================
 Run               What it simulates
 ================= ======================================================================================
-sign-off          ``signoff run signoff/soko.toml`` inside ``make test`` on a clean clone, the run behind
-                  the README's results. Whole circuit with the drawn core extracted, the other blocks
-                  as schematic and the sequencer as mapped kit cells, at TRIM = 8
+sign-off          ``signoff run signoff/soko.toml`` inside ``make test`` (``.ci/run``) on a clean clone,
+                  with the present bias. Whole circuit with the drawn core extracted, the other
+                  blocks as schematic and the sequencer as mapped kit cells, at TRIM = 8
 datasheet runs    ``make datasheet``. The tempco, trim_drift, triangle and sleep benches of
                   signoff/soko.toml at tt, slow and fast, and at tt the core-level clock deck swept in
                   code, one whole-circuit wake-up run and the noise run. The tempco, trim_drift, code
@@ -70,10 +70,17 @@ The process corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, −40 C, high R 
 and C and set their own temperature and supply, so their slow column is ss with high R and C and
 their fast column ff with low R and C.
 
-The sign-off, crossings and model bench figures were made before the bias gained its
-temperature bleed and its mirror cascodes (see Frequency over temperature and supply), and their
-frequency figures will move by a few percent when those runs are repeated. The datasheet runs and
-the trim law are of the present bias.
+Every run above was made with the present bias, its mirror cascodes and its temperature bleed
+included. The sign-off of the drawn core alone (``signoff run signoff/soko_core.toml``) passed in
+the same clean-clone run, but that of the whole macro did not. Its trim_span bench gave no value at
+slow and its en_return bench none at all, because their stimulus timing was too short for the
+slower wake-up of the present bias. Both benches are being corrected and will be run again. Until
+then the whole-circuit trim span quoted under Trim law is that of the previous clean-clone run,
+made before the bias change. The tempco_supply and trim_drift rows are missed and listed as open
+(see Frequency over temperature and supply, and Trimmed part over temperature and supply). The
+planted fault that halves the bias mirror was not counted as caught. With that fault the block
+runs for the model's parameters found no turn of the timing capacitor, so the model bench stopped
+with an error instead of failing its row.
 
 Pins
 ----
@@ -112,19 +119,19 @@ Electrical characteristics
 --------------------------
 
 Minimum and maximum are taken over the three process corners and typical is tt. All rows are at
-TRIM = 8 unless a code is named, and n.m. marks a corner not yet measured. The rows at 27 C and
-1.8 V, and the rows over temperature and supply, hold each corner's process, R and C.
+TRIM = 8 unless a code is named, and n.m. marks a corner that no run measures. The rows at 27 C
+and 1.8 V, and the rows over temperature and supply, hold each corner's process, R and C.
 
 ================================================= ========== ========== ========== ================
 Parameter                                         Minimum    Typical    Maximum    Run
 ================================================= ========== ========== ========== ================
-Frequency, untrimmed (MHz)                        1.634      1.938      2.354      sign-off
+Frequency, untrimmed (MHz)                        1.548      1.912      2.413      sign-off
 Frequency at 27 C and 1.8 V, untrimmed (MHz)      1.5453     1.9127     2.4626     datasheet runs
 Frequency at 27 C and 1.8 V after trim (MHz)      1.9830     1.9830     1.9979     datasheet runs
 Trimmed, largest distance from 2.00 MHz (%)       1.41       2.73       4.02       datasheet runs
 Drift f(−40 C)/f(125 C) − 1 (%)                   +0.86      +1.50      +2.04      datasheet runs
 Change from 1.62 to 1.98 V at 27 C (%)            −0.70      −0.65      −0.59      datasheet runs
-Duty cycle, 30 mismatch samples a corner (%)      49.26                 50.79      sign-off
+Duty cycle, 30 mismatch samples a corner (%)      49.28                 50.66      sign-off
 Triangle, differential peak-to-peak (mV)          558        638        724        datasheet runs
 Triangle nonlinearity, central 80 % (%)           0.79       0.99       0.99       datasheet runs
 Triangle at TRIM = 0 (mV)                         520        589        657        datasheet runs
@@ -133,18 +140,19 @@ Triangle nonlinearity at TRIM = 0 (%)             0.42       0.66       0.69    
 Triangle nonlinearity at TRIM = 15 (%)            1.26       1.37       1.79       datasheet runs
 Triangle linear range, within 2 % (%)             93.6       93.6       94.3       datasheet runs
 Triangle linear range at TRIM = 15 (%)            90.4       91.8       92.1       datasheet runs
-EN to first released CLK edge (us)                2.09       2.60       3.26       sign-off
+EN to first released CLK edge (us)                2.14       2.75       3.58       sign-off
 First period over settled period                  1.000      1.000      1.000      sign-off
-Shortest released pulse over period               0.498      0.498      0.498      sign-off
-Core start-up from the worst initial state (us)   0.54       0.54       0.81       sign-off
-Active current, IREF included (uA)                88.9       111.3      145.2      sign-off
+Shortest released pulse over period               0.4979     0.4981     0.4985     sign-off
+Core start-up from the worst initial state (us)   0.68       0.92       1.00       sign-off
+Active current, IREF included (uA)                n.m.       108.9      n.m.       sign-off
 Sleep current, IREF included (nA)                 0.49       1.14       460        datasheet runs
 Period jitter, rms, estimate (ns)                 n.m.       1.78       n.m.       datasheet runs
 ================================================= ========== ========== ========== ================
 
-The duty-cycle row gives the lowest and highest of the 90 samples. The sleep current's minimum is
-the slow corner and its maximum the fast corner, as for the active current. The nonlinearity at
-TRIM = 8 is largest at tt (0.99 %) and smallest at fast. The trimmed row gives the largest distance
+The duty-cycle row gives the lowest and highest of the 90 samples. The sign-off measures the
+active current at tt only, where the specification sets its limit. The sleep current's minimum is
+the slow corner and its maximum the fast corner. The nonlinearity at TRIM = 8 is largest at tt
+(0.99 %) and smallest at fast. The trimmed row gives the largest distance
 over −40 to 125 C at 1.8 V and 1.62 to 1.98 V at 27 C, and at ss with high R and C it is beyond
 the specification's 3 % (see Trimmed part over temperature and supply).
 
@@ -154,9 +162,9 @@ Frequency
 Untrimmed range
 ~~~~~~~~~~~~~~~
 
-At TRIM = 8 the frequency is 1.938 MHz at tt, 1.634 MHz at slow and 2.354 MHz at fast (sign-off,
-made before the temperature bleed). With the present bias it is 1.9127 MHz at tt, 27 C and 1.8 V
-(datasheet runs, tempco).
+At TRIM = 8 the frequency is 1.912 MHz at tt, 1.548 MHz at slow and 2.413 MHz at fast
+(sign-off). That leaves 3.2 % of margin to the band's lower end at slow and 3.5 % to its upper end
+at fast. The core-level tempco bench gives 1.9127 MHz at tt, 27 C and 1.8 V (datasheet runs).
 The kit lets the resistor and capacitor spread go against the transistors and temperature, and
 the crossings show what that does to an untrimmed part. In the table, R and C are nominal unless
 named.
@@ -164,15 +172,15 @@ named.
 ============================================ ================ ======================
 Crossing (crossings run)                     Frequency (MHz)  Inside 1.5 to 2.5 MHz
 ============================================ ================ ======================
-ss, 1.62 V, −40 C                            2.097            yes
-ff, 1.62 V, 125 C, low R and C               2.394            yes
-ss, 1.62 V, −40 C, low R and C               2.804            no
-ss, 1.62 V, 125 C, low R and C               2.566            no
-ff, 1.98 V, −40 C, high R and C              1.478            no
-ff, 1.98 V, 125 C, high R and C              1.371            no
+ss, 1.62 V, −40 C                            1.975            yes
+ff, 1.62 V, 125 C, low R and C               2.436            yes
+ss, 1.62 V, −40 C, low R and C               2.620            no
+ss, 1.62 V, 125 C, low R and C               2.578            no
+ff, 1.98 V, −40 C, high R and C              1.439            no
+ff, 1.98 V, 125 C, high R and C              1.417            no
 ============================================ ================ ======================
 
-An untrimmed part therefore runs anywhere from 1.37 to 2.80 MHz. The passives alone spread the
+An untrimmed part therefore runs anywhere from 1.42 to 2.62 MHz. The passives alone spread the
 frequency by more than the 1.5 to 2.5 MHz band allows, so no choice of the untrimmed centre
 meets the band at every crossing, and every part is trimmed at test.
 
@@ -273,7 +281,8 @@ schematic), and the tt extracted column from the datasheet runs. The span is −
 at tt, and each step is 3.3 % to 4.0 % (3.2 % to 4.0 % over all five conditions of the trim law
 run). With the drawn core extracted the span at tt is −23.9 % to +30.1 %. The whole circuit at the
 three corners gave −23.7 % to +28.5 % at tt, −22.6 % to +27.0 % at slow and −23.9 % to +26.8 % at
-fast (sign-off, trim_span row, made before the temperature bleed).
+fast in the trim_span rows of the previous clean-clone run, made before the bias change. These
+figures have not been repeated with the present bias (see Where the figures come from).
 
 Because no step is wider than 4.0 %, the nearest code always lies within about 2 % of the aim,
 provided the part can reach it. By the tt law, a part reaches 2.00 MHz ±3 % if its f(8) lies
@@ -325,11 +334,12 @@ ss, high R and C  15     1.9979       −0.52 %  −4.02 %  +0.10 %  −0.29 %  
 ff, low R and C   2      1.9953       −1.00 %  −1.41 %  +0.53 %  −0.85 %  1.41 %
 ================= ====== ============ ======== ======== ======== ======== ========
 
-At 27 C and 1.8 V every corner lies within 0.85 % of 2.00 MHz. Over temperature and supply the
-trimmed part stays within the specification's ±3 % at tt and ff, but not at ss with high R and C,
-where it falls 4.02 % below 2.00 MHz at 125 C. This is listed as open. Two things add up at that
-corner. Its f(8) is the lowest, so it needs code 15, the last code, and reaches only 1.998 MHz
-instead of the aim. The drift also grows with the code. At ss, f(−40 C)/f(125 C) − 1 is +2.04 % at
+At 27 C and 1.8 V every corner lies within 0.85 % of 2.00 MHz, and the trim bench of the
+sign-off gives the same distances there (0.85 % at tt, 0.11 % at slow and 0.24 % at fast). Over
+temperature and supply the trimmed part stays within the specification's ±3 % at tt and ff, but
+not at ss with high R and C, where it falls 4.02 % below 2.00 MHz at 125 C. This is listed as
+open. Two things add up at that corner. Its f(8) is the lowest, so it needs code 15, the last
+code, and reaches only 1.998 MHz instead of the aim. The drift also grows with the code. At ss, f(−40 C)/f(125 C) − 1 is +2.04 % at
 code 8 and +3.65 % at code 15, and at ff it is +0.86 % at code 8 and +0.42 % at code 2.
 
 .. figure:: datasheet_trim_drift.png
@@ -341,7 +351,7 @@ code 8 and +3.65 % at code 15, and at ff it is +0.86 % at code 8 and +0.42 % at 
 Clock and triangle
 ------------------
 
-The clock's duty cycle stays between 49.26 % and 50.79 % over 30 fixed-seed mismatch samples at
+The clock's duty cycle stays between 49.28 % and 50.66 % over 30 fixed-seed mismatch samples at
 each of the three corners (sign-off, untrimmed). At TRIM = 8 the triangle's differential
 peak-to-peak is 558 mV at slow, 638 mV at tt and 724 mV at fast, and no less than 520 mV at any
 code end. Its nonlinearity over the central 80 % of each slope is at most 1.79 %, at fast with
@@ -375,32 +385,35 @@ Wake-up and sleep
 
 EN rising raises RUN at once. The bias and core start, and the clock gate releases CLK on the
 fifth rising edge of the internal clock CLK_RAW after RUN, in a low phase, so the first pulse is
-whole. READY rises with the first released edge. EN to the first released edge takes 2.60 us at
-tt, 3.26 us at slow and 2.09 us at fast, the first period is within 0.1 % of the settled one and
-no released pulse is shorter than 0.498 of a period (sign-off).
+whole. READY rises with the first released edge. EN to the first released edge takes 2.75 us at
+tt, 3.58 us at slow and 2.14 us at fast, the first period is within 0.1 % of the settled one and
+the shortest released pulse is 0.4979 of a period, at fast (sign-off).
 
 .. figure:: datasheet_wakeup.png
 
    Wake-up from EN at tt, TRIM = 8 (datasheet runs, whole circuit, drawn core extracted). EN rises
-   at 0.2 us and the first CLK edge follows at 2.8 us.
+   at 0.2 us and the first CLK edge follows at about 2.95 us.
 
 When EN falls, the gate closes in a low phase and RUN falls three to four CLK periods later
-(seq_bench). A short EN pulse of 300 or 800 ns still ends in sleep, with RUN low at most
-1.28 us after EN falls and the sleep current back at 2.74 nA or less (sign-off). A supply ramp
-with EN held high releases CLK on the fifth CLK_RAW edge at every corner (sign-off).
+(seq_bench). A short EN pulse of 300 or 800 ns still ends in sleep, with RUN low at most 1.43 us
+after EN falls, no CLK pulse released and the sleep current back at 2.82 nA or less at tt
+(sign-off). A supply ramp with EN held high releases CLK on the fifth CLK_RAW edge at every
+corner, with no partial pulse (sign-off).
 
 If IREF is lost while running, the reference warning closes the gate in a low phase, so CLK ends
-on a whole pulse (shortest 0.497 of a period) and READY falls within 0.49 of a period of the last
-edge. When IREF returns, CLK comes back on the fifth CLK_RAW edge (sign-off).
+on a whole pulse (shortest 0.497 of a period, at slow) and READY falls within 0.37 of a period of
+the last edge. When IREF returns, CLK comes back on the fifth CLK_RAW edge at every corner with no
+partial pulse (sign-off). If IREF is lost and EN then falls, RUN, CLK and READY all end low
+(sign-off, tt only).
 
 Current
 -------
 
-The macro draws 111.3 uA at tt with IREF included (sign-off), against 150 uA allowed at tt, and
-88.9 uA at slow and 145.2 uA at fast (sign-off). At the
-crossings the active current ranges from 96.6 to 136.3 uA (crossings run). Asleep it draws
-0.49 nA at slow, 1.14 nA at tt and 460 nA at fast (datasheet runs, sleep, whole circuit, drawn
-core extracted), against 200 nA at tt and 2 uA at fast. The sleep current is leakage, so it
+The macro draws 108.9 uA at tt with IREF included (sign-off), against 150 uA allowed at tt. The
+sign-off does not measure it at slow and fast. At the crossings the active current ranges from
+94.0 to 133.8 uA (crossings run). Asleep it draws 0.49 nA at slow, 1.14 nA at tt and 460 nA at
+fast (datasheet runs, sleep, whole circuit, drawn core extracted), against 200 nA at tt and 2 uA
+at fast. The sleep current is leakage, so it
 follows the temperature and the process and is highest at fast.
 
 Period jitter
@@ -452,7 +465,8 @@ The corner is chosen at run time with ``+soko_params=model/params_<corner>.txt``
 the model reads the tt set. Compile it with the sequencer (``iverilog -g2012 model/soko_model.sv
 rtl/soko_seq.sv`` and the chip's own files). The parameter sets come from block runs at each
 corner (``make model-params``), never from a frequency of the whole circuit. At TRIM = 8 the
-model's frequency is within 0.21 %, 0.08 % and 0.38 % of the model bench's own whole-circuit run
-at tt, slow and fast (drawn core extracted), against 3 % allowed. The model does not follow
-supply or temperature within a run, mismatch, or the triangle's curvature near the turns.
+model's frequency is within 0.124 %, 0.055 % and 0.300 % of the model bench's own whole-circuit
+run at tt, slow and fast (sign-off, drawn core extracted), against 3 % allowed. The model's own
+frequency at tt is 1.9147 MHz, inside the band of 1.5 to 2.5 MHz (sign-off). The model does not
+follow supply or temperature within a run, mismatch, or the triangle's curvature near the turns.
 doc/model.rst describes its parameters and limits.

@@ -7,15 +7,20 @@ below is kept in our own words with the case that breaks the plan, how serious i
 changed, and the bench, row or run that now covers it. A second reading of the revised plan added
 five more cases, listed after the first table.
 
-Each result names its run and whether the core in it was the schematic or the extracted layout.
-A figure given without a run comes from the latest run of ``signoff run signoff/soko.toml`` inside
-``.ci/run`` on a clean clone, whose whole-circuit benches simulate the extracted core (worst over
-the corners of the specification unless a corner is named). That run predates the cascoded
-mirror and the temperature bleed in soko_bias. A figure marked as the first cut's comes from the
-first cut's own run with the core as schematic and was not repeated on the current design. The
-design runs named in the tables are core-level runs at TRIM = 8 (bias, drawn core extracted,
-triangle buffer and comparator). ``make core-run``, ``make op-table`` and ``make review-runs``
-write doc/core_run.txt, doc/op_table.txt and doc/review_runs.txt, with the core as schematic.
+Each result names its run and whether the core in it was the schematic or the extracted layout. A
+figure given without a run comes from the clean-clone run of ``.ci/run`` with the present bias, the
+cascoded mirror and the temperature bleed in soko_bias included. Its ``signoff run
+signoff/soko.toml`` simulates the extracted core in every whole-circuit bench, and a figure is the
+worst over the corners of the specification unless a corner is named. The en_return and trim_span
+benches gave no value in that run, because their stimulus timing was too short for the slower
+wake-up of the present bias. A figure of theirs below is that of the previous clean-clone run, made
+before the bias change, and is marked so. The whole macro did not sign off in that run, for the
+reasons given in the SOKO datasheet (section Where the figures come from). A figure marked as the
+first cut's comes from the first cut's own run with the core as schematic and was not repeated on
+the current design. The design runs named in the tables are core-level runs at TRIM = 8 (bias, drawn
+core extracted, triangle buffer and comparator). ``make core-run``, ``make op-table`` and ``make
+review-runs`` write doc/core_run.txt, doc/op_table.txt and doc/review_runs.txt, with the core as
+schematic.
 
 First reading
 -------------
@@ -50,7 +55,7 @@ First reading
      - Same swing rule. Buffer gain set by its resistor ratio, tails above the peak signal current,
        the PWM comparator load in every bench, output pole under 3 % of the half period.
      - triangle_amplitude, triangle_linearity
-     - 512 mV at slow (least), 0.81 % at tt (worst).
+     - 558 mV at slow (least), 0.99 % at tt (worst).
    * - D3
      - At slow S2 bottoms near 0.72 V and a 20 um buffer input leaves 0.03 V for its tail. Wide
        inputs load S1 and S2 with 10 to 30 % of C0.
@@ -78,8 +83,7 @@ First reading
        from the preset.
      - core_startup
      - Loop gain at balance 12.4 at fast and code 8 (``make op-table`` core run, schematic).
-       Start 0.92, 1.00 and 0.68 us at tt, slow and fast against 1.5 us (``signoff sim`` of the
-       startup bench, schematic).
+       Start 0.92, 1.00 and 0.68 us at tt, slow and fast against 1.5 us.
    * - D6
      - EN falling 0.2 ns before a CLK_RAW edge breaks the gate latch's setup at slow and can give a
        pulse of a few nanoseconds.
@@ -88,7 +92,7 @@ First reading
        phase, and RUN falls after the gate has closed.
      - seq_bench cases en_fall_-1.0ns to en_fall_0.5ns, wake_min_pulse
      - The four cases pass on the RTL and on the mapped netlist around the model. The testbench has no delays, so it
-       checks the structure, not setup or metastability. wake_min_pulse is 0.499.
+       checks the structure, not setup or metastability. wake_min_pulse is 0.4979 at worst (fast).
    * - D7
      - With IREF lost CLK_RAW can park high, the latch stays opaque and EN low never drops RUN. At
        power-up with the latch set the first transitions reach CLK.
@@ -96,8 +100,9 @@ First reading
      - CLK_RAW held low while unbiased or while RUN is low. The asynchronous path acts only while
        ALIVE is low. A power-on reset block clears the sequencer.
      - bias_loss_shutdown, power_up rows, review runs
-     - Asleep at the end at all three corners. On a 5 us supply ramp with EN high CLK starts on
-       CLK_RAW's fifth edge at all three corners, with no partial pulse.
+     - Asleep at the end at tt, the one corner at which the bias-loss fault is run. On a 5 us
+       supply ramp with EN high CLK starts on CLK_RAW's fifth edge at all three corners, with no
+       partial pulse.
    * - D8
      - A preset that pulls a core node down in sleep draws 60 to 180 uA.
      - serious
@@ -118,9 +123,9 @@ First reading
      - The first cut's law was (39 - code), a span of 1.63, applied to the sink reference (R1).
        The trim as built now follows (33 + code)/(49 - code) (T1).
      - trimmed_frequency
-     - The trim bench at 27 C and 1.8 V keeps codes 9, 15 and 2 at tt, slow and fast, 0.38 %,
-       0.19 % and 1.09 % from 2.00 MHz (core level, drawn core extracted, before the bias
-       change).
+     - The trim bench at 27 C and 1.8 V leaves the part 0.85 %, 0.11 % and 0.24 % from 2.00 MHz
+       at tt, slow and fast (core level, drawn core extracted). The datasheet runs keep codes 9,
+       15 and 2 there with the same distances.
    * - D11
      - High RC at 125 C and low RC at -40 C spread f by 1.85 against the band's 1.67.
      - minor
@@ -134,7 +139,7 @@ First reading
      - minor
      - Included in the budget.
      - duty_mismatch
-     - 90 samples over three corners, 49.30 to 50.35 %.
+     - 90 samples over three corners, 49.28 to 50.66 %.
 
 Second reading
 --------------
@@ -166,7 +171,8 @@ Second reading
      - Normal shutdown goes only through the synchronised EN at a CLK_RAW edge. RUN follows EN
        directly only while ALIVE is low, which needs the bias to be gone.
      - seq_bench sleep and IREF-loss cases, bias_loss_shutdown
-     - The seq_bench cases pass (logic_bench, no failure). The bias-loss run reaches sleep at all three corners.
+     - The seq_bench cases pass (logic_bench, no failure). The bias-loss run reaches sleep at tt,
+       the one corner at which it is run.
    * - R3
      - The power-on clear had no source, and standard cells have no power-up state, so stale
        counter and synchroniser states could release early edges on a ramp with EN high.
@@ -186,7 +192,10 @@ Second reading
      - en_return rows at EN-low widths of 150, 500, 750 and 1500 ns
      - The first whole-circuit run found a 0.7 ns runt at 1500 ns, because ALIVE was forced low by
        RUN. ALIVE now follows the bias through a filter, and RUN stays low about 220 ns before the
-       macro wakes again. No runt, whole pulses only.
+       macro wakes again. No runt, whole pulses only. These figures are the previous clean-clone
+       run's, made before the bias change. With the present bias the en_return bench gave no
+       value, because fewer than four CLK edges were released before EN fell, and it is to be run
+       again with longer stimulus timing.
    * - R5
      - The sign of TRIP - TRIN against CLK was not defined, so model and circuit could disagree
        while every row passed.
@@ -265,8 +274,8 @@ were already handled by the built design and are kept as tests.
      - en_short rows at EN-high widths of 300 and 800 ns, seq_bench cases en_high_100ns to
        en_high_3000ns
      - In seq_bench RUN falls again after every EN pulse of 0.1 to 3 us (logic_bench, no failure).
-       In the whole circuit RUN falls 0.4 ns (300 ns) and 1.26 us (800 ns) after EN, no CLK pulse is released, and the
-       supply current returns to 1.39 and 2.55 nA at tt (signoff sim, drawn core extracted). Since
+       In the whole circuit RUN falls 0.4 ns (300 ns) and 1.43 us (800 ns) after EN, no CLK pulse
+       is released, and the supply current returns to 1.17 and 2.82 nA at tt. Since
        the bias hold's filter slows the start by about 0.2 us, ALIVE is not yet high when EN falls
        after 300 ns and RUN follows EN at once. After 800 ns the first CLK_RAW edge has come, so
        that case tests a fall before the release.
@@ -276,9 +285,9 @@ were already handled by the built design and are kept as tests.
      - The release count restarts once the warning clears, and ALIVE clears the rest.
      - iref_return_release, iref_return_min_pulse, seq_bench cases iref_loss_running_0 to 3
      - seq_bench counts the wake-up again after each return with READY low meanwhile (no
-       failure). In the whole circuit CLK returns on the fifth CLK_RAW edge at tt, slow and fast. The shortest CLK pulse of the
-       run is 0.495 (tt), 0.499 (slow) and 0.498 (fast) of the period (signoff sim of the
-       iref_return bench, drawn core extracted).
+       failure). In the whole circuit CLK returns on the fifth CLK_RAW edge at tt, slow and fast.
+       The shortest CLK pulse of the run is 0.498 (tt), 0.497 (slow) and 0.498 (fast) of the
+       period.
    * - T7
      - The power-on reset on a 1 ms ramp, where the sensing node is held only by its coupling
        capacitor.
@@ -329,9 +338,9 @@ were already handled by the built design and are kept as tests.
        BIAS_OK is low and CLK is high, and lets them go once the gate has closed.
      - iref_return rows at every corner, bias_loss_shutdown, seq_bench cases iref_loss_running,
        iref_sag and iref_loss_en_low
-     - With the hold, shortest CLK pulse 0.497 (tt), 0.498 (slow) and 0.498 (fast) of the period,
-       loss at 6.5 us, and READY falls 0.24 to 0.49 periods from the last CLK edge (signoff run in
-       the clean-clone CI, drawn core extracted). Without it the fast corner gave 0.397. Plain runs at fast with the
+     - With the hold, shortest CLK pulse 0.498 (tt), 0.497 (slow) and 0.498 (fast) of the period,
+       loss at 6.5 us, and READY falls 0.21 to 0.37 periods from the last CLK edge. Without the
+       hold the fast corner gave 0.397. Plain runs at fast with the
        loss stepped over one period in eight steps give at least 0.484 (phase 0.33), against
        0.400 at phase 0.10 without the hold. At tt six phases give at least 0.492 (phase 0.36),
        against 0.382 at phase 0.16 without it, and at slow four phases at least 0.496 (phase 0.22).
@@ -394,10 +403,13 @@ bleed in place.
      - A bleed of res_high_po strips from NBT and from NTR to VSS takes about 13 % of each
        reference as a gate-source voltage over a resistor, so I/IL gains a positive coefficient.
        The NTR bleed is exactly twice the NBT bleed.
-     - tempco_drift_typical, tempco_drift_corners
-     - Drift +1.50 % at tt, +2.04 % at ss with high R and C and +0.86 % at ff with low R and C
-       (1.8 V). At tt, against 27 C: −0.42 % at −40 C, +0.04 % at 0 C, −0.74 % at 85 C and
-       −1.89 % at 125 C.
+     - tempco_drift_typical, tempco_drift_corners, tempco_supply
+     - Drift +1.496 % at tt, +2.038 % at slow (ss, high R and C) and +0.862 % at fast (ff, low R
+       and C), at 1.8 V, inside the windows of +1.2 to +2.0 % at tt and +0.5 to +2.5 % at the
+       corners (clean-clone run, tempco bench, core level, drawn core extracted). The supply term
+       (f(1.98 V) − f(1.62 V))/f is −0.649 % at tt in the same run, against ±0.4 %. It is unmet
+       and listed as open. At tt, against 27 C: −0.42 % at −40 C, +0.04 % at 0 C, −0.74 % at
+       85 C and −1.89 % at 125 C.
    * - U4
      - The drift window and a part trimmed to ±3 % don't fit with steps of 3.4 to 3.8 %. A tt part
        trimmed half a step low with +2.5 % of drift sits near −3.9 % at 125 C, because the drift
@@ -405,11 +417,14 @@ bleed in place.
      - serious
      - The drift window is +1.2 to +2.0 % at tt. The bleed share is proportional to the reference
        at every code, because NTR loses the same share as NBT. The production trim aims at the
-       middle of the drift band, 2.00 MHz times a centring factor of about 1.007.
+       middle of the drift band, 2.00 MHz times a centring factor of 1.009 (2.018 MHz).
      - trim_drift
-     - Drift +1.50 % at tt, inside the window. At tt the middle of the band lies 0.9 % below the
-       27 C figure (from the U3 row). The trim_drift row is on the pending list, open at slow, where
-       the trimmed part needs the top code.
+     - At tt the middle of the band lies 0.77 % below the 27 C figure (datasheet runs, tempco).
+       A part trimmed at 27 C and 1.8 V lies at most 2.735 % from 2.00 MHz at tt, 4.021 % at slow
+       and 1.408 % at fast over −40 to 125 C and 1.62 to 1.98 V, against 3 % (clean-clone run,
+       trim_drift bench, core level, drawn core extracted). The slow corner is unmet and listed as
+       open. The trimmed part needs the top code there, and at that code it falls furthest when
+       hot.
    * - U5
      - The flow was constrained with a 400 ns clock, but CLK_RAW reaches about 3.0 MHz at the fast
        corner at code 15 and about 3.6 MHz at the ss, 1.62 V, −40 C crossing with low R and C,
@@ -433,21 +448,21 @@ cascode at fast). Two groups leave saturation. M1 and M2 reach triode while each
 source, at fast at every code (down to −0.157 V at TRIM = 15) and at slow at TRIM = 15
 (−0.031 V), and at slow and code 8 they keep only 6 mV. As the held device's current falls
 before the turn its source then follows its drain, which bends the end of each slope. The
-triangle rows show how far: the worst was 1.72 % at fast and TRIM = 15 with the extracted core.
-The comparator's level-shift pair is in triode at fast only while it is fully steered and passes
-the whole tail, and duty_mismatch (48.89 to 50.69 % at slow over 30 samples) showed the delays
-still matched. Both row figures come from the clean-clone run before the bias change.
+triangle rows show how far, and the worst is 1.795 % at fast and TRIM = 15 with the extracted
+core. The comparator's level-shift pair is in triode at fast only while it is fully steered and
+passes the whole tail, and duty_mismatch (49.28 to 50.66 % at slow over 30 samples) shows that
+the delays still match.
 
-With the bias change the frequency keeps 3.2 % of margin at the slow corner (1.5476 MHz) and
-3.4 % at the fast corner (2.4150 MHz), and f(8) is 1.9127 MHz at tt, 1.1 % below the geometric
-centre of 1.9333 MHz (design runs). The model bench's own whole-circuit runs agree within 0.1 %
-(1.5477, 1.9123 and 2.4135 MHz, ``make model-params``). Changed one at a time from tt, the
-passives alone spread the frequency by 1.715, more than the band's 1.667, and the transistors,
-temperature and supply pull it back to 1.56 at the specified corners. That spread was 1.44
-before the bias change, because the bleed gives I/IL a positive temperature coefficient, so
-the cold slow corner and the hot fast corner no longer pull towards the centre as far. The
-stage-1 gain at code 0 (2.44 at fast, 2.76 at slow, against 4, ``make op-table``) is out of
-reach without a change of topology and stays on the pending list with three attempts.
+With the bias change the frequency keeps 3.2 % of margin at the slow corner (1.5476 MHz) and 3.5 %
+at the fast corner (2.4133 MHz), and f(8) is 1.9123 MHz at tt, 1.1 % below the geometric centre of
+1.9326 MHz. The core-level design runs give 1.5476, 1.9127 and 2.4150 MHz, and the model bench's own
+whole-circuit runs 1.5477, 1.9123 and 2.4135 MHz (``make model-params``). Changed one at a time from
+tt, the passives alone spread the frequency by 1.715, more than the band's 1.667, and the
+transistors, temperature and supply pull it back to 1.56 at the specified corners. That spread was
+1.44 before the bias change, because the bleed gives I/IL a positive temperature coefficient, so the
+cold slow corner and the hot fast corner no longer pull towards the centre as far. The stage-1 gain
+at code 0 (2.44 at fast, 2.76 at slow, against 4, ``make op-table``) is out of reach without a
+change of topology and stays on the pending list with three attempts.
 
 Changes to the plan
 -------------------
