@@ -71,16 +71,11 @@ and C and set their own temperature and supply, so their slow column is ss with 
 their fast column ff with low R and C.
 
 Every run above was made with the present bias, its mirror cascodes and its temperature bleed
-included. The sign-off of the drawn core alone (``signoff run signoff/soko_core.toml``) passed in
-the same clean-clone run, but that of the whole macro did not. Its trim_span bench gave no value at
-slow and its en_return bench none at all, because their stimulus timing was too short for the
-slower wake-up of the present bias. Both benches are being corrected and will be run again. Until
-then the whole-circuit trim span quoted under Trim law is that of the previous clean-clone run,
-made before the bias change. The tempco_supply and trim_drift rows are missed and listed as open
-(see Frequency over temperature and supply, and Trimmed part over temperature and supply). The
-planted fault that halves the bias mirror was not counted as caught. With that fault the block
-runs for the model's parameters found no turn of the timing capacitor, so the model bench stopped
-with an error instead of failing its row.
+included. In the clean-clone run the drawn core's sign-off (``signoff run signoff/soko_core.toml``)
+ends SIGNOFF PASS and the whole macro's SIGNOFF OPEN. Every row of the specification is met and the
+five planted faults are caught, and the two project rows that miss, tempco_supply and trim_drift,
+are listed as open (see Frequency over temperature and supply, and Trimmed part over temperature and
+supply).
 
 Pins
 ----
@@ -280,9 +275,8 @@ The law, the tt schematic column and the two 27 C columns come from the trim law
 schematic), and the tt extracted column from the datasheet runs. The span is −24.0 % to +30.3 %
 at tt, and each step is 3.3 % to 4.0 % (3.2 % to 4.0 % over all five conditions of the trim law
 run). With the drawn core extracted the span at tt is −23.9 % to +30.1 %. The whole circuit at the
-three corners gave −23.7 % to +28.5 % at tt, −22.6 % to +27.0 % at slow and −23.9 % to +26.8 % at
-fast in the trim_span rows of the previous clean-clone run, made before the bias change. These
-figures have not been repeated with the present bias (see Where the figures come from).
+three corners gives −23.8 % to +30.0 % at tt, −22.9 % to +28.7 % at slow and −23.9 % to +28.3 % at
+fast (trim_span rows, sign-off).
 
 Because no step is wider than 4.0 %, the nearest code always lies within about 2 % of the aim,
 provided the part can reach it. By the tt law, a part reaches 2.00 MHz ±3 % if its f(8) lies

@@ -11,11 +11,9 @@ Each result names its run and whether the core in it was the schematic or the ex
 figure given without a run comes from the clean-clone run of ``.ci/run`` with the present bias, the
 cascoded mirror and the temperature bleed in soko_bias included. Its ``signoff run
 signoff/soko.toml`` simulates the extracted core in every whole-circuit bench, and a figure is the
-worst over the corners of the specification unless a corner is named. The en_return and trim_span
-benches gave no value in that run, because their stimulus timing was too short for the slower
-wake-up of the present bias. A figure of theirs below is that of the previous clean-clone run, made
-before the bias change, and is marked so. The whole macro did not sign off in that run, for the
-reasons given in the SOKO datasheet (section Where the figures come from). A figure marked as the
+worst over the corners of the specification unless a corner is named. In that run the drawn
+core's sign-off ends SIGNOFF PASS and the whole macro's SIGNOFF OPEN, with the supply term and a
+trimmed part's drift at slow listed as open. A figure marked as the
 first cut's comes from the first cut's own run with the core as schematic and was not repeated on
 the current design. The design runs named in the tables are core-level runs at TRIM = 8 (bias, drawn
 core extracted, triangle buffer and comparator). ``make core-run``, ``make op-table`` and ``make
@@ -192,10 +190,9 @@ Second reading
      - en_return rows at EN-low widths of 150, 500, 750 and 1500 ns
      - The first whole-circuit run found a 0.7 ns runt at 1500 ns, because ALIVE was forced low by
        RUN. ALIVE now follows the bias through a filter, and RUN stays low about 220 ns before the
-       macro wakes again. No runt, whole pulses only. These figures are the previous clean-clone
-       run's, made before the bias change. With the present bias the en_return bench gave no
-       value, because fewer than four CLK edges were released before EN fell, and it is to be run
-       again with longer stimulus timing.
+       macro wakes again. No runt, whole pulses only, the shortest 0.498 of a period at every
+       width. EN now falls at 5.5 us, once four CLK pulses are out with the slower wake-up of the
+       present bias.
    * - R5
      - The sign of TRIP - TRIN against CLK was not defined, so model and circuit could disagree
        while every row passed.
@@ -234,9 +231,10 @@ were already handled by the built design and are kept as tests.
        (33 + code)/(49 - code). Every leg unit is a single-finger device, because a lone finger
        carries about 10 % less than one inside a multi-finger device when slow.
      - trim_span rows, ``make trim-law``
-     - -23.9 % to +28.9 % at tt, monotonic, worst step 3.98 % (ff at 27 C, code 15).
-       The nearest code reaches 2.00 MHz within -1.67 % (ss at 27 C, code 15) and +0.59 % (ff at
-       27 C, code 2). Core run on the schematic, doc/trim_law.txt, before the bias change.
+     - -24.0 % to +30.3 % at tt, monotonic, worst step 4.04 % (ff at 27 C, code 15). The
+       nearest code reaches 2.00 MHz within +1.87 % (ss at 27 C, code 15) and +1.63 % (ff at
+       27 C, code 2). Core run on the schematic, doc/trim_law.txt. Whole circuit: -23.8 % to
+       +30.0 % at tt, -22.9 % to +28.7 % at slow and -23.9 % to +28.3 % at fast.
    * - T2
      - Four error tests of the triangle measurement called it with one argument too few, so Tcl's
        own argument error satisfied ``catch`` whatever the script did.

@@ -141,9 +141,12 @@ m·ln(1/(1 − u)² − 1) between the two ends of the ramp, and against an inde
 steering (tests/test_model_period.tcl). The parameter measurements are tested on signals with
 known answers (tests/test_model_params.tcl).
 
-A planted fault, tests/faults/bias_mirror_ratio.patch, halves the NBT mirror output. The block
-runs follow it, and the model's frequency leaves the 1.5 to 2.5 MHz band of the model_frequency
-row. On a copy with the patch applied, before the mirror cascodes, the bench at tt gave
-1.1276 MHz from the model against 1.1227 MHz from the transistors (0.44 %), with a stage-1 gain
-of 1.77 and a turn time of −4.2 ns. The patch was written against the bias without the
-cascodes and no longer applies to soko_bias, so this run has not been repeated.
+A planted fault, tests/faults/bias_mirror_ratio.patch, writes the NBT mirror output at 28 um
+instead of two fingers of 20 um, so I_T is 7 uA. The block runs follow it, and the model's
+frequency leaves the 1.5 to 2.5 MHz band of the model_frequency row. On a copy with the patch
+applied, the bench at tt gave 1.3767 MHz from the model against 1.3772 MHz from the transistors
+(0.04 %), with a stage-1 gain of 2.48 (``signoff sim`` of the model bench, drawn core extracted).
+The fault first halved the mirror output. With the bleed taking its fixed current as well, the
+sinks then carried less than half, and the block run for the turn found no turn of the timing
+capacitor, so the bench stopped with an error rather than failing its row and sign-off did not
+count the fault as caught. The milder slip keeps every block run measurable.

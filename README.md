@@ -12,7 +12,10 @@ other blocks are schematic, and the sequencer is mapped onto sky130_fd_sc_hd cel
 whole-circuit run. A real-number SystemVerilog model with the RTL sequencer inside stands for the
 macro in chip simulation, the sequencer passes a self-checking testbench around that model and
 goes through the stock OpenROAD flow, and a trim procedure brings each part to 2.00 MHz at test.
-The datasheet is doc/datasheet.rst.
+The bias gives the frequency a small designed temperature coefficient. A bleed through a
+gate-source voltage over res_high_po takes about 13 % out of the sink reference, so I/IL rises
+with temperature and cancels most of the load resistors' coefficient, and every PMOS mirror device
+has a short cascode on its gate. The datasheet is doc/datasheet.rst.
 
 ## Block diagram
 
@@ -20,8 +23,8 @@ The datasheet is doc/datasheet.rst.
             TRIM[3:0]
                |
  IREF --> soko_bias --NBT, NBF, NCAS--> soko_core --S1, S2--> soko_tri --> TRIP, TRIN
- (10 uA)   PTAT cell,                   timing pair,          degenerated pair
- cut off   mirror bank,                 C0, sinks,
+ (10 uA)   PTAT cell, cascoded          timing pair,          degenerated pair
+ cut off   mirror bank, bleed,          C0, sinks,
  asleep    trim in the sink reference   swing pair
                ^                            | E1, E2
                | RUN                        v
@@ -38,43 +41,55 @@ extracted netlist, with the other blocks as schematic and the sequencer mapped o
 Every figure below comes from the run of `make test` inside `.ci/run` on a clean clone:
 `signoff run signoff/soko_core.toml` and `signoff run signoff/soko.toml`, at TRIM = 8 unless a
 code is named, at the corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C,
-high R and C) and fast (ff, 1.98 V, 125 C, low R and C). Both runs end SIGNOFF PASS. Every row is
-met with the extracted core, and the four planted faults are caught. The whole-circuit
-configuration has the lock's kind models, so sign-off words its rows as "met on the schematic"
-although the core in them is the extracted one.
+high R and C) and fast (ff, 1.98 V, 125 C, low R and C). The drawn core's run ends SIGNOFF PASS
+and the whole circuit's SIGNOFF OPEN: every row of the specification is met with the extracted
+core and the five planted faults are caught, and the two project rows that miss (the supply term
+at tt and a trimmed part's drift at slow) stand in signoff/pending with their attempts. The
+whole-circuit configuration has the lock's kind models, so sign-off words its rows as "met on the
+schematic" although the core in them is the extracted one.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Core frequency, drawn core extracted, neighbours as schematic (MHz) | 1.5 to 2.5 | 1.938 | 1.634 | 2.353 |
-| Frequency, whole circuit (MHz) | 1.8 to 2.2 at tt, 1.5 to 2.5 | 1.938 | 1.634 | 2.354 |
-| Duty cycle, 30 mismatch samples (%) | 48 to 52 | 49.32 to 50.61 | 49.26 to 50.79 | 49.42 to 50.45 |
-| Triangle, differential peak-to-peak (mV) | 400 min | 662 | 557 | 780 |
-| Triangle nonlinearity, central 80 % (%) | 2 max | 0.98 | 1.05 | 0.66 |
-| Triangle at TRIM 0 and 15 (mV) | 400 min | 618, 683 | 524, 574 | 717, 811 |
-| Triangle nonlinearity at TRIM 0 and 15 (%) | 2 max | 0.66, 1.33 | 0.76, 1.34 | 0.50, 1.73 |
-| Trim span, f(0)/f(8) and f(15)/f(8) (%) | -30 to -18, +25.5 to +36 | -23.7, +28.5 | -22.6, +27.0 | -23.9, +26.8 |
-| EN to first released edge (us) | 5 max | 2.60 | 3.26 | 2.09 |
+| Core frequency, drawn core extracted, neighbours as schematic (MHz) | 1.5 to 2.5 | 1.912 | 1.548 | 2.413 |
+| Frequency, whole circuit (MHz) | 1.8 to 2.2 at tt, 1.5 to 2.5 | 1.912 | 1.548 | 2.413 |
+| Duty cycle, 30 mismatch samples (%) | 48 to 52 | 49.32 to 50.53 | 49.28 to 50.66 | 49.41 to 50.38 |
+| Triangle, differential peak-to-peak (mV) | 400 min | 638 | 558 | 724 |
+| Triangle nonlinearity, central 80 % (%) | 2 max | 0.99 | 0.97 | 0.79 |
+| Triangle at TRIM 0 and 15 (mV) | 400 min | 589, 661 | 520, 578 | 657, 755 |
+| Triangle nonlinearity at TRIM 0 and 15 (%) | 2 max | 0.66, 1.37 | 0.69, 1.26 | 0.42, 1.80 |
+| Trim span, f(0)/f(8) and f(15)/f(8) (%) | -30 to -18, +25.5 to +36 | -23.8, +30.0 | -22.9, +28.7 | -23.9, +28.3 |
+| EN to first released edge (us) | 5 max | 2.75 | 3.58 | 2.14 |
 | First period over settled period | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
-| Shortest released pulse over period | 0.40 min | 0.498 | 0.498 | 0.498 |
-| Active current, IREF included (uA) | 150 max at tt | 111.3 | 88.9 | 145.2 |
-| Sleep current, IREF included (nA) | 200 max at tt, 2000 at fast | 1.14 | | 458 |
-| Core start-up, worst initial state (us) | 1.5 max | 0.54 | 0.81 | 0.60 |
-| Released CLK edges in 8 us | 8 min | 16 | 14 | 19 |
+| Shortest released pulse over period | 0.40 min | 0.498 | 0.499 | 0.498 |
+| Active current, IREF included (uA) | 150 max at tt | 108.9 | 88.7 | 139.9 |
+| Sleep current, IREF included (nA) | 200 max at tt, 2000 at fast | 1.14 | 0.49 (datasheet run) | 460 |
+| Core start-up, worst initial state (us) | 1.5 max | 0.92 | 1.00 | 0.68 |
+| Released CLK edges in 8 us | 8 min | 16 | 13 | 20 |
 | TRIP - TRIN rising while CLK high | +1 | +1 | +1 | +1 |
 | Supply ramp with EN high: first CLK on CLK_RAW edge | 5 | 5 | 5 | 5 |
-| IREF lost and restored with EN high: shortest CLK pulse over period | 0.40 min | 0.497 | 0.498 | 0.498 |
-| Same: READY low after the last CLK edge (periods) | 1 max | 0.24 | 0.45 | 0.49 |
+| IREF lost and restored with EN high: shortest CLK pulse over period | 0.40 min | 0.498 | 0.497 | 0.498 |
+| Same: READY low after the last CLK edge (periods) | 1 max | 0.37 | 0.21 | 0.36 |
 | Same: first CLK after the return on CLK_RAW edge | 5 | 5 | 5 | 5 |
-| EN high for 300 and 800 ns: RUN low after EN falls (us), then sleep current (nA) | 3 max, 200 max | 1.28 at most, 2.74 at most | | |
-| Model against its own whole-circuit run at TRIM = 8 (%) | 3 max | 0.21 | 0.08 | 0.38 |
-| Model's own frequency (MHz) | 1.5 to 2.5 at tt | 1.942 | | |
-| After trim at 27 C and 1.8 V: distance from 2.00 MHz (%), code kept | 3 max, not gating | 0.39, 9 | 0.19, 15 | 1.09, 2 |
+| EN low for 150 to 1500 ns: shortest CLK pulse over period, RUN runts | 0.40 min, 0 | 0.498, 0 | | |
+| EN high for 300 and 800 ns: RUN low after EN falls (us), then sleep current (nA) | 3 max, 200 max | 1.43 at most, 2.82 at most | | |
+| Model against its own whole-circuit run at TRIM = 8 (%) | 3 max | 0.12 | 0.06 | 0.30 |
+| Model's own frequency (MHz) | 1.5 to 2.5 at tt | 1.915 | | |
+| After trim at 27 C and 1.8 V: distance from 2.00 MHz (%), code kept | 3 max, not gating | 0.85, 9 | 0.11, 15 | 0.24, 2 |
+| Drift f(-40 C)/f(125 C) - 1 at 1.8 V (%) | 1.2 to 2.0 at tt, 0.5 to 2.5 | 1.50 | 2.04 | 0.86 |
+| Supply term (f(1.98 V) - f(1.62 V))/f at 27 C (%) | -0.4 to +0.4 at tt | -0.65, open | -0.59 | -0.70 |
+| IREF term (f(8 uA) - f(12 uA))/f, printed (%) | none | 2.12 | 1.76 | 2.61 |
+| Trimmed part at -40 and 125 C and 1.62 and 1.98 V: largest distance from 2.00 MHz (%), code | 3 max | 2.74, 9 | 4.02, 15, open | 1.41, 2 |
 
 The model rows come from the model bench, which compares the model with a whole-circuit
-transistor run of its own (drawn core extracted), and the trim row from the trim bench, which
-simulates the bias, the drawn core extracted, the triangle buffer and the comparator at 27 C and
-1.8 V at each process corner (slow with high R and C, fast with low R and C). The trimmed row is
-a stretch row of the specification, so it is printed and gates nothing.
+transistor run of its own (drawn core extracted). The last five rows come from three core-level
+benches that simulate the bias, the drawn core extracted, the triangle buffer and the comparator
+at each process corner's process and R and C (slow is ss with high R and C, fast is ff with low R
+and C). The trim bench runs the production procedure at 27 C and 1.8 V, the tempco bench sweeps
+-40 to 125 C at 1.8 V, 1.62 and 1.98 V at 27 C and IREF of 8 and 12 uA, and the trim_drift bench
+trims a part as in production and then moves it to -40 and 125 C and to 1.62 and 1.98 V. The
+trimmed row is a stretch row of the specification, so it is printed and gates nothing. The
+production trim aims at 2.00 MHz times a centring factor of 1.009, the middle of the drift band
+over the three process corners (tempco bench), so the 27 C distances above include that offset.
 
 The sequencer has no process corner of its own:
 
@@ -83,32 +98,41 @@ The sequencer has no process corner of its own:
 | Testbench failures, RTL and mapped netlist around the model (seq_bench) | 0 | 0 |
 | Unknown RUN, RUN_N, CLK or READY from power-up (seq_bench) | 0 | 0 |
 | Routed sequencer: DRC and antenna violations (seq_flow) | 0 | 0 |
-| Setup and hold slack, slow Liberty, 5 % derate (ns) | 0 min | 98.09, 0.636 |
-| Setup and hold slack, fast Liberty, 5 % derate (ns) | 0 min | 99.46, 0.167 |
+| Setup and hold slack, slow Liberty, 5 % derate, 240 ns clock (ns) | 0 min | 58.09, 0.636 |
+| Setup and hold slack, fast Liberty, 5 % derate, 240 ns clock (ns) | 0 min | 59.46, 0.167 |
 
 The whole-circuit decks simulate the sequencer as mapped before the flow (build/soko_seq.spice
 from scripts/map_seq.tcl), not the flow's final netlist. That netlist would need its own
 conversion to SPICE and the one-minute flow inside `make seq`. In one design run the flow's
 final netlist passed the testbench's main and reset tests (doc/logic.rst).
 
-Four planted faults are run by `signoff run`, each a patch applied to a copy: the triangle
+Five planted faults are run by `signoff run`, each a patch applied to a copy: the triangle
 buffer's inputs swapped (caught by triangle_phase), the drawn swing loads shortened
-(core_frequency of the drawn core's configuration), the bias mirror that feeds the sinks halved
-(model_frequency, because the model's parameters follow the block runs), and EN taken into the
-second synchroniser flop directly (logic_bench).
+(core_frequency of the drawn core's configuration), the bias mirror that feeds the sinks written
+at 28 um instead of two fingers of 20 um (model_frequency, because the model's parameters follow
+the block runs), the NBT bleed drawn at half its length (tempco_drift_typical), and EN taken into
+the second synchroniser flop directly (logic_bench).
 
-The frequency keeps 8.9 % of margin at slow and 5.9 % at fast. The core frequency of the drawn
+The frequency keeps 3.2 % of margin at slow and 3.5 % at fast. The bleed pulls the corners apart
+(cold goes with slow and hot with fast), so f(8) sits near their geometric centre. The core frequency of the drawn
 core's own configuration (core bench, neighbours as schematic) is met at the three corners.
 
 The untrimmed frequency over the crossings (doc/crossings.txt, `make crossings`, drawn core
-extracted) spans 1.37 to 2.80 MHz, because R and C can go against the transistors and
+extracted) spans 1.42 to 2.62 MHz, because R and C can go against the transistors and
 temperature, so a part is trimmed at test. The 16-code trim law is in doc/trim_law.txt (core run,
-schematic): -23.8 % to +28.9 % at tt in steps of 3.4 to 3.8 % (3.1 to 3.9 % over all five
-conditions of the table), and the nearest code comes within
-1.41 % of 2.00 MHz at ss, tt and ff at 27 C and 1.8 V.
+schematic): -24.0 % to +30.3 % at tt in steps of 3.3 to 4.0 % (3.2 to 4.0 % over all five
+conditions of the table), and the nearest code comes within 1.87 % of 2.00 MHz at ss, tt and ff at
+27 C and 1.8 V. `make trim-law` also writes the law that the trim search reads
+(tools/trim_law_tt.txt).
 
-Open items are in signoff/pending: the stage-1 gain at TRIM = 0 (2.57 at fast against 4, out of
-reach without a change of topology, with three recorded attempts) and the listed crossings. The
+Open items are in signoff/pending. The supply term at tt is -0.65 % against 0.4 %: the mirror
+cascodes took it down from -1.60 %, and most of the rest comes from the body effect of the drawn
+swing pair and the PTAT device's drain-induced barrier lowering, so a p-well for M3 and M4 in the
+drawn core is the route left (four attempts recorded). A part trimmed at the slow process corner
+needs the top code and falls 4.02 % below 2.00 MHz at 125 C, because M1 leaves saturation before
+the turn at the highest sink currents when hot (three attempts recorded). The stage-1 gain at
+TRIM = 0 (2.44 at fast against 4) is out of reach without a change of topology, and the listed
+crossings stay out of band untrimmed. The
 review of the plan and of the first cut, with the result for each case, is in
 doc/design_review.rst. The drawn core is described in doc/layout.rst, the model in doc/model.rst,
 the sequencer's testbench and flow in doc/logic.rst, and each design failure in doc/notes.rst.
@@ -125,7 +149,7 @@ array in the middle, the loads at the bottom.
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | EN | in | High runs the macro. Asynchronous, CMOS levels |
 | IREF | in | 10 uA sunk from the system reference. Opened while asleep, so the pin rises to the source's compliance |
-| TRIM[3:0] | in | Static frequency code, set while EN is low. The sink current follows (33 + code)/(54 - code), and the measured law is in doc/trim_law.txt (core run, schematic, -23.8 % to +28.9 % at tt in steps of 3.4 to 3.8 %) |
+| TRIM[3:0] | in | Static frequency code, set while EN is low. The sink current follows (33 + code)/(49 - code), and the measured law is in doc/trim_law.txt (core run, schematic, -24.0 % to +30.3 % at tt in steps of 3.3 to 4.0 %) |
 | CLK | out | Gated clock. Low while asleep and until released, then whole pulses only |
 | READY | out | High from the first released edge until sleep |
 | TRIP, TRIN | out | Differential triangle. TRIP - TRIN rises while CLK is high, and its turning points fall on the CLK edges |
@@ -165,10 +189,10 @@ switches the detector off, and a collapse of VDD to 0 V clears the latch for the
 | `make logic` | The sequencer testbench around the model (seq_bench), through `signoff sim` |
 | `make flow` | The sequencer through the OpenROAD flow at the slow and fast corners (seq_flow), through `signoff sim` |
 | `make model-params` | The model bench at tt, slow and fast, writing the model's parameter sets into model/ |
-| `make datasheet` | The datasheet runs at tt and their plots (doc/datasheet_runs.txt, doc/datasheet_*.png), outside CI |
+| `make datasheet` | The datasheet runs (the tempco, trim_drift, triangle and sleep benches at tt, slow and fast, and the code sweep, wake-up and noise runs at tt) and their plots, into doc/datasheet_runs.txt and doc/datasheet_*.png, outside CI |
 | `make core-run` | Core-only frequency run at the three corners, into doc/core_run.txt |
 | `make op-table` | Operating-point table of every block at slow and fast, at TRIM = 8, 0 and 15, into doc/op_table.txt |
-| `make trim-law` | Core run at all 16 trim codes at tt, slow, fast and at 27 C, 1.8 V for ss and ff, into doc/trim_law.txt |
+| `make trim-law` | Core run at all 16 trim codes at tt, slow, fast and at 27 C, 1.8 V for ss and ff, into doc/trim_law.txt and the trim search's law tools/trim_law_tt.txt |
 | `make review-runs` | Bias-loss, power-up and EN-return runs and the power-on reset alone, into doc/review_runs.txt |
 | `make review-runs-por` | The power-on reset part of doc/review_runs.txt alone |
 | `make pwell-junction` | The kit's p-well junction diode alone at the three corners, into doc/pwell_junction.txt |
@@ -176,8 +200,8 @@ switches the detector off, and a collapse of VDD to 0 V clears the latch for the
 | `make crossings` | Each block's shortest bench at the crossing corners of crossings/soko_crossings.toml, outside CI, into doc/crossings.txt |
 
 `.ci/run` installs what is missing, checks for the tools below and runs `make test`. On a clean
-clone on this 8-core machine `.ci/run` took 15 min 44 s, against the 30 minutes aimed for. The
-whole-circuit configuration took 942 s of it, and the drawn core's 67 s ran beside it. The duty,
+clone on this 8-core machine `.ci/run` took 23 min 33 s, against the 30 minutes aimed for. The
+whole-circuit configuration took 1407 s of it, and the drawn core's 79 s ran beside it. The duty,
 top and triangle runs stop as soon as the edges they measure are in (the third released CLK
 edge, 8.2 us after release, and CLK_RAW's seventh rising edge), and the whole-circuit runs use
 ngspice's KLU solver, which gives the same figures as its default one about 11 % faster.
