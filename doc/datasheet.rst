@@ -222,7 +222,7 @@ ff with low R and C. The frequency is flattest between 0 and 27 C and falls fast
 side, so most of the drift lies above 85 C.
 
 From 1.62 to 1.98 V the frequency falls by 0.65 % of f at tt (0.59 % at ss, 0.70 % at ff). The
-specification's supply target is 0.4 % at tt, so it is not met, and it is listed as open. The
+design targets 0.4 % at tt (tempco_supply row), so it is not met, and it is listed as open. The
 design notes (section Supply term of the frequency) trace the remaining term to the PTAT device
 and the swing pair in the core.
 

@@ -494,7 +494,7 @@ Jitter from the comparator edge
 Supply term of the frequency
 ----------------------------
 
-The specification's supply target (|f(1.98 V) − f(1.62 V)| at most 0.4 % of f at tt) is not met.
+The supply target of the tempco_supply row (|f(1.98 V) − f(1.62 V)| at most 0.4 % of f at tt) is not met.
 With the cascoded mirror and the temperature bleed the core-level design run at TRIM = 8 (bias,
 drawn core extracted, triangle buffer and comparator) gives −0.65 %, and the target stays open.
 The attempts below are core-level design runs of the same kind.
