@@ -23,8 +23,8 @@ xoffpg PG RUN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * mirror gate hold
 * A released CLK pulse must end on the core's own turn, but the bias collapses 70 to 140 ns after
 * an abrupt loss of IREF. When BIAS_OK falls during a CLK pulse, the switch opens and the mirror
-* gates keep their voltage on their own 0.4 pF, so every sink keeps its current until CLK falls.
-* The filter resistor slows the gates by about 200 ns, so they have hardly moved when the warning
+* and cascode gates keep their voltage on their own capacitance, so every sink keeps its current.
+* The filter resistor slows the gates by a few hundred ns, so they have hardly moved when the warning
 * opens the switch some 40 ns after the loss. The switch closes again in the low phase once the
 * gate has stopped the clock, and the bias then decays, so ALIVE still ends the run if IREF stays
 * away.

@@ -200,8 +200,9 @@ switches the detector off, and a collapse of VDD to 0 V clears the latch for the
 | `make crossings` | Each block's shortest bench at the crossing corners of crossings/soko_crossings.toml, outside CI, into doc/crossings.txt |
 
 `.ci/run` installs what is missing, checks for the tools below and runs `make test`. On a clean
-clone on this 8-core machine `.ci/run` took 23 min 33 s, against the 30 minutes aimed for. The
-whole-circuit configuration took 1407 s of it, and the drawn core's 79 s ran beside it. The duty,
+clone on this 8-core machine `.ci/run` took 26 min 17 s, against the 30 minutes aimed for (an
+earlier run of the same circuits took 23 min 33 s). The whole-circuit configuration took 1573 s
+of it, and the drawn core's 102 s ran beside it. The duty,
 top and triangle runs stop as soon as the edges they measure are in (the third released CLK
 edge, 8.2 us after release, and CLK_RAW's seventh rising edge), and the whole-circuit runs use
 ngspice's KLU solver, which gives the same figures as its default one about 11 % faster.
