@@ -117,32 +117,32 @@ Minimum and maximum are taken over the three process corners and typical is tt. 
 TRIM = 8 unless a code is named, and n.m. marks a corner that no run measures. The rows at 27 C
 and 1.8 V, and the rows over temperature and supply, hold each corner's process, R and C.
 
-================================================= ========== ========== ========== ================
-Parameter                                         Minimum    Typical    Maximum    Run
-================================================= ========== ========== ========== ================
-Frequency, untrimmed (MHz)                        1.548      1.912      2.413      sign-off
-Frequency at 27 C and 1.8 V, untrimmed (MHz)      1.5453     1.9127     2.4626     datasheet runs
-Frequency at 27 C and 1.8 V after trim (MHz)      1.9830     1.9830     1.9979     datasheet runs
-Trimmed, largest distance from 2.00 MHz (%)       1.41       2.73       4.02       datasheet runs
-Drift f(−40 C)/f(125 C) − 1 (%)                   +0.86      +1.50      +2.04      datasheet runs
-Change from 1.62 to 1.98 V at 27 C (%)            −0.70      −0.65      −0.59      datasheet runs
-Duty cycle, 30 mismatch samples a corner (%)      49.28                 50.66      sign-off
-Triangle, differential peak-to-peak (mV)          558        638        724        datasheet runs
-Triangle nonlinearity, central 80 % (%)           0.79       0.99       0.99       datasheet runs
-Triangle at TRIM = 0 (mV)                         520        589        657        datasheet runs
-Triangle at TRIM = 15 (mV)                        578        661        755        datasheet runs
-Triangle nonlinearity at TRIM = 0 (%)             0.42       0.66       0.69       datasheet runs
-Triangle nonlinearity at TRIM = 15 (%)            1.26       1.37       1.79       datasheet runs
-Triangle linear range, within 2 % (%)             93.6       93.6       94.3       datasheet runs
-Triangle linear range at TRIM = 15 (%)            90.4       91.8       92.1       datasheet runs
-EN to first released CLK edge (us)                2.14       2.75       3.58       sign-off
-First period over settled period                  1.000      1.000      1.000      sign-off
-Shortest released pulse over period               0.4979     0.4981     0.4985     sign-off
-Core start-up from the worst initial state (us)   0.68       0.92       1.00       sign-off
-Active current, IREF included (uA)                n.m.       108.9      n.m.       sign-off
-Sleep current, IREF included (nA)                 0.49       1.14       460        datasheet runs
-Period jitter, rms, estimate (ns)                 n.m.       1.78       n.m.       datasheet runs
-================================================= ========== ========== ========== ================
+=============================================================================== ========== ========== ========== ================
+Parameter                                                                       Minimum    Typical    Maximum    Run
+=============================================================================== ========== ========== ========== ================
+Frequency, untrimmed (MHz)                                                      1.548      1.912      2.413      sign-off
+Frequency at 27 C and 1.8 V, untrimmed (MHz)                                    1.5453     1.9127     2.4626     datasheet runs
+Frequency at 27 C and 1.8 V after trim (MHz)                                    1.9830     1.9830     1.9979     datasheet runs
+Trimmed, largest distance from 2.00 MHz (%)                                     1.41       2.73       4.02       datasheet runs
+Drift f(−40 C)/f(125 C) − 1 (%)                                                 +0.86      +1.50      +2.04      datasheet runs
+Change from 1.62 to 1.98 V at 27 C (%)                                          −0.70      −0.65      −0.59      datasheet runs
+Duty cycle, 30 mismatch samples a corner (%)                                    49.28                 50.66      sign-off
+Triangle, differential peak-to-peak (mV)                                        558        638        724        datasheet runs
+Triangle nonlinearity, 10 to 90 % of each slope's peak-to-peak (%)              0.79       0.99       0.99       datasheet runs
+Triangle at TRIM = 0 (mV)                                                       520        589        657        datasheet runs
+Triangle at TRIM = 15 (mV)                                                      578        661        755        datasheet runs
+Triangle nonlinearity at TRIM = 0, 10 to 90 % of each slope's peak-to-peak (%)  0.42       0.66       0.69       datasheet runs
+Triangle nonlinearity at TRIM = 15, 10 to 90 % of each slope's peak-to-peak (%) 1.26       1.37       1.79       datasheet runs
+Triangle linear range, within 2 % (%)                                           93.6       93.6       94.3       datasheet runs
+Triangle linear range at TRIM = 15 (%)                                          90.4       91.8       92.1       datasheet runs
+EN to first released CLK edge (us)                                              2.14       2.75       3.58       sign-off
+First period over settled period                                                1.000      1.000      1.000      sign-off
+Shortest released pulse over period                                             0.4979     0.4981     0.4985     sign-off
+Core start-up from the worst initial state (us)                                 0.68       0.92       1.00       sign-off
+Active current, IREF included (uA)                                              n.m.       108.9      n.m.       sign-off
+Sleep current, IREF included (nA)                                               0.49       1.14       460        datasheet runs
+Period jitter, rms, estimate (ns)                                               n.m.       1.78       n.m.       datasheet runs
+=============================================================================== ========== ========== ========== ================
 
 The duty-cycle row gives the lowest and highest of the 90 samples. The sign-off measures the
 active current at tt only, where the specification sets its limit. The sleep current's minimum is
@@ -349,7 +349,10 @@ The clock's duty cycle stays between 49.28 % and 50.66 % over 30 fixed-seed mism
 each of the three corners (sign-off, untrimmed). At TRIM = 8 the triangle's differential
 peak-to-peak is 558 mV at slow, 638 mV at tt and 724 mV at fast, and no less than 520 mV at any
 code end. Its nonlinearity over the central 80 % of each slope is at most 1.79 %, at fast with
-TRIM = 15 (datasheet runs, triangle, whole circuit, drawn core extracted). TRIP − TRIN rises while
+TRIM = 15 (datasheet runs, triangle, whole circuit, drawn core extracted). That window lies
+between 10 % and 90 % of each slope's own peak-to-peak, in voltage; over the middle 80 % of each
+slope's duration (a duty range of 10 to 90 %) the deviation is larger and exceeds 2 % at
+TRIM = 15. TRIP − TRIN rises while
 CLK is high, so the PWM comparator sees a rising ramp in the high phase at every corner.
 
 Each slope slows down as it nears its turn, so the modulator's gain holds over most of the

@@ -54,9 +54,9 @@ schematic" although the core in them is the extracted one.
 | Frequency, whole circuit (MHz) | 1.8 to 2.2 at tt, 1.5 to 2.5 | 1.912 | 1.548 | 2.413 |
 | Duty cycle, 30 mismatch samples (%) | 48 to 52 | 49.32 to 50.53 | 49.28 to 50.66 | 49.41 to 50.38 |
 | Triangle, differential peak-to-peak (mV) | 400 min | 638 | 558 | 724 |
-| Triangle nonlinearity, central 80 % (%) | 2 max | 0.99 | 0.97 | 0.79 |
+| Triangle nonlinearity, 10 to 90 % of each slope's peak-to-peak (%) | 2 max | 0.99 | 0.97 | 0.79 |
 | Triangle at TRIM 0 and 15 (mV) | 400 min | 589, 661 | 520, 578 | 657, 755 |
-| Triangle nonlinearity at TRIM 0 and 15 (%) | 2 max | 0.66, 1.37 | 0.69, 1.26 | 0.42, 1.80 |
+| Triangle nonlinearity at TRIM 0 and 15, 10 to 90 % of each slope's peak-to-peak (%) | 2 max | 0.66, 1.37 | 0.69, 1.26 | 0.42, 1.80 |
 | Trim span, f(0)/f(8) and f(15)/f(8) (%) | -30 to -18, +25.5 to +36 | -23.8, +30.0 | -22.9, +28.7 | -23.9, +28.3 |
 | EN to first released edge (us) | 5 max | 2.75 | 3.58 | 2.14 |
 | First period over settled period | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
