@@ -73,7 +73,7 @@ their fast column ff with low R and C.
 Every run above was made with the present bias, its mirror cascodes and its temperature bleed
 included. In the clean-clone run the drawn core's sign-off (``signoff run signoff/soko_core.toml``)
 ends SIGNOFF PASS and the whole macro's SIGNOFF OPEN. Every row of the specification is met and the
-five planted faults are caught, and the two project rows that miss, tempco_supply and trim_drift,
+six planted faults are caught, and the two project rows that miss, tempco_supply and trim_drift,
 are listed as open (see Frequency over temperature and supply, and Trimmed part over temperature and
 supply).
 
@@ -392,7 +392,19 @@ the shortest released pulse is 0.4979 of a period, at fast (sign-off).
    at 0.2 us and the first CLK edge follows at about 2.95 us.
 
 When EN falls, the gate closes in a low phase and RUN falls three to four CLK periods later
-(seq_bench). A short EN pulse of 300 or 800 ns still ends in sleep, with RUN low at most 1.43 us
+(seq_bench), at the fourth CLK_RAW rising edge after the fall. EN may return at any time. If it
+returns before the third rising edge after its fall, the macro keeps running: the pulses already
+on their way still come, CLK then misses as many pulses as edges saw EN low, and the clock
+resumes. If it returns later, the stop is already taken, RUN falls, and a full wake-up follows
+once the bias has gone. With EN back 30 ns after the second and after the third edge, the clock
+that stays begins 2.06 and 3.29 us after the return at tt, 2.56 and 4.91 us at slow and 1.63 and
+2.53 us at fast, its first period equals the settled one and the shortest pulse is 0.4979 of a
+period (sign-off). The return just after the third edge is the slowest, and at slow it keeps only
+0.09 us of the 5 us allowed for a wake-up. Over 144 returns at three phases and 1/8 to 6 periods
+the sequencer testbench gives at most 3.51, 4.50 and 2.74 us with the model's tt, slow and fast
+parameter sets (seq_bench). That is less than the circuit at slow: after a short sleep the
+circuit's core already runs when ALIVE rises, so ALIVE's rise makes the first CLK_RAW edge, which
+the release count misses, while the model starts its core only at ALIVE. A short EN pulse of 300 or 800 ns still ends in sleep, with RUN low at most 1.43 us
 after EN falls, no CLK pulse released and the sleep current back at 2.82 nA or less at tt
 (sign-off). A supply ramp with EN held high releases CLK on the fifth CLK_RAW edge at every
 corner, with no partial pulse (sign-off).

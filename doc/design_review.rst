@@ -431,8 +431,15 @@ bleed in place.
      - CLK_RAW and the run latch are constrained at 240 ns, and the asynchronous bounds at a
        quarter period (60 ns).
      - flow_violations, flow_setup_slow and _fast, flow_hold_slow and _fast
-     - No violations. Setup slack 58.09 ns (slow) and 59.46 ns (fast), hold slack 0.636 ns and
-       0.167 ns (``signoff sim`` of seq_flow at 240 ns).
+     - No violations. Setup slack 58.07 ns (slow) and 59.46 ns (fast), hold slack 0.701 ns and
+       0.184 ns (``signoff sim`` of seq_flow at 240 ns).
+   * - U6
+     - EN back after CLK_RAW's second edge after its fall committed a full sleep: clock 5.56 us
+       later (slow).
+     - serious
+     - Stop also needs the first synchroniser flop low.
+     - en_rewake, logic_return_wake
+     - 2.56 us, 4.91 us after the third edge (en_rewake, slow).
 
 Corners and margin
 ------------------

@@ -13,21 +13,27 @@ tests/seq_bench/seq_bench.sv instantiates ``soko_model`` and drives EN, TRIM, VD
 reads the model's internal nets (``clk_raw``, ``alive``, ``bias_ok``, ``por_n``, ``run``,
 ``run_n``) by hierarchical reference. tests/seq_bench/run.tcl compiles it twice, once with the RTL
 and once with the mapped netlist build/soko_seq.v (from ``make seq``, on the kit's functional cell
-models), because the mapped netlist is what the whole-circuit decks simulate. Each build runs two
-tests. ``+test=main`` holds the event cases and ``+test=reset`` holds the power-up cases. The model
-reads its own tt parameter set (model/params_tt.txt) unless ``--params PATH`` is given.
+models), because the mapped netlist is what the whole-circuit decks simulate. Each build runs
+three tests. ``+test=main`` holds the event cases and ``+test=reset`` holds the power-up cases, and
+the model reads its own tt parameter set (model/params_tt.txt) in both unless ``--params PATH`` is
+given. ``+test=return`` holds the sweep of EN returning during a shutdown and runs once with each
+of the model's committed parameter sets (model/params_tt.txt, params_slow.txt and
+params_fast.txt), so the sequencer meets the slow corner's period and bias delays there.
 
-The script prints the sum over the four logs:
+The script prints the sum over the ten logs:
 
 ========================  ===========================================================
 Figure                    Meaning
 ========================  ===========================================================
 ``failures``              failed checks and monitor violations (row logic_bench)
 ``unknown_outputs``       each X or Z on RUN, RUN_N, CLK or READY (row logic_reset)
+``return_wake_us``        the latest clock that stays after EN returns, over the six
+                          return logs (row logic_return_wake)
 ========================  ===========================================================
 
 It cross-counts the ``FAIL`` lines of each log against its totals and stops with an error when a
-log is missing, cut short or miscounted, or when a simulation stops on ``$fatal``. Run it with
+log is missing, cut short or miscounted, when a return log lacks its figure, or when a simulation
+stops on ``$fatal``. Run it with
 ``make logic``, or with ``SIGNOFF_DIR=DIR tclsh tests/seq_bench/run.tcl``.
 
 Monitors
@@ -57,14 +63,23 @@ run_held_by_por       RUN rises only with POR_N high
 run_low_width         RUN is low for at least 100 ns when it returns
 run_fall              CLK and READY are low once RUN falls, and RUN_N is its complement
 asleep                When ALIVE falls with EN low, RUN, CLK, READY and CLK_RAW are low
+return_wake           After EN returns during a shutdown, the clock that stays begins within
+                      5 us (return test)
+return_first_period   That clock's first period is within ±5 % of the settled period (return
+                      test)
 unknown_outputs       No X or Z on RUN, RUN_N, CLK or READY after time zero has settled
 watchdog, finished    The test reaches its end within 20 ms of simulated time
 ====================  =====================================================================
 
-Note that a stop already decided at the synchroniser can still drop RUN after EN has returned.
-EN low for a little more than one period, across two rising edges, gives a full shutdown and a
-new wake-up once ALIVE has fallen. The testbench waits four periods after raising EN before it
-looks for READY.
+The stop flop is set only when EN was low at three CLK_RAW rising edges in a row (both
+synchroniser flops and the gate enable low), so RUN falls at the fourth. EN that returns before
+the third edge after its fall keeps the macro running. EN that returns after the third edge finds
+the stop decided: RUN falls at the next edge and a full wake-up follows once ALIVE has fallen. The
+testbench waits four periods after raising EN before it looks for READY.
+
+In the return test the clock that stays begins at the first CLK rising edge after EN returns
+from which no period up to the end of a window of 5 us plus eight periods is longer than 1.5
+periods. A gap in CLK is a whole number of periods, so the threshold parts a gap from a period.
 
 Cases
 ~~~~~
@@ -96,6 +111,9 @@ supply_ramp_10us,          Supply switched off, then ramped over 10 us and 1 us 
 supply_ramp_1us
 reset_*                    The reset test: power-up with EN low and with EN high, and a 10 ns
                            supply ramp
+en_return_0.10_1 ...       The return test: EN falls 0.1, 0.45 and 0.8 of a period after a
+en_return_0.80_48          CLK_RAW rising edge and returns after 1/8 to 6 periods in eighths,
+                           144 returns, each timed to the clock that stays
 =========================  ================================================================
 
 The phases and lengths come from a linear congruential generator with a fixed seed, so every
@@ -104,17 +122,27 @@ run draws the same values.
 Results
 ~~~~~~~
 
-``signoff sim signoff/soko.toml seq_bench --corner tt`` (model tt parameter set, RTL and mapped
-netlist) gave ``failures = 0`` and ``unknown_outputs = 0`` in 1.5 s of wall time. Each design
-passed 600 checks in the main test and 8 in the reset test, with 1785 CLK pulses, 223 counted
-releases and 161 timed shutdowns. 182 of the 200 sleeps dropped RUN, and the other 18 returned EN
-before the stop. The model's CLK period was 665.7 ns at code 0, 514.9 ns at code 8 and 405.0 ns at
-code 15.
+``signoff sim signoff/soko.toml seq_bench --corner tt`` (RTL and mapped netlist) gave
+``failures = 0``, ``unknown_outputs = 0`` and ``return_wake_us = 4.4992`` in 4.1 s of
+simulation. With the model's tt set each design passed 598 checks in the main test and 8 in the
+reset test, with 1784 CLK pulses, 206 counted releases and 158 timed shutdowns. 166 of the 200
+sleeps dropped RUN, and the other 34 returned EN before the stop was taken. The model's CLK period
+was 675.8 ns at code 0, 522.3 ns at code 8 and 406.6 ns at code 15.
+
+The return test timed all 144 returns with each parameter set, and each design passed its 147
+checks. The latest clock that stays came 3.5085 us after the return with the tt set, 4.4992 us
+with the slow set (EN falling 0.8 of a period after an edge and back after 18/8 periods, just
+after the third edge) and 2.7434 us with the fast set, and every first period was the settled
+one. At slow this is 0.41 us less than the whole circuit gives for a return just after the third
+edge (4.91 us, en_rewake). After a short sleep the circuit's core is already running when ALIVE
+rises, so ALIVE's rise makes the first CLK_RAW edge and the release count, whose clear is released
+at the same moment, misses it. The model starts its core only at ALIVE.
 
 Design runs of the same script, not part of sign-off:
 
 - With ``--params model/params_slow.txt`` and ``--params model/params_fast.txt`` (the committed
-  sets of ``make model-params``) there were no failures and no unknown outputs.
+  sets of ``make model-params``) the main and reset tests gave no failures and no unknown
+  outputs.
 - An earlier slow set, whose reference-loss delay was read against the pin current while it
   still charged, had a BIAS_OK delay (``warning_delay``) of 7.6 us against an ALIVE delay of
   1.96 us. With it ALIVE stopped CLK_RAW before the warning closed the gate, and the testbench
@@ -122,12 +150,20 @@ Design runs of the same script, not part of sign-off:
   model's extraction was mended (the slow set now reads 40 ns, as the whole circuit's loss runs
   show), and the logic was left as it was.
 - The flow's final netlist (6_final.v of the seq_flow run below, on the kit's functional models)
-  passed the main and reset tests with no failure and no unknown output, with the tt set.
+  passed the main and reset tests with no failure and no unknown output with the tt set, and the
+  return test with each of the three sets with the same figures as the RTL.
 
 The planted fault tests/faults/seq_single_flop_sync.patch feeds EN straight into the second
 synchroniser flop. ``signoff run signoff/soko.toml --only faults`` planted it in a copy rebuilt
 with ``make seq`` and reported it caught by logic_bench with 362 failures (model tt set), 181 on the RTL
 and 181 on the mapped netlist, every one of them a shutdown_latency violation.
+
+The planted fault tests/faults/seq_stop_reads_sync.patch takes ``~enable_meta`` out of the stop
+decision, so a stop is taken while the first synchroniser flop already holds a returned EN high.
+A design run of the script on a copy with the patch applied and rebuilt with ``make seq`` gave
+``return_wake_us = 5.1449`` and 12 failures, all of them return_wake with the slow set (six on the
+RTL and six on the mapped netlist, returns after the second edge); the tt and fast sets gave 4.03
+and 3.16 us and no failure. The sign-off's fault run expects it to fail logic_return_wake.
 
 Flow
 ----
@@ -188,23 +224,24 @@ Results
 ~~~~~~~
 
 ``signoff sim signoff/soko.toml seq_flow --corner tt`` with the 240 ns constraint (run folder
-build/records/flow) took about a minute on a machine shared with other simulations:
+build/records/flow), with the stop decision that reads the first synchroniser flop, took about a
+minute on a machine shared with other simulations:
 
 =========================  =========
 Figure                     Value
 =========================  =========
 violations                 0
-setup_slack_slow_ns        58.089
-hold_slack_slow_ns         0.6363
-setup_slack_fast_ns        59.464
-hold_slack_fast_ns         0.1669
+setup_slack_slow_ns        58.070
+hold_slack_slow_ns         0.7011
+setup_slack_fast_ns        59.458
+hold_slack_fast_ns         0.1839
 =========================  =========
 
-The worst setup path at both corners is the 60 ns bound from an asynchronous input to a flop's
-clear (READY and the release counter). The CLK_RAW group's own worst setup slack is 117.3 ns at
-slow and 119.0 ns at fast, and the run latch group's is 59.7 and 59.9 ns. The worst hold path is
-enable_meta to enable_sync, and its slack is the same as with the earlier 400 ns clock. The final
-netlist has 49 cells, among them 12 clock-tree buffers and 8 port buffers. A one-off timing run
+The worst setup slack at both corners is in the group of the 60 ns bounds from the asynchronous
+inputs. The CLK_RAW group's own worst setup slack is 117.3 ns at slow and 119.1 ns at fast, and
+the run latch group's is 59.7 and 59.9 ns (6_corner_slack.rpt). The report gives slacks only, and
+the worst hold path of this run was not looked up. The final netlist has 49 cells, among them 12
+clock-tree buffers and 8 port buffers. A one-off timing run
 of the routed design of the 400 ns constraint with the ff_n40C_1v95 Liberty gave 0.1548 ns of
 hold slack, and it was not repeated with 240 ns.
 

@@ -64,6 +64,25 @@ False release after a supply collapse
     source of the sensing inverter now needs the delay node two thresholds up before it trips, and
     it is shorted once POR_N is high.
 
+EN returning after the second edge of a shutdown
+    EN that returned 30 ns after the second CLK_RAW rising edge after its fall gave one more CLK
+    pulse, then a full sleep with RUN low, and the clock that stays came 5.56 us after the
+    return at slow, TRIM = 8, against the 5 us of the wake-up row (en_rewake, whole circuit,
+    drawn core extracted). The stop flop read only the second synchroniser flop and the gate
+    enable, so at the fourth edge it took the stop while the first flop already held EN high
+    again. The full sleep then waited for ALIVE to fall and a whole wake-up followed. The
+    en_return rows had looked only at pulse widths, runts and the end state at tt, and the
+    sequencer testbench noted the shutdown without timing what came after it. The stop now also
+    needs the first flop low, so it is taken only after EN was low at three rising edges in a row,
+    and the latest return that still finds the stop taken is one period before it rather than
+    two. With the same case the clock came 2.56 us after the return at slow, and with the return
+    after the third edge, which now finds the stop taken, 4.91 us. The testbench's return sweep
+    with the model's slow set gives 4.50 us, and 5.14 us with the old decision planted back
+    (seq_stop_reads_sync). The circuit keeps less margin than the
+    model shows, because after a short sleep the core already runs when ALIVE rises, ALIVE's rise
+    makes the first CLK_RAW edge and the release count misses it, so CLK comes on the sixth edge
+    after RUN (the same deck at slow with ALIVE saved: ALIVE rose 2 ns before that edge).
+
 Comparator
 ----------
 

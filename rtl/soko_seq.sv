@@ -107,11 +107,15 @@ module soko_seq (
 
     // shutdown decision
     // RUN may only fall at an edge where the gate was already closed through the whole low phase
-    // before it, because RUN low forces CLK_RAW low and would cut the last pulse short.
+    // before it, because RUN low forces CLK_RAW low and would cut the last pulse short. The stop
+    // also waits for EN low in the first synchroniser flop: a stop taken while that flop holds EN
+    // high again would commit a full sleep and wake-up for an EN that is already back. The stop
+    // flop samples enable_meta a whole period after it was taken, as enable_sync does, so both
+    // see the same settled level.
     always_ff @(posedge CLK_RAW or negedge stop_clear_n)
         if (!stop_clear_n)
             stopped <= 1'b0;
-        else if (counted & ~enable_sync & ~gate_enable & ~gate_open)
+        else if (counted & ~enable_meta & ~enable_sync & ~gate_enable & ~gate_open)
             stopped <= 1'b1;
 
 endmodule

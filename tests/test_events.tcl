@@ -77,6 +77,48 @@ test en-return-missing "a missing or garbled waveform fails" -body {
         [postError post_en_return.tcl [list [garble en_return_clean.txt] 1.8]]
 } -match glob -result "{post_en_return: wave: cannot read *no_such_file.txt} {post_en_return: wave: *garbled_en_return_clean.txt line 51: 'x1.8' is not a number}"
 
+test en-rewake-gap "return after edge 2: lone 100 ns pulse, gap, clock that stays 1.97 us on" -body {
+    set result [figures post_en_rewake.tcl en_rewake_gap.txt]
+    list [dict get $result return_edge] [near [dict get $result return_delay_ns] 30 0.05] \
+        [near [dict get $result wake_us] 1.97 0.002] \
+        [near [dict get $result first_period_ratio] 1.0 0.001] \
+        [near [dict get $result min_pulse_frac] 0.2 0.001] [dict get $result stray_pulses] \
+        [dict get $result clk_glitches]
+} -result {2 1 1 1 1 1 0}
+
+test en-rewake-shortest "the shortest pulse is found before and after the return alike" -body {
+    list [near [dict get [figures post_en_rewake.tcl en_rewake_gap.txt] min_pulse_frac] 0.2 0.001] \
+        [near [dict get [figures post_en_rewake.tcl en_rewake_gap_swapped.txt] min_pulse_frac] 0.2 0.001]
+} -result {1 1}
+
+test en-rewake-sleep "return after edge 3: clock back 3.97 us on with a 1.2 first period" -body {
+    set result [figures post_en_rewake.tcl en_rewake_sleep.txt]
+    list [dict get $result return_edge] [near [dict get $result wake_us] 3.97 0.002] \
+        [near [dict get $result first_period_ratio] 1.2 0.001] \
+        [near [dict get $result min_pulse_frac] 0.5 0.001] [dict get $result stray_pulses]
+} -result {3 1 1 1 0}
+
+test en-rewake-late "a return 200 ns after the edge is not the deck's case and fails" -body {
+    postError post_en_rewake.tcl [list [file join $cases en_rewake_late.txt] 1.8]
+} -result {post_en_rewake: EN returns 200.0 ns after CLK_RAW rising edge 2 after its fall, not 30 ns}
+
+test en-rewake-stops "a clock that stops before the end of the run fails" -body {
+    postError post_en_rewake.tcl [list [file join $cases en_rewake_stops.txt] 1.8]
+} -result {post_en_rewake: CLK stops 5.000 us before the end of the run}
+
+test en-rewake-short "a clock with too few steady periods at the end fails" -body {
+    postError post_en_rewake.tcl [list [file join $cases en_rewake_short.txt] 1.8]
+} -result {post_en_rewake: no clock that stays: the last 3 periods of the run range from 0.500 to 6.500 us}
+
+test en-rewake-no-return "an EN that never returns fails" -body {
+    postError post_en_rewake.tcl [list [file join $cases en_rewake_no_return.txt] 1.8]
+} -result {post_en_rewake: EN does not return after its fall at 4.6e-06 s}
+
+test en-rewake-missing "a missing or garbled waveform fails" -body {
+    list [postError post_en_rewake.tcl [list [file join $cases no_such_file.txt] 1.8]] \
+        [postError post_en_rewake.tcl [list [garble en_rewake_gap.txt] 1.8]]
+} -match glob -result "{post_en_rewake: wave: cannot read *no_such_file.txt} {post_en_rewake: wave: *garbled_en_rewake_gap.txt line 51: 'x1.8' is not a number}"
+
 test iref-return-clean "whole pulses, READY 0.3 periods after the last edge, fifth edge released" -body {
     set result [figures post_iref_return.tcl iref_return_clean.txt]
     list [near [dict get $result min_pulse_frac] 0.5 0.001] \

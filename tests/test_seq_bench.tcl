@@ -58,4 +58,23 @@ test bench-missing "a missing log fails" -body {
     benchError seq_bench_no_such.txt
 } -match glob -result {seq_bench: *seq_bench_no_such.txt is missing}
 
+test bench-return-worst "the latest clock that stays over the return logs, in either order" -body {
+    set forward [benchFigures seq_bench_return_early.txt seq_bench_return_late.txt]
+    set backward [benchFigures seq_bench_return_late.txt seq_bench_clean.txt seq_bench_return_early.txt]
+    list [dict get $forward return_wake_us] [dict get $forward failures] \
+        [dict get $backward return_wake_us] [dict get $backward failures]
+} -result {5.1449 1 5.1449 1}
+
+test bench-return-none "logs without a return sweep print no return figure" -body {
+    dict exists [benchFigures seq_bench_clean.txt seq_bench_failures.txt] return_wake_us
+} -result 0
+
+test bench-return-cut "a return log without its figure fails" -body {
+    benchError seq_bench_return_cut.txt
+} -match glob -result {seq_bench: *seq_bench_return_cut.txt has no single 'return_wake_us = X' line}
+
+test bench-return-garbled "a return figure that is not a number fails" -body {
+    benchError seq_bench_return_garbled.txt
+} -match glob -result {seq_bench: *seq_bench_return_garbled.txt has no single 'return_wake_us = X' line}
+
 cleanupTests

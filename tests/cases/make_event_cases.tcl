@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Writes the power_up_*, iref_loss_* and en_return_* cases for tests/test_events.tcl
+# Writes the power_up_*, iref_loss_*, en_return_* and en_rewake_* cases for tests/test_events.tcl
 # (generated files, committed with this script)
 #   tclsh tests/cases/make_event_cases.tcl
 
@@ -156,3 +156,52 @@ writeCase iref_return_spike.txt [list \
     v(clk) [square 2e-6 [concat [repeat 5 {250e-9 250e-9}] {250e-9 5450e-9} [repeat 8 {250e-9 250e-9}]] 14.5e-6] \
     v(ready) [steps 0 {2e-6 4.9e-6 10.2e-6} 14.5e-6] \
     v(xdut.clk_raw) $rawReturn] 20e-9 14.5e-6
+
+# EN returning during a shutdown. CLK_RAW runs at 2 MHz from 1 us (rising edges on the half
+# microsecond), EN rises at 0.2 us and falls at 4.6 us, and CLK is released from 2 us. A case
+# gives the times at which EN changes after its fall, CLK, and the times at which RUN changes.
+set rawRunning [square 1e-6 [repeat 26 {250e-9 250e-9}] 14e-6]
+
+proc rewakeCase {name enChanges clk runChanges {raw {}}} {
+    global rawRunning
+    if {$raw eq ""} {
+        set raw $rawRunning
+    }
+    writeCase $name [list \
+        v(en) [steps 0 [concat 0.2e-6 4.6e-6 $enChanges] 14e-6] \
+        v(clk) $clk \
+        v(xdut.clk_raw) $raw \
+        v(xdut.run) [steps 0 $runChanges 14e-6]] 20e-9 14e-6
+}
+
+# Return 30 ns after the second CLK_RAW rising edge (5.5 us): a lone 100 ns pulse at 6.0 us, no
+# pulse at 6.5 and 7.0 us, and the clock that stays from 7.5 us, 1.97 us after the return. An
+# earlier pulse at 3.0 us is 150 ns high; the case after it swaps the two widths.
+proc rewakeClock {early lone} {
+    return [square 2e-6 [concat [repeat 2 {250e-9 250e-9}] [list $early [expr {500e-9 - $early}]] \
+        [repeat 5 {250e-9 250e-9}] [list $lone [expr {1500e-9 - $lone}]] [repeat 13 {250e-9 250e-9}]] 14e-6]
+}
+rewakeCase en_rewake_gap.txt {5.53e-6} [rewakeClock 150e-9 100e-9] {0.2e-6}
+rewakeCase en_rewake_gap_swapped.txt {5.53e-6} [rewakeClock 100e-9 150e-9] {0.2e-6}
+
+# Return 30 ns after the third CLK_RAW rising edge (6.0 us) finds the stop taken: RUN falls at
+# 6.5 us and CLK_RAW stops, RUN rises at 7.0 us and CLK_RAW restarts at 8.0 us. CLK comes back at
+# 10.0 us with a first period of 600 ns, then 500 ns: 3.97 us after the return, ratio 1.2.
+set rawSleep [square 1e-6 [concat [repeat 10 {250e-9 250e-9}] {250e-9 1750e-9} {300e-9 300e-9} \
+    [repeat 10 {250e-9 250e-9}]] 14e-6]
+rewakeCase en_rewake_sleep.txt {6.03e-6} [square 2e-6 [concat [repeat 7 {250e-9 250e-9}] \
+    {250e-9 4250e-9} {300e-9 300e-9} [repeat 7 {250e-9 250e-9}]] 14e-6] {0.2e-6 6.5e-6 7.0e-6} $rawSleep
+
+# EN returning 200 ns after the second CLK_RAW rising edge: not the deck's case
+rewakeCase en_rewake_late.txt {5.7e-6} [rewakeClock 250e-9 250e-9] {0.2e-6}
+
+# CLK stops at 9.5 us after the return and stays low to the end
+rewakeCase en_rewake_stops.txt {5.53e-6} [square 2e-6 [concat [repeat 8 {250e-9 250e-9}] \
+    {250e-9 1250e-9} [repeat 4 {250e-9 250e-9}]] 14e-6] {0.2e-6}
+
+# CLK comes back only at 12.5 us, two periods before the end of the run
+rewakeCase en_rewake_short.txt {5.53e-6} [square 2e-6 [concat [repeat 8 {250e-9 250e-9}] \
+    {250e-9 6250e-9} [repeat 3 {250e-9 250e-9}]] 14e-6] {0.2e-6}
+
+# EN falls and never returns
+rewakeCase en_rewake_no_return.txt {} [square 2e-6 [repeat 6 {250e-9 250e-9}] 14e-6] {0.2e-6 6.5e-6}

@@ -8,7 +8,8 @@ proc fail {message} {
     exit 1
 }
 
-# failures and unknown outputs of one log, each counted once more from its FAIL lines
+# failures and unknown outputs of one log, each counted once more from its FAIL lines, and the
+# worst return time of a log of the return sweep, whose name holds 'return'
 proc read_log {path} {
     if {![file exists $path]} {
         fail "$path is missing"
@@ -25,6 +26,13 @@ proc read_log {path} {
         }
         dict set figures $name [lindex $values 1]
     }
+    if {[string match *return* [file tail $path]]} {
+        set values [regexp -all -inline -line {^return_wake_us = (\d+(?:\.\d+)?)$} $text]
+        if {[llength $values] != 2} {
+            fail "$path has no single 'return_wake_us = X' line"
+        }
+        dict set figures return_wake_us [lindex $values 1]
+    }
     set unknownLines [regexp -all -line {^FAIL unknown_outputs } $text]
     set failLines [expr {[regexp -all -line {^FAIL } $text] - $unknownLines}]
     if {$failLines != [dict get $figures failures]} {
@@ -40,18 +48,31 @@ proc read_log {path} {
 proc print_figures {logs} {
     set failures 0
     set unknown 0
+    set returnWake {}
     foreach log $logs {
         set figures [read_log $log]
-        puts "seq_bench: [file tail $log]: [dict get $figures failures] failures,\
+        set line "seq_bench: [file tail $log]: [dict get $figures failures] failures,\
             [dict get $figures unknown_outputs] unknown outputs"
+        if {[dict exists $figures return_wake_us]} {
+            set wake [dict get $figures return_wake_us]
+            append line ", clock that stays at most $wake us after EN returns"
+            if {$returnWake eq "" || $wake > $returnWake} {
+                set returnWake $wake
+            }
+        }
+        puts $line
         incr failures [dict get $figures failures]
         incr unknown [dict get $figures unknown_outputs]
     }
     puts "failures = $failures"
     puts "unknown_outputs = $unknown"
+    if {$returnWake ne ""} {
+        puts "return_wake_us = $returnWake"
+    }
 }
 
-# one compile and both tests
+# one compile, the main and reset tests with the chosen parameter set, and the return sweep with
+# each of the model's committed sets
 proc run_design {name sources work} {
     global root parameters
     set simulation $work/$name.vvp
@@ -60,14 +81,22 @@ proc run_design {name sources work} {
             >& $work/$name.compile.log} message]} {
         fail "$name does not compile, see $work/$name.compile.log"
     }
-    set logs {}
+    set runs {}
     foreach test {main reset} {
-        set log $work/${name}_$test.log
-        if {[catch {exec vvp -n $simulation +test=$test {*}$parameters >& $log} message]} {
+        lappend runs ${name}_$test [list +test=$test {*}$parameters]
+    }
+    foreach set {tt slow fast} {
+        lappend runs ${name}_return_$set \
+            [list +test=return +soko_params=$root/model/params_$set.txt]
+    }
+    set logs {}
+    foreach {run arguments} $runs {
+        set log $work/$run.log
+        if {[catch {exec vvp -n $simulation {*}$arguments >& $log} message]} {
             set channel [open $log r]
             set reason [lindex [regexp -inline -line {^(FATAL|ERROR).*$} [read $channel]] 0]
             close $channel
-            fail "$name $test stopped ($reason), see $log"
+            fail "$run stopped ($reason), see $log"
         }
         lappend logs $log
     }
@@ -107,7 +136,8 @@ foreach tool {iverilog vvp} {
 # kit's functional cell models.
 set cells $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 set mapped [list $cells/primitives.v $cells/sky130_fd_sc_hd.v $root/build/soko_seq.v]
-foreach path [concat [list $root/rtl/soko_seq.sv $root/model/soko_model.sv] $mapped] {
+set sets [list $root/model/params_tt.txt $root/model/params_slow.txt $root/model/params_fast.txt]
+foreach path [concat [list $root/rtl/soko_seq.sv $root/model/soko_model.sv] $mapped $sets] {
     if {![file exists $path]} {
         fail "$path is missing (make seq writes the mapped netlist)"
     }

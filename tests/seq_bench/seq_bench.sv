@@ -12,6 +12,10 @@ module seq_bench;
     localparam int STOP_EDGE = 4;
     localparam int SLEEPS = 200;
     localparam real WATCHDOG = 20.0e6;
+    // the wake-up row's limits, which an EN returning during a shutdown is held to as well
+    localparam real WAKE_LIMIT = 5000.0;
+    localparam real FIRST_PERIOD_LOW = 0.95;
+    localparam real FIRST_PERIOD_HIGH = 1.05;
 
     logic EN = 1'b0;
     logic [3:0] TRIM = 4'd8;
@@ -296,8 +300,8 @@ module seq_bench;
                          ALIVE, BIAS_OK, CLK_RAW, CLK, READY);
     endfunction
 
-    // A stop already decided can still drop RUN up to four edges after EN returns, so READY is
-    // awaited only after that.
+    // A stop already decided can still drop RUN at the first edge after EN returns, so READY is
+    // awaited only after four periods.
     task automatic wake(input string label);
         bit ok;
         EN = 1'b1;
@@ -561,6 +565,71 @@ module seq_bench;
         check("iref_absent_return_ready", ok, state());
     endtask
 
+    // EN returning during a shutdown
+    // EN falls at three phases of CLK_RAW and returns after one eighth to six periods. The clock
+    // that stays begins at the first CLK rising edge after the return from which no period up to
+    // the end of the window is longer than 1.5 periods (a gap is a whole number of periods). The
+    // window holds the wake-up row's 5 us and at least four more periods.
+    realtime return_rises [$];
+    realtime return_time = -1.0e9;
+    real worst_return_wake = 0.0;
+    int returns_timed = 0;
+
+    always @(posedge CLK)
+        if (return_time >= 0.0)
+            return_rises.push_back($realtime);
+
+    task automatic return_sweep();
+        real phases [3] = '{0.1, 0.45, 0.8};
+        real period, window, wake, first_period;
+        int first;
+        string label;
+        bit ok;
+        clk_period(8, period);
+        window = WAKE_LIMIT + 8 * period;
+        foreach (phases[index]) begin
+            for (int eighths = 1; eighths <= 48; eighths++) begin
+                label = $sformatf("en_return_%0.2f_%0d", phases[index], eighths);
+                wait_ready(30000, ok);
+                check({label, "_running"}, ok, state());
+                repeat (4) @(posedge CLK);
+                @(posedge CLK_RAW);
+                #(period * phases[index]);
+                EN = 1'b0;
+                #(period * eighths / 8.0);
+                EN = 1'b1;
+                return_time = $realtime;
+                return_rises.delete();
+                #(window);
+                first = return_rises.size() - 1;
+                while (first > 0 && return_rises[first] - return_rises[first - 1] <= 1.5 * period)
+                    first--;
+                if (return_rises.size() < 5 || return_rises.size() - 1 - first < 4 ||
+                        return_time + window - return_rises[return_rises.size() - 1] > 1.5 * period) begin
+                    violation("return_wake", $sformatf("%s: no steady clock within %0.0f ns of the return",
+                                                       label, window));
+                    worst_return_wake = window;
+                end else begin
+                    wake = return_rises[first] - return_time;
+                    first_period = (return_rises[first + 1] - return_rises[first]) / period;
+                    if (wake > worst_return_wake)
+                        worst_return_wake = wake;
+                    if (wake > WAKE_LIMIT)
+                        violation("return_wake", $sformatf("%s: clock that stays %0.1f ns after EN returned",
+                                                           label, wake));
+                    if (first_period < FIRST_PERIOD_LOW || first_period > FIRST_PERIOD_HIGH)
+                        violation("return_first_period", $sformatf("%s: first period %0.3f of the settled one",
+                                                                   label, first_period));
+                    $display("INFO %s: EN low for %0.1f ns, clock that stays %0.1f ns after the return, %0d pulses before it",
+                             label, period * eighths / 8.0, wake, first);
+                end
+                returns_timed++;
+                return_time = -1.0e9;
+            end
+        end
+        $display("INFO %0d returns timed, CLK period %0.3f ns", returns_timed, period);
+    endtask
+
     task automatic trim_cases();
         int edges;
         clk_period(8, period_8);
@@ -607,6 +676,10 @@ module seq_bench;
             trim_cases();
             power_up("supply_ramp_10us", 10000, 1'b1);
             power_up("supply_ramp_1us", 1000, 1'b1);
+        end else if (test == "return") begin
+            power_up("power_up", 2000, 1'b0);
+            wake("release");
+            return_sweep();
         end else if (test == "reset") begin
             power_up("reset_en_low", 10000, 1'b0);
             wake("reset_en_low");
@@ -614,7 +687,7 @@ module seq_bench;
             power_up("reset_fast_ramp", 10, 1'b1);
             sleep("reset_sleep");
         end else begin
-            violation("test", "no test given, +test=main or +test=reset");
+            violation("test", "no test given, +test=main, +test=return or +test=reset");
         end
 
         #1000;
@@ -636,6 +709,11 @@ module seq_bench;
                  checks, clk_pulses, releases, shutdowns_timed, raw_rises);
         if (clk_pulses == 0 || releases == 0)
             violation("monitors", "no CLK pulse in the test");
+        if (test == "return") begin
+            if (returns_timed != 144)
+                violation("return_wake", $sformatf("%0d returns timed of 144", returns_timed));
+            $display("return_wake_us = %0.4f", worst_return_wake / 1000.0);
+        end
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
     end

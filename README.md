@@ -43,7 +43,7 @@ Every figure below comes from the run of `make test` inside `.ci/run` on a clean
 code is named, at the corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C,
 high R and C) and fast (ff, 1.98 V, 125 C, low R and C). The drawn core's run ends SIGNOFF PASS
 and the whole circuit's SIGNOFF OPEN: every row of the specification is met with the extracted
-core and the five planted faults are caught, and the two project rows that miss (the supply term
+core and the six planted faults are caught, and the two project rows that miss (the supply term
 at tt and a trimmed part's drift at slow) stand in signoff/pending with their attempts. The
 whole-circuit configuration has the lock's kind models, so sign-off words its rows as "met on the
 schematic" although the core in them is the extracted one.
@@ -72,6 +72,8 @@ schematic" although the core in them is the extracted one.
 | Same: first CLK after the return on CLK_RAW edge | 5 | 5 | 5 | 5 |
 | EN low for 150 to 1500 ns: shortest CLK pulse over period, RUN runts | 0.40 min, 0 | 0.498, 0 | | |
 | EN high for 300 and 800 ns: RUN low after EN falls (us), then sleep current (nA) | 3 max, 200 max | 1.43 at most, 2.82 at most | | |
+| EN back 30 ns after CLK_RAW's second and third rising edge after its fall: return to the first edge of the clock that stays (us) | 5 max | 2.06, 3.29 | 2.56, 4.91 | 1.63, 2.53 |
+| Same: first period of that clock over the settled period, shortest pulse of the run over period | 0.95 to 1.05, 0.40 min | 1.000, 0.498 | 1.000, 0.499 | 1.000, 0.498 |
 | Model against its own whole-circuit run at TRIM = 8 (%) | 3 max | 0.12 | 0.06 | 0.30 |
 | Model's own frequency (MHz) | 1.5 to 2.5 at tt | 1.915 | | |
 | After trim at 27 C and 1.8 V: distance from 2.00 MHz (%), code kept | 3 max, not gating | 0.85, 9 | 0.11, 15 | 0.24, 2 |
@@ -97,21 +99,23 @@ The sequencer has no process corner of its own:
 |---|---|---|
 | Testbench failures, RTL and mapped netlist around the model (seq_bench) | 0 | 0 |
 | Unknown RUN, RUN_N, CLK or READY from power-up (seq_bench) | 0 | 0 |
+| EN returning at three phases after 1/8 to 6 periods: latest clock that stays after the return, model tt, slow and fast sets (seq_bench, us) | 5 max | 3.51, 4.50, 2.74 |
 | Routed sequencer: DRC and antenna violations (seq_flow) | 0 | 0 |
-| Setup and hold slack, slow Liberty, 5 % derate, 240 ns clock (ns) | 0 min | 58.09, 0.636 |
-| Setup and hold slack, fast Liberty, 5 % derate, 240 ns clock (ns) | 0 min | 59.46, 0.167 |
+| Setup and hold slack, slow Liberty, 5 % derate, 240 ns clock (ns) | 0 min | 58.07, 0.701 |
+| Setup and hold slack, fast Liberty, 5 % derate, 240 ns clock (ns) | 0 min | 59.46, 0.184 |
 
 The whole-circuit decks simulate the sequencer as mapped before the flow (build/soko_seq.spice
 from scripts/map_seq.tcl), not the flow's final netlist. That netlist would need its own
 conversion to SPICE and the one-minute flow inside `make seq`. In one design run the flow's
 final netlist passed the testbench's main and reset tests (doc/logic.rst).
 
-Five planted faults are run by `signoff run`, each a patch applied to a copy: the triangle
+Six planted faults are run by `signoff run`, each a patch applied to a copy: the triangle
 buffer's inputs swapped (caught by triangle_phase), the drawn swing loads shortened
 (core_frequency of the drawn core's configuration), the bias mirror that feeds the sinks written
 at 28 um instead of two fingers of 20 um (model_frequency, because the model's parameters follow
-the block runs), the NBT bleed drawn at half its length (tempco_drift_typical), and EN taken into
-the second synchroniser flop directly (logic_bench).
+the block runs), the NBT bleed drawn at half its length (tempco_drift_typical), EN taken into
+the second synchroniser flop directly (logic_bench), and a stop decision that no longer reads the
+first synchroniser flop (logic_return_wake).
 
 The frequency keeps 3.2 % of margin at slow and 3.5 % at fast. The bleed pulls the corners apart
 (cold goes with slow and hot with fast), so f(8) sits near their geometric centre. The core frequency of the drawn
@@ -160,9 +164,22 @@ EN rising with the bias absent raises RUN at once. The bias and the core start, 
 makes the first CLK_RAW edge a rising one. EN passes two CLK_RAW flops, and the latch-based gate
 releases CLK on CLK_RAW's fifth rising edge after RUN, in a low phase, so the first pulse is whole.
 When EN falls, the synchronised EN closes the gate in a low phase and RUN falls on a later edge,
-three to four periods in all in the sequencer testbench (seq_bench). If the synchronised EN is high again at
-that decision the macro keeps running and the gate reopens. After RUN has fallen a new EN is taken
-only once ALIVE shows that the bias has gone. If the reference is lost while running, the comparator's
+three to four periods in all in the sequencer testbench (seq_bench). The stop is taken only at an
+edge where both synchroniser flops and the gate enable hold EN low, that is after EN was low at
+three CLK_RAW rising edges in a row, and RUN falls at the fourth. EN that returns before the third
+rising edge after its fall keeps the macro running: the pulses already passed by the synchroniser
+still come, the gate stays closed for one CLK_RAW edge for each edge that saw EN low, and the clock
+then resumes. EN that returns after the third edge finds the stop taken: RUN falls at the next
+edge, a new EN is taken only once ALIVE shows that the bias has gone, and a full wake-up follows.
+With EN back 30 ns after the second and after the third edge, the clock that stays began 2.06 and
+3.29 us after the return at tt, 2.56 and 4.91 us at slow and 1.63 and 2.53 us at fast, with whole
+pulses and a first period equal to the settled one (en_rewake, whole circuit, drawn core
+extracted). A return just after the third edge is the slowest case. At slow (the same deck with
+ALIVE saved, a design run) RUN fell 0.62 us
+after the return and ALIVE 0.40 us later, RUN rose again, and CLK came on the sixth CLK_RAW edge
+after it, because ALIVE's rise makes the first edge and the count's clear, released with it,
+misses that edge. A return right at the third edge would add at most the 30 ns, about 4.94 us
+(not run). If the reference is lost while running, the comparator's
 warning (BIAS_OK, a mirror of the IREF diode against a resistor) falls about 40 ns after an abrupt loss begins (plain loss-phase runs, drawn core extracted), while
 the core still runs. It clears the gate enable and READY at once, and the latch closes the gate in
 the low phase, so CLK ends on a whole pulse. Only a warning that falls within 10 to 20 ps of the
