@@ -154,16 +154,16 @@ Design runs of the same script, not part of sign-off:
   return test with each of the three sets with the same figures as the RTL.
 
 The planted fault tests/faults/seq_single_flop_sync.patch feeds EN straight into the second
-synchroniser flop. ``signoff run signoff/soko.toml --only faults`` planted it in a copy rebuilt
-with ``make seq`` and reported it caught by logic_bench with 362 failures (model tt set), 181 on the RTL
-and 181 on the mapped netlist, every one of them a shutdown_latency violation.
+synchroniser flop. The fault run of ``signoff run signoff/soko.toml`` (clean-clone run of
+``.ci/run``) planted it in a copy rebuilt with ``make seq`` and reported it caught by logic_bench
+with 862 failures, every one of them a shutdown_latency violation: 178 in each design's main
+test, one in each reset test and 84 in each return log.
 
 The planted fault tests/faults/seq_stop_reads_sync.patch takes ``~enable_meta`` out of the stop
 decision, so a stop is taken while the first synchroniser flop already holds a returned EN high.
-A design run of the script on a copy with the patch applied and rebuilt with ``make seq`` gave
-``return_wake_us = 5.1449`` and 12 failures, all of them return_wake with the slow set (six on the
-RTL and six on the mapped netlist, returns after the second edge); the tt and fast sets gave 4.03
-and 3.16 us and no failure. The sign-off's fault run expects it to fail logic_return_wake.
+The same fault run reported it caught by logic_return_wake at 5.1449 us, with 12 failures, all of
+them return_wake with the slow set (six on the RTL and six on the mapped netlist, each a return
+just after the second edge). The tt and fast sets gave 4.0308 and 3.1565 us and no failure.
 
 Flow
 ----

@@ -217,9 +217,11 @@ switches the detector off, and a collapse of VDD to 0 V clears the latch for the
 | `make crossings` | Each block's shortest bench at the crossing corners of crossings/soko_crossings.toml, outside CI, into doc/crossings.txt |
 
 `.ci/run` installs what is missing, checks for the tools below and runs `make test`. On a clean
-clone on this 8-core machine `.ci/run` took 26 min 17 s, against the 30 minutes aimed for (an
-earlier run of the same circuits took 23 min 33 s). The whole-circuit configuration took 1573 s
-of it, and the drawn core's 102 s ran beside it. The duty,
+clone on this 8-core machine `.ci/run` took 37 min 49 s, over the 30 minutes aimed for; the run
+before the en_rewake bench was added took 26 min 17 s. The whole-circuit configuration took
+2264 s of it, and the drawn core's 82 s ran beside it. The six en_rewake runs (about 17 us
+of simulated time each) belong to the last rows of the configuration, so they ran after the other
+benches and ended about 4 minutes after them, and the planted faults took 238 s after that. The duty,
 top and triangle runs stop as soon as the edges they measure are in (the third released CLK
 edge, 8.2 us after release, and CLK_RAW's seventh rising edge), and the whole-circuit runs use
 ngspice's KLU solver, which gives the same figures as its default one about 11 % faster.
