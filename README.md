@@ -13,7 +13,8 @@ whole-circuit run. A real-number SystemVerilog model with the RTL sequencer insi
 macro in chip simulation, the sequencer passes a self-checking testbench around that model and
 goes through the stock OpenROAD flow, and a trim procedure brings each part to 2.00 MHz at test.
 The bias gives the frequency a small designed temperature coefficient. A bleed through a
-gate-source voltage over res_high_po takes about 13 % out of the sink reference, so I/IL rises
+gate-source voltage over res_high_po takes about 13 % out of the sink reference (the sizing
+note in spice/soko_bias.spice), so I/IL rises
 with temperature and cancels most of the load resistors' coefficient, and every PMOS mirror device
 has a short cascode on its gate. The datasheet is doc/datasheet.rst.
 
@@ -38,7 +39,8 @@ has a short cascode on its gate. The datasheet is doc/datasheet.rst.
 
 The core (soko_core) is drawn, DRC- and LVS-clean, and every whole-circuit bench simulates its
 extracted netlist, with the other blocks as schematic and the sequencer mapped onto kit cells.
-Every figure below comes from the run of `make test` inside `.ci/run` on a clean clone:
+Every figure below comes from the run of `make test` inside `.ci/run` on a clean clone of
+dfcb3fb (the sign-off run; the clean-clone run of 4dd8db9 gave every figure the same):
 `signoff run signoff/soko_core.toml` and `signoff run signoff/soko.toml`, at TRIM = 8 unless a
 code is named, at the corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C,
 high R and C) and fast (ff, 1.98 V, 125 C, low R and C). The drawn core's run ends SIGNOFF PASS
@@ -117,9 +119,10 @@ the block runs), the NBT bleed drawn at half its length (tempco_drift_typical), 
 the second synchroniser flop directly (logic_bench), and a stop decision that no longer reads the
 first synchroniser flop (logic_return_wake).
 
-The frequency keeps 3.2 % of margin at slow and 3.5 % at fast. The bleed pulls the corners apart
+The frequency keeps 3.2 % of margin at slow and 3.5 % at fast (freq_corners in the sign-off run). The bleed pulls the corners apart
 (cold goes with slow and hot with fast), so f(8) sits near their geometric centre. The core frequency of the drawn
-core's own configuration (core bench, neighbours as schematic) is met at the three corners.
+core's own configuration (core bench, neighbours as schematic, `signoff run signoff/soko_core.toml`)
+is met at the three corners.
 
 The untrimmed frequency over the crossings (doc/crossings.txt, `make crossings`, drawn core
 extracted) spans 1.42 to 2.62 MHz, because R and C can go against the transistors and
@@ -129,13 +132,13 @@ conditions of the table), and the nearest code comes within 1.87 % of 2.00 MHz a
 27 C and 1.8 V. `make trim-law` also writes the law that the trim search reads
 (tools/trim_law_tt.txt).
 
-Open items are in signoff/pending. The supply term at tt is -0.65 % against 0.4 %: the mirror
-cascodes took it down from -1.60 %, and most of the rest comes from the body effect of the drawn
+Open items are in signoff/pending. The supply term at tt is -0.65 % against 0.4 % (tempco bench,
+sign-off run): the mirror cascodes took it down from -1.60 % (core-level design runs), and most of the rest comes from the body effect of the drawn
 swing pair and the PTAT device's drain-induced barrier lowering, so a p-well for M3 and M4 in the
 drawn core is the route left (four attempts recorded). A part trimmed at the slow process corner
-needs the top code and falls 4.02 % below 2.00 MHz at 125 C, because M1 leaves saturation before
+needs the top code and falls 4.02 % below 2.00 MHz at 125 C (trim_drift bench, sign-off run), because M1 leaves saturation before
 the turn at the highest sink currents when hot (three attempts recorded). The stage-1 gain at
-TRIM = 0 (2.44 at fast against 4) is out of reach without a change of topology, and the listed
+TRIM = 0 (2.44 at fast against 4, `make op-table`, schematic core) is out of reach without a change of topology, and the listed
 crossings stay out of band untrimmed. The
 review of the plan and of the first cut, with the result for each case, is in
 doc/design_review.rst. The drawn core is described in doc/layout.rst, the model in doc/model.rst,
@@ -162,19 +165,22 @@ array in the middle, the loads at the bottom.
 
 EN rising with the bias absent raises RUN at once. The bias and the core start, and the preset
 makes the first CLK_RAW edge a rising one. EN passes two CLK_RAW flops, and the latch-based gate
-releases CLK on CLK_RAW's fifth rising edge after RUN, in a low phase, so the first pulse is whole.
+releases CLK on CLK_RAW's fifth rising edge after ALIVE rises, in a low phase, so the first pulse
+is whole. From sleep that is the fifth edge after RUN.
 When EN falls, the synchronised EN closes the gate in a low phase and RUN falls on a later edge,
 three to four periods in all in the sequencer testbench (seq_bench). The stop is taken only at an
 edge where both synchroniser flops and the gate enable hold EN low, that is after EN was low at
 three CLK_RAW rising edges in a row, and RUN falls at the fourth. EN that returns before the third
 rising edge after its fall keeps the macro running: the pulses already passed by the synchroniser
 still come, the gate stays closed for one CLK_RAW edge for each edge that saw EN low, and the clock
-then resumes. EN that returns after the third edge finds the stop taken: RUN falls at the next
+then resumes. With EN back after the second edge one whole pulse comes after the return and the
+next two are missing, so the first period after the return is three periods long; en_rewake
+prints that pulse as stray_pulses = 1 at every corner, and no row judges it. EN that returns after the third edge finds the stop taken: RUN falls at the next
 edge, a new EN is taken only once ALIVE shows that the bias has gone, and a full wake-up follows.
 With EN back 30 ns after the second and after the third edge, the clock that stays began 2.06 and
 3.29 us after the return at tt, 2.56 and 4.91 us at slow and 1.63 and 2.53 us at fast, with whole
-pulses and a first period equal to the settled one (en_rewake, whole circuit, drawn core
-extracted). A return just after the third edge is the slowest case. At slow (the same deck with
+pulses and a first period equal to the settled one (en_rewake in the sign-off run of `.ci/run`,
+whole circuit, drawn core extracted). A return just after the third edge is the slowest case. At slow (the same deck with
 ALIVE saved, a design run) RUN fell 0.62 us
 after the return and ALIVE 0.40 us later, RUN rose again, and CLK came on the sixth CLK_RAW edge
 after it, because ALIVE's rise makes the first edge and the count's clear, released with it,
@@ -217,14 +223,17 @@ switches the detector off, and a collapse of VDD to 0 V clears the latch for the
 | `make crossings` | Each block's shortest bench at the crossing corners of crossings/soko_crossings.toml, outside CI, into doc/crossings.txt |
 
 `.ci/run` installs what is missing, checks for the tools below and runs `make test`. On a clean
-clone on this 8-core machine `.ci/run` took 37 min 49 s, over the 30 minutes aimed for; the run
-before the en_rewake bench was added took 26 min 17 s. The whole-circuit configuration took
-2264 s of it, and the drawn core's 82 s ran beside it. The six en_rewake runs (about 17 us
-of simulated time each) belong to the last rows of the configuration, so they ran after the other
-benches and ended about 4 minutes after them, and the planted faults took 238 s after that. The duty,
+clone of dfcb3fb, with a copy of the shared folder beside it as the landing has it, `.ci/run` took
+28 min 11 s on this 8-core machine, within the 30 minutes aimed for; an earlier clean-clone run
+of 4dd8db9 (same circuits and benches, without the shared folder) took 37 min 49 s. In the
+28-minute run the whole-circuit configuration took 1685 s, the drawn core's 87 s ran beside it,
+and the planted faults took 192 s of the 1685 s. The six en_rewake runs (about 17 us of
+simulated time each) belong to the last rows of the configuration and ended about 2.7 minutes
+after the other benches. The duty,
 top and triangle runs stop as soon as the edges they measure are in (the third released CLK
 edge, 8.2 us after release, and CLK_RAW's seventh rising edge), and the whole-circuit runs use
-ngspice's KLU solver, which gives the same figures as its default one about 11 % faster.
+ngspice's KLU solver, which in an earlier comparison run gave the same figures as its default
+one about 11 % faster (not repeated here).
 
 ## Tools
 
